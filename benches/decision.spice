@@ -1,0 +1,90 @@
+* Lovaq comparator decision time at 1 mV
+* ============================================================================
+* decision.spice : decision time of one slice in the converter's clocking
+* ============================================================================
+
+.include ../spice/lovaq_comparator.spice
+.include ../spice/lovaq_clock_driver.spice
+
+.param vcm=0.6 vdd=1.2 fsample=250e6
+.param vdiff=1m
+
+* ----------------------------------------------------------------------------
+* Supplies and clock
+* ----------------------------------------------------------------------------
+Vdd    vdd    0 {vdd}
+Vss    vss    0 0
+Vclk   clk_src 0 pulse(0 {vdd} {0.25/fsample} 100p 100p {0.5/fsample-100p} {1/fsample})
+Rclk   clk_src clk_in 200
+Xdrive clk_in clk clkb clk_logic vdd vss lovaq_clock_driver
+
+* clock line along the row of slices
+XCclk  clk  vss cparasitic c=200f
+XCclkb clkb vss cparasitic c=200f
+
+* ----------------------------------------------------------------------------
+* Input, sign alternating every cycle
+* ----------------------------------------------------------------------------
+* The sign changes at the falling edge of clk_in, so that each decision
+* sees an input settled over the whole reset half period.
+Vinp   srcp 0 pulse({vcm+vdiff/2} {vcm-vdiff/2} {0.75/fsample} 50p 50p {1/fsample-50p} {2/fsample})
+Vinn   srcn 0 pulse({vcm-vdiff/2} {vcm+vdiff/2} {0.75/fsample} 50p 50p {1/fsample-50p} {2/fsample})
+Rinp   srcp inp 4k
+Rinn   srcn inn 4k
+
+* ----------------------------------------------------------------------------
+* Slice under test and its loads
+* ----------------------------------------------------------------------------
+Xdut   inp inn clk clkb q qb vdd vss lovaq_comparator
+
+* three majority-gate inputs of the encoder on each output
+XLq1   yq1  q  vdd vdd vss sg13g2_nand2_1
+XLq2   yq2  q  vdd vdd vss sg13g2_nand2_1
+XLq3   yq3  q  vdd vdd vss sg13g2_nand2_1
+XLqb1  yqb1 qb vdd vdd vss sg13g2_nand2_1
+XLqb2  yqb2 qb vdd vdd vss sg13g2_nand2_1
+XLqb3  yqb3 qb vdd vdd vss sg13g2_nand2_1
+XCq    q    vss cparasitic c=5f
+XCqb   qb   vss cparasitic c=5f
+
+* ----------------------------------------------------------------------------
+* Idle slices on the same clock
+* ----------------------------------------------------------------------------
+* Half decide high and half low, as in the converter with the input
+* mid-range, and none sits metastable.
+Vhigh  idle_high 0 {vcm+10m}
+Vlow   idle_low  0 {vcm-10m}
+Vmid   idle_mid  0 {vcm}
+Xidle1  idle_high idle_mid clk clkb iq1  iqb1  vdd vss lovaq_comparator
+Xidle2  idle_high idle_mid clk clkb iq2  iqb2  vdd vss lovaq_comparator
+Xidle3  idle_high idle_mid clk clkb iq3  iqb3  vdd vss lovaq_comparator
+Xidle4  idle_high idle_mid clk clkb iq4  iqb4  vdd vss lovaq_comparator
+Xidle5  idle_high idle_mid clk clkb iq5  iqb5  vdd vss lovaq_comparator
+Xidle6  idle_high idle_mid clk clkb iq6  iqb6  vdd vss lovaq_comparator
+Xidle7  idle_high idle_mid clk clkb iq7  iqb7  vdd vss lovaq_comparator
+Xidle8  idle_low  idle_mid clk clkb iq8  iqb8  vdd vss lovaq_comparator
+Xidle9  idle_low  idle_mid clk clkb iq9  iqb9  vdd vss lovaq_comparator
+Xidle10 idle_low  idle_mid clk clkb iq10 iqb10 vdd vss lovaq_comparator
+Xidle11 idle_low  idle_mid clk clkb iq11 iqb11 vdd vss lovaq_comparator
+Xidle12 idle_low  idle_mid clk clkb iq12 iqb12 vdd vss lovaq_comparator
+Xidle13 idle_low  idle_mid clk clkb iq13 iqb13 vdd vss lovaq_comparator
+Xidle14 idle_low  idle_mid clk clkb iq14 iqb14 vdd vss lovaq_comparator
+
+* ----------------------------------------------------------------------------
+* Runs
+* ----------------------------------------------------------------------------
+* Four decisions at 1 mV, then four at 100 mV for the fastest decision
+.csparam tstop={3.7/fsample}
+
+.control
+save v(clk) v(q) v(srcp) v(srcn) v(vdd)
+tran 5p $&tstop
+write decision.raw v(clk) v(q) v(srcp) v(srcn) v(vdd)
+alterparam vdiff = 100m
+reset
+save v(clk) v(q) v(srcp) v(srcn) v(vdd)
+tran 5p $&tstop
+write decision_fast.raw v(clk) v(q) v(srcp) v(srcn) v(vdd)
+.endc
+
+.end

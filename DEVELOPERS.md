@@ -1,0 +1,35 @@
+# Working on Lovaq
+
+## 1. Layout of the repository
+
+The sources are arranged by kind, as listed in the following table.
+
+| Folder | Contents |
+|---|---|
+| spice/ | One hand-written SPICE subcircuit per analog block |
+| rtl/ | Synthesisable SystemVerilog of the encoder |
+| benches/ | Plain ngspice decks, one per bench |
+| lovaq/ | Python measurement code: raw-file reader, post scripts and the adc_ramp command |
+| flow/ | Scripts of the logic tools (synthesis and power of the encoder) |
+| tests/ | Unit tests (pytest), with inputs the project writes in tests/cases/ and planted faults in tests/faults/ |
+| signoff/ | The sign-off configuration, the locked limits and the list of open items |
+| doc/ | Datasheet, design review record and notes on design failures |
+
+## 2. Everyday commands
+
+`make test` builds the encoder for d_cosim and runs the unit tests. `make ramp` runs the whole converter on a full-scale ramp at the typical corner. `make check` is what CI runs: it builds everything, runs the unit tests, runs `signoff run` on every configuration in signoff/ and prints signoff/pending.
+
+While a block is being designed, run one bench at one corner:
+
+    signoff sim signoff/lovaq.toml decision --corner tt --at vcm=0.3375 -j 2
+
+A whole `signoff run` takes tens of minutes, so start it in the background. Give each parallel worker its own output folder (`--out build/signoff/NAME`), one ngspice thread a run and fixed seeds.
+
+## 3. Rules of the house
+
+- One block per file, with the reason for each size in a short comment beside the device.
+- No m= on the project's own subcircuits, because ngspice can drop it silently. Repeat the instance instead.
+- signoff/lovaq.limits.toml is a locked copy and is never edited. A row that is not met stays in signoff/pending with its figure and reason.
+- A planted fault is a patch under tests/faults/ whose first lines say that it is a deliberate test bug.
+- Each design failure gets a short note under doc/notes/ with its cause and fix.
+- Commit sources, the datasheet and small PNG plots, never GDS, waveforms or extraction output.
