@@ -18,11 +18,12 @@ Vclk   clk_src 0 pulse(0 {vdd} {0.25/fsample} 100p 100p {0.5/fsample-100p} {1/fs
 Rclk   clk_src clk_in 200
 Xdrive clk_in clk clkb clk_logic vdd vss lovaq_clock_driver
 
-* The 14 idle slices are replaced by their clock-pin capacitance, taken from
-* the charge that one slice draws on each clock edge at 1.2 V, typical,
-* vcm = 0.6 V (61 fC on CLK, 74 fC on CLKB), times 14. It varies by about
-* 25 % over the three thresholds. The clock line adds 200 fF to each phase.
-XCclk  clk  vss cparasitic c=910f
+* The 14 idle slices are replaced by their clock-pin capacitance. One slice
+* draws 73 fC from CLK and 74 fC from CLKB on each edge at 1.2 V, typical and
+* vcm = 0.6 V (ideal clock sources, 80 ps edges), which is 61 fF on each
+* phase; it varies by about 25 % over the three thresholds. Times 14, plus
+* 200 fF of clock line on each phase.
+XCclk  clk  vss cparasitic c=1050f
 XCclkb clkb vss cparasitic c=1070f
 
 * ----------------------------------------------------------------------------
@@ -50,11 +51,13 @@ XCqb   qb   vss cparasitic c=5f
 * ----------------------------------------------------------------------------
 * Bisection
 * ----------------------------------------------------------------------------
-* Each step is one decision from a settled input, read on q at the end of
-* the first evaluation phase. Both bracket ends are run first, then nine
-* halvings take the +-25.6 mV bracket down to 0.1 mV. Every step's input and
-* q go to offset.raw, from which the offset is taken and checked.
-.csparam tstop={0.74/fsample}
+* Each step is one decision from a settled input. q is read late in the
+* following reset phase, which the SR latch holds through, so that a slow
+* decision close to the offset is still resolved when it is read. Both
+* bracket ends are run first, then nine halvings take the +-25.6 mV bracket
+* down to 0.1 mV. Every step's input and q go to offset.raw, from which the
+* offset is taken and checked.
+.csparam tstop={1.2/fsample}
 
 .control
 setplot const

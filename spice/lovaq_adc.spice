@@ -80,21 +80,44 @@ XLADDER vrefp vrefn tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11
 + tap12 tap13 tap14 tap15 vss lovaq_ladder
 
 * 20 um from each tap to its slice
-RT1    tap1  ref1  3.5
-RT2    tap2  ref2  3.5
-RT3    tap3  ref3  3.5
-RT4    tap4  ref4  3.5
-RT5    tap5  ref5  3.5
-RT6    tap6  ref6  3.5
-RT7    tap7  ref7  3.5
-RT8    tap8  ref8  3.5
-RT9    tap9  ref9  3.5
-RT10   tap10 ref10 3.5
-RT11   tap11 ref11 3.5
-RT12   tap12 ref12 3.5
-RT13   tap13 ref13 3.5
-RT14   tap14 ref14 3.5
-RT15   tap15 ref15 3.5
+RT1    tap1  line1  3.5
+RT2    tap2  line2  3.5
+RT3    tap3  line3  3.5
+RT4    tap4  line4  3.5
+RT5    tap5  line5  3.5
+RT6    tap6  line6  3.5
+RT7    tap7  line7  3.5
+RT8    tap8  line8  3.5
+RT9    tap9  line9  3.5
+RT10   tap10 line10 3.5
+RT11   tap11 line11 3.5
+RT12   tap12 line12 3.5
+RT13   tap13 line13 3.5
+RT14   tap14 line14 3.5
+RT15   tap15 line15 3.5
+
+* Tap feed resistors. Every slice kicks its inputs at the clock edge. On vin
+* the kick of 15 slices meets the 250 ohm source, about 3.75 kohm for each
+* slice, while a bare tap would see its 0.35 pF and turn the kick into a
+* differential error of up to 200 mV at the top of the range. A matching
+* 3.75 kohm in front of each slice's inn makes the kick common mode, so the
+* slice decides on the input as it was before the edge.
+XRF1   line1  ref1  vss rppd w=0.5u l=6.94u b=0
+XRF2   line2  ref2  vss rppd w=0.5u l=6.94u b=0
+XRF3   line3  ref3  vss rppd w=0.5u l=6.94u b=0
+XRF4   line4  ref4  vss rppd w=0.5u l=6.94u b=0
+XRF5   line5  ref5  vss rppd w=0.5u l=6.94u b=0
+XRF6   line6  ref6  vss rppd w=0.5u l=6.94u b=0
+XRF7   line7  ref7  vss rppd w=0.5u l=6.94u b=0
+XRF8   line8  ref8  vss rppd w=0.5u l=6.94u b=0
+XRF9   line9  ref9  vss rppd w=0.5u l=6.94u b=0
+XRF10  line10 ref10 vss rppd w=0.5u l=6.94u b=0
+XRF11  line11 ref11 vss rppd w=0.5u l=6.94u b=0
+XRF12  line12 ref12 vss rppd w=0.5u l=6.94u b=0
+XRF13  line13 ref13 vss rppd w=0.5u l=6.94u b=0
+XRF14  line14 ref14 vss rppd w=0.5u l=6.94u b=0
+XRF15  line15 ref15 vss rppd w=0.5u l=6.94u b=0
+
 XTC1   ref1  vss cparasitic c=2.4f
 XTC2   ref2  vss cparasitic c=2.4f
 XTC3   ref3  vss cparasitic c=2.4f

@@ -7,8 +7,8 @@
 * ----------------------------------------------------------------------------
 * nMOS preamplifier
 * ----------------------------------------------------------------------------
-* 5 um2 a device for 2.5 mV of pair offset; W/L of 80 keeps the overdrive low,
-* so the preamplifier has gain before fp and fn bottom out
+* 5 um2 a device for 2.5 mV of pair offset. A W/L of 80 keeps the overdrive
+* low, so the preamplifier has gain before fp and fn reach their floor.
 XMN1  fp    inp   tn    vss sg13_lv_nmos  w=20u   l=0.25u ng=4
 XMN2  fn    inn   tn    vss sg13_lv_nmos  w=20u   l=0.25u ng=4
 * tail, narrow to set the current and keep the pair near weak inversion
@@ -77,7 +77,7 @@ XMP15 nor1  rp    vdd   vdd sg13_lv_pmos  w=0.5u  l=0.13u ng=1
 XMP16 stopn rn    nor1  vdd sg13_lv_pmos  w=0.5u  l=0.13u ng=1
 XMP17 nor2  rn    vdd   vdd sg13_lv_pmos  w=0.5u  l=0.13u ng=1
 XMP18 stopn rp    nor2  vdd sg13_lv_pmos  w=0.5u  l=0.13u ng=1
-* pull-downs, wide enough to turn the tail off within 30 ps
+* pull-downs, twice the pMOS halves for a fast turn-off
 XMN15 stopn rp    vss   vss sg13_lv_nmos  w=1u    l=0.13u ng=1
 XMN16 stopn rn    vss   vss sg13_lv_nmos  w=1u    l=0.13u ng=1
 
@@ -92,8 +92,9 @@ XMN20 nand2 fp1   vss   vss sg13_lv_nmos  w=0.5u  l=0.13u ng=1
 * ----------------------------------------------------------------------------
 * Latch
 * ----------------------------------------------------------------------------
-* cross-coupled inverters; wide pMOS lift the trip point, where the devices
-* are barely on at 1.08 V and -40 C, and the nMOS are long for matching
+* Cross-coupled inverters. The wide pMOS raise the trip point away from the
+* region where every device is barely on at 1.08 V and -40 C, and the nMOS
+* are long for matching.
 XMP21 outn  outp  vdd   vdd sg13_lv_pmos  w=2u    l=0.13u ng=1
 XMP22 outp  outn  vdd   vdd sg13_lv_pmos  w=2u    l=0.13u ng=1
 XMN21 outn  outp  xn    vss sg13_lv_nmos  w=2u    l=0.26u ng=1
@@ -153,18 +154,18 @@ XMN38 nqb   q     vss   vss sg13_lv_nmos  w=2u    l=0.13u ng=1
 * ----------------------------------------------------------------------------
 * Estimated wire loads
 * ----------------------------------------------------------------------------
-XC1   fp   vss cparasitic c=2f
-XC2   fn   vss cparasitic c=2f
-XC3   rp   vss cparasitic c=3f
-XC4   rn   vss cparasitic c=3f
-XC5   rp1  vss cparasitic c=3f
-XC6   rn1  vss cparasitic c=3f
-XC7   fp1  vss cparasitic c=2f
-XC8   fn1  vss cparasitic c=2f
-XC9   tn   vss cparasitic c=2f
-XC10  tp   vss cparasitic c=2f
-XC11  outp vss cparasitic c=2f
-XC12  outn vss cparasitic c=2f
+XC1   fp    vss cparasitic c=2f
+XC2   fn    vss cparasitic c=2f
+XC3   rp    vss cparasitic c=3f
+XC4   rn    vss cparasitic c=3f
+XC5   rp1   vss cparasitic c=3f
+XC6   rn1   vss cparasitic c=3f
+XC7   fp1   vss cparasitic c=2f
+XC8   fn1   vss cparasitic c=2f
+XC9   tn    vss cparasitic c=2f
+XC10  tp    vss cparasitic c=2f
+XC11  outp  vss cparasitic c=2f
+XC12  outn  vss cparasitic c=2f
 XC13  stopn vss cparasitic c=1f
 XC14  stopp vss cparasitic c=1f
 

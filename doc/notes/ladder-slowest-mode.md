@@ -19,9 +19,16 @@ middle tap therefore keeps about 14 % after 2 ns, not the mode's 11 %.
 
 ## Fix
 
-Not applied yet, since the ladder is outside this change. Reducing each
-cap_cmim to 12.9 um by 12.9 um (0.25 pF) brings the total back to about
-0.35 pF a tap. In a scratch run of the same bench this gave 0.93 ns and a
-residue of 14 % at the middle tap, with the tap errors unchanged. Shortening
-each segment to about 80 ohm (l of 0.35 um) instead gives 0.96 ns and 15 %,
-but moves taps 1 and 15 to 4.0 mV inward.
+Each segment was lowered to 70 ohm (rppd 3 um wide and 0.54 um long), which
+keeps the 0.35 pF decoupling on each tap against the slices' kicks. The ladder
+bench at tt (signoff sim, schematic) then gave a time constant of 0.84 ns and a
+residue of 11.4 % at the middle tap. The price is a larger static error at the
+ends: taps 1 and 15 sit 4.6 mV inward, against 3.25 mV with 100 ohm, since the
+10 ohm reference resistors are a larger share of the shorter ladder. The model
+takes the taps from the ladder's operating point, so this error is known
+rather than random. The ladder current rises to about 0.53 mA, which the
+references supply and which is not in the power row.
+
+A smaller cap_cmim (0.25 pF) was also tried in a scratch run of the same
+bench and gave 0.93 ns and 14 %, but it leaves each tap with less charge to
+absorb a slice's kick.

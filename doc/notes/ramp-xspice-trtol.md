@@ -25,3 +25,13 @@ benches integrate their blocks, with method=gear and reltol=1e-4 from the
 sign-off header unchanged. The same eight-sample run took 1 minute 49 seconds,
 with 3261 time points against 6050. The adc_bridge inputs still switch on
 the clock's fast edges, where the step is short anyway.
+
+## Full runs
+
+The full ramp at tt then took 2319 s (38.7 minutes) with 170 conversions from
+0.45 LSB below 0.3 V, too close to the 40-minute limit of the bench. The ramp
+now starts 0.15 LSB below 0.3 V and ends 0.15 LSB above 0.9 V, with
+163 conversions, and the run took 2040 s (34.0 minutes). A profile of a short
+run showed 86 % of the time in device evaluation, with 23 % of the time points
+rejected, and the KLU solver saved only 4 %, so it is not used. The run is
+still well over the 14 minutes budgeted for it.
