@@ -8,9 +8,10 @@ Lovaq flash ADC: design review record
 The architecture was reviewed before any circuit was drawn, by reading the
 specification, the architecture, the locked limits, the comparator paper and
 the kit's model files, and by working concrete cases through them. A second
-reading of the plan against the specification added case P1. Every finding
-below was fixed in the architecture before design work started, and no limit
-was eased.
+reading of the architecture against the specification added case P1. Every finding
+from R1 to R13 was fixed in the architecture before design work started, and
+no limit was eased. Finding F1 came from the first simulation of the whole
+converter and changed the analog top.
 
 2. Findings
 ===========
@@ -38,8 +39,9 @@ signoff/pending and has not run yet.
        source and drain on its pair's clock phase, at about two thirds of the
        device's W L. Input length near 0.5 um, and each preamplifier's
        discharge stops once its second stage has fired.
-     - kickback row at three thresholds and four corners; the planted fault
-       with the pMOS dummies on CLK
+     - kickback row at three thresholds and four corners, unmet and pending;
+       the planted fault with the pMOS dummies on CLK, pending until the row
+       is met
    * - R2
      - blocking
      - At 0.3375 V the nMOS pair is nearly off, RP and RN stay low and the
@@ -64,7 +66,7 @@ signoff/pending and has not run yet.
        its taps from the ladder's operating point, and references drive the
        ladder through 10 ohm.
      - adc_ramp prints v(vin) minus v(tapk) at each sampling edge;
-       model_levels (pending)
+       model_levels (pending); see also F1
    * - R5
      - major
      - The clock load per slice was underestimated by a factor of two to
@@ -140,3 +142,14 @@ signoff/pending and has not run yet.
        typical, 250 MHz and a stated input activity, from the synthesised
        netlist until the routed flow exists.
      - power row
+   * - F1
+     - blocking
+     - First ramp of the whole converter at typical: 10 to 11 sparkles, every
+       transition early by up to 62 mV. The slices' kick reaches vin through
+       the shared 250 ohm (3.75 kohm for each slice) but each tap only as a
+       small step on 0.35 pF, so it turns into a differential error of -129
+       to +223 mV at the sampling edge.
+     - A 3.75 kohm rppd feeds each slice's inn from its tap, so that both
+       inputs see the same source impedance and the kick is common mode.
+     - ramp_sparkles_tt and the other ramp rows; ladder bench with the feed
+       resistors in place

@@ -48,9 +48,9 @@ def _read_plot(data, position, path):
         if key == "flags":
             complex_values = "complex" in value.lower()
         elif key == "no. variables":
-            variables = int(value)
+            variables = _count(value, line, path)
         elif key == "no. points":
-            points = int(value)
+            points = _count(value, line, path)
         elif key == "variables":
             if variables is None:
                 raise RawError(f"{path}: variables listed before their count")
@@ -82,6 +82,13 @@ def _read_plot(data, position, path):
         table, position = _read_ascii(data, position, points, variables, width, path)
     values = table[..., 0] + 1j * table[..., 1] if complex_values else table[..., 0]
     return {name: values[:, index].copy() for index, name in enumerate(names)}, position
+
+
+def _count(value, line, path):
+    try:
+        return int(value)
+    except ValueError:
+        raise RawError(f"{path}: garbled header line {line!r}") from None
 
 
 def _read_ascii(data, position, points, variables, width, path):

@@ -16,8 +16,10 @@ XP2C c2  c1     vdd vdd sg13_lv_pmos w=12.7u l=0.13u ng=3
 * predriver, fanout of four into the final stage
 XN3C c3  c2     vss vss sg13_lv_nmos w=30u   l=0.13u ng=6
 XP3C c3  c2     vdd vdd sg13_lv_pmos w=64u   l=0.13u ng=13
-* 2.3 pF of slice clock pins and wire in under 80 ps, with a pMOS ratio
-* of 2.3 that evens the rising edge with the falling one
+* Sized for the planned 2.3 pF a phase in under 80 ps, with a pMOS ratio of
+* 2.3 that evens the rising edge with the falling one. The slices load each
+* phase with about 61 fF, 1.1 pF with the line, which leaves the edges room
+* at the slow corners.
 XN4C clk c3     vss vss sg13_lv_nmos w=120u  l=0.13u ng=24
 XP4C clk c3     vdd vdd sg13_lv_pmos w=276u  l=0.13u ng=55
 
@@ -35,7 +37,8 @@ XN3B b3   b2     vss vss sg13_lv_nmos w=12u   l=0.13u ng=2
 XP3B b3   b2     vdd vdd sg13_lv_pmos w=25.4u l=0.13u ng=5
 XN4B b4   b3     vss vss sg13_lv_nmos w=44u   l=0.13u ng=9
 XP4B b4   b3     vdd vdd sg13_lv_pmos w=93u   l=0.13u ng=19
-* sized for the CLKB load on its own
+* CLKB's load is within 2 % of CLK's (62 against 61 fF a slice), so its
+* final stage has the same size
 XN5B clkb b4     vss vss sg13_lv_nmos w=120u  l=0.13u ng=24
 XP5B clkb b4     vdd vdd sg13_lv_pmos w=276u  l=0.13u ng=55
 

@@ -75,6 +75,13 @@ def test_header_only_fails(tmp_path):
         read(path)
 
 
+def test_garbled_count_fails(tmp_path):
+    path = tmp_path / "garbled.raw"
+    path.write_bytes(binary().replace(b"No. Points: 4", b"No. Points: four"))
+    with pytest.raises(RawError, match="garbled"):
+        read(path)
+
+
 def test_empty_file_fails(tmp_path):
     path = tmp_path / "empty.raw"
     path.write_bytes(b"")

@@ -23,7 +23,7 @@ While a block is being designed, run one bench at one corner:
 
     signoff sim signoff/lovaq.toml decision --corner tt --at vcm=0.3375 -j 2
 
-A whole `signoff run` takes tens of minutes, so start it in the background. Give each parallel worker its own output folder (`--out build/signoff/NAME`), one ngspice thread a run and fixed seeds.
+A whole `signoff run` takes tens of minutes, so start it in the background. Give each parallel run its own output folder (`--out build/signoff/NAME`), one ngspice thread a run and fixed seeds.
 
 ## 3. Rules of the house
 

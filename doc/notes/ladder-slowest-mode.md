@@ -8,7 +8,7 @@ tap kept 23 % of an equal kick into every tap 2 ns after the kick.
 
 ## Cause
 
-The plan counted only the 0.35 pF cap_cmim at each tap. Each slice adds the
+The architecture counted only the 0.35 pF cap_cmim at each tap. Each slice adds the
 gates of its nMOS and pMOS input devices and of their channel-charge dummies on
 inn, about 100 fF in the reset phase, so each tap carries about 0.45 pF.
 
