@@ -38,7 +38,51 @@ q is high when inp is above inn. Slice k compares vin with tap k, so code n mean
 
 ## 2. Results
 
-RESULTS
+All figures below come from the schematic (SPICE netlists, no layout drawn or extracted yet) and from one run, `signoff run signoff/lovaq.toml -j 8` of 2026-12-25 (run folder build/signoff/full2, SIGNOFF OPEN). The worst value over the corners and thresholds that the row names is given, with where it falls. Corners: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C), ff_cold (1.32 V, -40 C).
+
+Rows of the specification:
+
+| Row | Limit | Worst value | Where | Status |
+|---|---|---|---|---|
+| decision_time | at most 1.5 ns | 1.150 ns | ss_hot, 0.8625 V | met |
+| decision_time_stretch | at most 0.8 ns, tt | 0.705 ns | tt, 0.6 V | met (stretch) |
+| offset_sigma (20 samples) | at most 4 mV | 3.51 mV | ss_hot, 0.8625 V | met |
+| kickback | at most 20 mV | 362 mV | ff_cold, 0.8625 V | unmet, pending |
+| kickback_stretch | at most 10 mV, tt | 318 mV | tt, 0.8625 V | missed (stretch) |
+| ramp_missing_codes_tt, ramp_missing_codes | 0 | 0 | every corner | met |
+| ramp_nonmonotonic_tt, ramp_nonmonotonic | 0 | 0 | every corner | met |
+| ramp_sparkles_tt, ramp_sparkles | 0 | 0 | every corner | met |
+| power (tt) | at most 5 mW | 3.451 mW | tt | met |
+| model_levels | at most 0.2 LSB | no figure | | pending: the model is not built |
+| yield, encoder_bench, encoder_reset, flow rows | | no figure | | pending: not built |
+
+power is the analog supply's average over the ramp (3.306 mW) plus the encoder's power from its synthesised netlist (0.145 mW: Yosys on sg13g2_stdcell, OpenSTA at the typical library, 1.2 V, 250 MHz and an input activity of 0.5, without wires). The routed figure replaces the latter once the encoder's flow exists. The budget is as follows.
+
+| Part | Value, tt |
+|---|---|
+| Clock driver with 15 slices' clock load (clock_driver bench) | 1.82 mW |
+| Slices, ladder feed and the rest of the analog supply (difference) | 1.48 mW |
+| Analog supply in the ramp | 3.31 mW |
+| Encoder and output register, synthesised netlist | 0.14 mW |
+| power_mw against the 5 mW limit | 3.45 mW |
+
+At the other corners power_mw reads 2.49 mW (ss_cold), 2.65 mW (ss_hot) and 4.41 mW (ff_cold, where the encoder figure is still the typical one); the row is judged at typical only.
+
+The project's own rows, for the targets of the architecture's sections on the ladder and the clock driver:
+
+| Row | Limit | Worst value | Where |
+|---|---|---|---|
+| ladder_tap_error | at most 5 mV | 4.85 mV | ff_cold |
+| ladder_tau (tt) | at most 1.0 ns | 0.959 ns | tt (1.046 ns at ss_cold, printed only) |
+| ladder_residue | at most 15 % | 12.4 % | ss_cold |
+| clock_edge | at most 80 ps | 74.3 ps | ss_hot |
+| clock_crossing_skew | at most 15 ps | 4.84 ps | ss_cold |
+| clock_slice_skew | at most 10 ps | 0.19 ps | ff_cold |
+| clock_power (tt) | at most 2.2 mW | 1.82 mW | tt |
+
+Other figures of the same run, printed but not judged: the decision time at a large overdrive is 0.265 ns at its fastest (ff_cold, 0.3375 V); the transitions of the ramp, read from the source voltage at the first conversion of each code in the table the bench writes, lie between 5.3 mV early and 17.1 mV late at tt and up to 24.8 mV (0.66 LSB) late at the slow corners, at the ramp's resolution of 3.75 mV; the input against its tap, 0.1 ns before each sampling edge, is within 8.7 mV at every corner.
+
+Not run yet: the comparator benches at all 15 taps, the corners outside CI (ff at 85 C and 1.08 V, typical transistors with slow or fast passives), any layout, extraction, DRC or LVS, the encoder's own bench and flow, the model and the yield bench. The offset figure rests on 20 samples, so its margin of 0.5 mV against the 4 mV limit is within the spread of the estimate; the yield bench will judge it.
 
 ## 3. Building and testing
 
@@ -58,7 +102,18 @@ and prints missing_codes, nonmonotonic_steps, sparkles, power_mw and the input e
 
 ## 4. Run time
 
-RUNTIME
+The whole `signoff run` of 2026-12-25 took 2562 s (43 min) on 8 cores with `-j 8`, one ngspice thread a run. The time of each run, from the run folder's files, against the budget of the architecture's section on budgets:
+
+| Bench | Runs | Time a run | Budget a run |
+|---|---|---|---|
+| decision | 4 corners by 3 thresholds | 2.7 to 3.3 min | 1.5 min |
+| kickback | 4 by 3 | 1.3 to 1.6 min | 1.5 min |
+| offset | 2 by 3 by 20 samples | 0.35 to 0.6 min | 0.4 min |
+| adc_ramp (without the model) | 4 | 17 min (ss_hot) to 30 min (ss_cold) | 14 min |
+| ladder | 4 | 0.2 min | none set |
+| clock_driver | 4 | 2.4 to 3.0 min | none set |
+
+The decision bench and the ramp are over their budgets, by about a factor of two; the ramp's time is its 163 conversions of the whole converter with the encoder in d_cosim. CI_WALL
 
 ## 5. Open items
 

@@ -4,14 +4,15 @@
 
 The kickback bench (4 kohm sources, 10 mV differential, clock driver with 14
 idle slices) measures a peak input disturbance far above the 20 mV limit at
-every corner and threshold. The figures below are from the schematic with the
-dummies of two thirds of each input device's area on CLK (nMOS pair) and CLKB
-(pMOS pair).
+every corner and threshold. The figures below are from the schematic, in the
+signoff run of 2026-12-25, with dummies of two thirds of each input device's
+area on CLK (nMOS pair) and CLKB (pMOS pair).
 
 | Corner | 0.3375 V | 0.6 V | 0.8625 V |
 |---|---|---|---|
 | tt | 86 mV | 145 mV | 318 mV |
 | ss_cold | 72 mV | 145 mV | 264 mV |
+| ss_hot | 61 mV | 148 mV | 271 mV |
 | ff_cold | 134 mV | 144 mV | 362 mV |
 
 With ideal clocks the first sizing gave 173, 101 and 342 mV at tt with the
