@@ -16,10 +16,10 @@ XP2C c2  c1     vdd vdd sg13_lv_pmos w=12.7u l=0.13u ng=3
 * predriver, fanout of four into the final stage
 XN3C c3  c2     vss vss sg13_lv_nmos w=30u   l=0.13u ng=6
 XP3C c3  c2     vdd vdd sg13_lv_pmos w=64u   l=0.13u ng=13
-* Sized for the planned 2.3 pF a phase in under 80 ps, with a pMOS ratio of
-* 2.3 that evens the rising edge with the falling one. The slices load each
-* phase with about 61 fF, 1.1 pF with the line, which leaves the edges room
-* at the slow corners.
+* Sized first for the planned 2.3 pF a phase in under 80 ps at typical, with
+* a pMOS ratio of 2.3 that evens the rising edge with the falling one. The
+* real load is about 61 fF a slice, 1.1 pF with the line; with it the edges
+* stay under 80 ps at every corner (74 ps at ss_hot), so the size stays.
 XN4C clk c3     vss vss sg13_lv_nmos w=120u  l=0.13u ng=24
 XP4C clk c3     vdd vdd sg13_lv_pmos w=276u  l=0.13u ng=55
 

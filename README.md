@@ -113,7 +113,9 @@ The whole `signoff run` of 2026-12-25 took 2562 s (43 min) on 8 cores with `-j 8
 | ladder | 4 | 0.2 min | none set |
 | clock_driver | 4 | 2.4 to 3.0 min | none set |
 
-The decision bench and the ramp are over their budgets, by about a factor of two; the ramp's time is its 163 conversions of the whole converter with the encoder in d_cosim. CI_WALL
+The decision bench and the ramp are over their budgets, by about a factor of two; the ramp's time is its 163 conversions of the whole converter with the encoder in d_cosim.
+
+.ci/run on a clean clone with an empty HOME took 2375 s (40 min) on the same machine on 2026-12-25, of which `signoff run` took 2372 s; it ended SIGNOFF OPEN, with the same failures as the run above, all on the open list, and exit status 0. That is inside the 120-minute limit and over the 30-minute aim.
 
 ## 5. Open items
 
