@@ -19,6 +19,14 @@ With ideal clocks the first sizing gave 173, 101 and 342 mV at tt with the
 dummies and 161, 68 and 228 mV with them removed, so the dummies raise the
 peak rather than lower it.
 
+The kick is almost all common mode. Read from the twelve kickback.raw files
+of the same run over the row's window (the last whole clock period), the
+peak of (v(inp) - v(srcp)) - (v(inn) - v(srcn)) is 4.0 to 8.6 mV, against
+61 to 362 mV on either input alone; at 0.8625 V and tt, 5.9 mV against
+318 mV. The row judges each input on its own, as the specification defines
+it, so this does not meet it. In the converter, where the tap feed resistors
+make both inputs' source impedance equal, it is why the ramp holds its codes.
+
 ## Cause
 
 The dummies cancel the charge but not its timing. With ideal sources on the
