@@ -24,8 +24,10 @@ of the same run over the row's window (the last whole clock period), the
 peak of (v(inp) - v(srcp)) - (v(inn) - v(srcn)) is 4.0 to 8.6 mV, against
 61 to 362 mV on either input alone; at 0.8625 V and tt, 5.9 mV against
 318 mV. The row judges each input on its own, as the specification defines
-it, so this does not meet it. In the converter, where the tap feed resistors
-make both inputs' source impedance equal, it is why the ramp holds its codes.
+it, so this does not meet it. In the converter the tap feed resistors give
+both inputs the same source impedance, so the kick stays common mode there
+too, which fits the ramp's clean codes; the converter's differential kick
+itself was not measured in that run.
 
 ## Cause
 
