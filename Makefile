@@ -41,9 +41,12 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-# Main job: the whole converter on a full-scale ramp at typical
+# Main job: the whole converter on a full-scale ramp at typical. Its figures
+# are printed here and judged only by signoff run.
 ramp: rtl
-	$(SIGNOFF) sim signoff/lovaq.toml adc_ramp --corner tt -j 2
+	$(SIGNOFF) sim signoff/lovaq.toml ramp --corner tt -j 2
+	@echo "Not built yet, so not part of this job: the real-number model (level_error_lsb)."
+	@echo "The rows of the ramp are judged by signoff run; see signoff/pending for what is open."
 
 clean:
 	rm -rf build

@@ -57,6 +57,9 @@ XCqb   qb   vss cparasitic c=5f
 * bracket ends are run first, then nine halvings take the +-25.6 mV bracket
 * down to 0.1 mV. Every step's input and q go to offset.raw, from which the
 * offset is taken and checked.
+* The search steps by 0.1 mV, which the default relative tolerance of 1e-3
+* does not resolve at a 0.6 V input, so this bench alone runs at 1e-4.
+.options reltol=1e-4
 .csparam tstop={1.2/fsample}
 
 .control

@@ -187,6 +187,13 @@ def kickback_peak(time, gate, source, start, stop):
     return float(np.max(np.abs(disturbance)))
 
 
+def differential_kick_peak(time, gate_p, source_p, gate_n, source_n, start, stop):
+    """Largest |(v(inp) - v(srcp)) - (v(inn) - v(srcn))| inside the window, in volts."""
+    positive = np.asarray(gate_p, dtype=float) - np.asarray(source_p, dtype=float)
+    negative = np.asarray(gate_n, dtype=float) - np.asarray(source_n, dtype=float)
+    return kickback_peak(time, positive - negative, np.zeros_like(positive), start, stop)
+
+
 # ----------------------------------------------------------------------------
 # Offset
 # ----------------------------------------------------------------------------

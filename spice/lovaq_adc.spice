@@ -79,6 +79,80 @@ XVC15  vin15 vss cparasitic c=4.5f
 XLADDER vrefp vrefn tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11
 + tap12 tap13 tap14 tap15 vss lovaq_ladder
 
+XROW   vin1 vin2 vin3 vin4 vin5 vin6 vin7 vin8 vin9 vin10 vin11 vin12 vin13
++ vin14 vin15 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12
++ tap13 tap14 tap15 clk_s1 clk_s2 clk_s3 clk_s4 clk_s5 clk_s6 clk_s7 clk_s8
++ clk_s9 clk_s10 clk_s11 clk_s12 clk_s13 clk_s14 clk_s15 clkb_s1 clkb_s2
++ clkb_s3 clkb_s4 clkb_s5 clkb_s6 clkb_s7 clkb_s8 clkb_s9 clkb_s10 clkb_s11
++ clkb_s12 clkb_s13 clkb_s14 clkb_s15 qs1 qs2 qs3 qs4 qs5 qs6 qs7 qs8 qs9 qs10
++ qs11 qs12 qs13 qs14 qs15 vdd vss lovaq_slice_row
+
+* ----------------------------------------------------------------------------
+* Output lines to the encoder
+* ----------------------------------------------------------------------------
+* 50 um plus the slice's distance from the row centre, half the C at each end
+RQ1    qs1  q1  45.8
+RQ2    qs2  q2  40.5
+RQ3    qs3  q3  35.2
+RQ4    qs4  q4  29.9
+RQ5    qs5  q5  24.6
+RQ6    qs6  q6  19.4
+RQ7    qs7  q7  14.1
+RQ8    qs8  q8  8.8
+RQ9    qs9  q9  14.1
+RQ10   qs10 q10 19.4
+RQ11   qs11 q11 24.6
+RQ12   qs12 q12 29.9
+RQ13   qs13 q13 35.2
+RQ14   qs14 q14 40.5
+RQ15   qs15 q15 45.8
+XQS1   qs1  vss cparasitic c=15.6f
+XQS2   qs2  vss cparasitic c=13.8f
+XQS3   qs3  vss cparasitic c=12f
+XQS4   qs4  vss cparasitic c=10.2f
+XQS5   qs5  vss cparasitic c=8.4f
+XQS6   qs6  vss cparasitic c=6.6f
+XQS7   qs7  vss cparasitic c=4.8f
+XQS8   qs8  vss cparasitic c=3f
+XQS9   qs9  vss cparasitic c=4.8f
+XQS10  qs10 vss cparasitic c=6.6f
+XQS11  qs11 vss cparasitic c=8.4f
+XQS12  qs12 vss cparasitic c=10.2f
+XQS13  qs13 vss cparasitic c=12f
+XQS14  qs14 vss cparasitic c=13.8f
+XQS15  qs15 vss cparasitic c=15.6f
+XQE1   q1   vss cparasitic c=15.6f
+XQE2   q2   vss cparasitic c=13.8f
+XQE3   q3   vss cparasitic c=12f
+XQE4   q4   vss cparasitic c=10.2f
+XQE5   q5   vss cparasitic c=8.4f
+XQE6   q6   vss cparasitic c=6.6f
+XQE7   q7   vss cparasitic c=4.8f
+XQE8   q8   vss cparasitic c=3f
+XQE9   q9   vss cparasitic c=4.8f
+XQE10  q10  vss cparasitic c=6.6f
+XQE11  q11  vss cparasitic c=8.4f
+XQE12  q12  vss cparasitic c=10.2f
+XQE13  q13  vss cparasitic c=12f
+XQE14  q14  vss cparasitic c=13.8f
+XQE15  q15  vss cparasitic c=15.6f
+
+.ends lovaq_adc
+
+* ----------------------------------------------------------------------------
+* Row of slices
+* ----------------------------------------------------------------------------
+
+* The slices with their tap lines and feed resistors, shared by the analog
+* top and the ladder bench so that both load the ladder alike.
+.subckt lovaq_slice_row vin1 vin2 vin3 vin4 vin5 vin6 vin7 vin8 vin9 vin10
++ vin11 vin12 vin13 vin14 vin15 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9
++ tap10 tap11 tap12 tap13 tap14 tap15 clk_s1 clk_s2 clk_s3 clk_s4 clk_s5
++ clk_s6 clk_s7 clk_s8 clk_s9 clk_s10 clk_s11 clk_s12 clk_s13 clk_s14 clk_s15
++ clkb_s1 clkb_s2 clkb_s3 clkb_s4 clkb_s5 clkb_s6 clkb_s7 clkb_s8 clkb_s9
++ clkb_s10 clkb_s11 clkb_s12 clkb_s13 clkb_s14 clkb_s15 qs1 qs2 qs3 qs4 qs5
++ qs6 qs7 qs8 qs9 qs10 qs11 qs12 qs13 qs14 qs15 vdd vss
+
 * 20 um from each tap to its slice
 RT1    tap1  line1  3.5
 RT2    tap2  line2  3.5
@@ -134,9 +208,7 @@ XTC13  ref13 vss cparasitic c=2.4f
 XTC14  ref14 vss cparasitic c=2.4f
 XTC15  ref15 vss cparasitic c=2.4f
 
-* ----------------------------------------------------------------------------
-* Comparator slices
-* ----------------------------------------------------------------------------
+* comparator slices
 XSLICE1  vin1  ref1  clk_s1  clkb_s1  qs1  qb1  vdd vss lovaq_comparator
 XSLICE2  vin2  ref2  clk_s2  clkb_s2  qs2  qb2  vdd vss lovaq_comparator
 XSLICE3  vin3  ref3  clk_s3  clkb_s3  qs3  qb3  vdd vss lovaq_comparator
@@ -153,57 +225,7 @@ XSLICE13 vin13 ref13 clk_s13 clkb_s13 qs13 qb13 vdd vss lovaq_comparator
 XSLICE14 vin14 ref14 clk_s14 clkb_s14 qs14 qb14 vdd vss lovaq_comparator
 XSLICE15 vin15 ref15 clk_s15 clkb_s15 qs15 qb15 vdd vss lovaq_comparator
 
-* ----------------------------------------------------------------------------
-* Output lines to the encoder
-* ----------------------------------------------------------------------------
-* 50 um plus the slice's distance from the row centre, half the C at each end
-RQ1    qs1  q1  45.8
-RQ2    qs2  q2  40.5
-RQ3    qs3  q3  35.2
-RQ4    qs4  q4  29.9
-RQ5    qs5  q5  24.6
-RQ6    qs6  q6  19.4
-RQ7    qs7  q7  14.1
-RQ8    qs8  q8  8.8
-RQ9    qs9  q9  14.1
-RQ10   qs10 q10 19.4
-RQ11   qs11 q11 24.6
-RQ12   qs12 q12 29.9
-RQ13   qs13 q13 35.2
-RQ14   qs14 q14 40.5
-RQ15   qs15 q15 45.8
-XQS1   qs1  vss cparasitic c=15.6f
-XQS2   qs2  vss cparasitic c=13.8f
-XQS3   qs3  vss cparasitic c=12f
-XQS4   qs4  vss cparasitic c=10.2f
-XQS5   qs5  vss cparasitic c=8.4f
-XQS6   qs6  vss cparasitic c=6.6f
-XQS7   qs7  vss cparasitic c=4.8f
-XQS8   qs8  vss cparasitic c=3f
-XQS9   qs9  vss cparasitic c=4.8f
-XQS10  qs10 vss cparasitic c=6.6f
-XQS11  qs11 vss cparasitic c=8.4f
-XQS12  qs12 vss cparasitic c=10.2f
-XQS13  qs13 vss cparasitic c=12f
-XQS14  qs14 vss cparasitic c=13.8f
-XQS15  qs15 vss cparasitic c=15.6f
-XQE1   q1   vss cparasitic c=15.6f
-XQE2   q2   vss cparasitic c=13.8f
-XQE3   q3   vss cparasitic c=12f
-XQE4   q4   vss cparasitic c=10.2f
-XQE5   q5   vss cparasitic c=8.4f
-XQE6   q6   vss cparasitic c=6.6f
-XQE7   q7   vss cparasitic c=4.8f
-XQE8   q8   vss cparasitic c=3f
-XQE9   q9   vss cparasitic c=4.8f
-XQE10  q10  vss cparasitic c=6.6f
-XQE11  q11  vss cparasitic c=8.4f
-XQE12  q12  vss cparasitic c=10.2f
-XQE13  q13  vss cparasitic c=12f
-XQE14  q14  vss cparasitic c=13.8f
-XQE15  q15  vss cparasitic c=15.6f
-
-.ends lovaq_adc
+.ends lovaq_slice_row
 
 * ----------------------------------------------------------------------------
 * Clock line model

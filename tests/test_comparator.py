@@ -334,6 +334,19 @@ def test_kickback_post_worst_in_both_orders(tmp_path):
     assert kickback.measure(tmp_path)["kickback_mv"] == pytest.approx(14.0, rel=1e-3)
 
 
+def test_kickback_post_differential_kick(tmp_path):
+    time, clk, gate_common, source = kick_case(+0.020, -0.005)
+    _, _, gate_less, _ = kick_case(+0.017, -0.005)
+    common = {"time": time, "v(clk)": clk, "v(srcp)": source, "v(srcn)": source - 0.01,
+              "v(vdd)": np.full(time.shape, VDD)}
+    write_raw(tmp_path / "kickback.raw", {**common, "v(inp)": gate_common, "v(inn)": gate_less - 0.01})
+    figures = kickback.measure(tmp_path)
+    assert figures["kickback_mv"] == pytest.approx(20.0, rel=1e-3)
+    assert figures["kickback_diff_mv"] == pytest.approx(3.0, rel=1e-2)
+    write_raw(tmp_path / "kickback.raw", {**common, "v(inp)": gate_less, "v(inn)": gate_common - 0.01})
+    assert kickback.measure(tmp_path)["kickback_diff_mv"] == pytest.approx(3.0, rel=1e-2)
+
+
 def test_kickback_post_missing_vector_fails(tmp_path):
     time, clk, gate, source = kick_case(0.01, 0.0)
     write_raw(tmp_path / "kickback.raw", {"time": time, "v(clk)": clk, "v(inp)": gate, "v(srcp)": source,
