@@ -9,7 +9,7 @@ JOBS    ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 ENCODER := build/rtl/lovaq_encoder.vvp
 
-.PHONY: all rtl test check ramp pending clean
+.PHONY: all rtl test check ramp crossings ramp-mismatch pending clean
 
 all: rtl
 
@@ -47,6 +47,28 @@ ramp: rtl
 	$(SIGNOFF) sim signoff/lovaq.toml ramp --corner tt -j 2
 	@echo "Not built yet, so not part of this job: the real-number model (level_error_lsb)."
 	@echo "The rows of the ramp are judged by signoff run; see signoff/pending for what is open."
+
+# ----------------------------------------------------------------------------
+# Longer runs outside CI, recorded in the README
+# ----------------------------------------------------------------------------
+
+TAPS := 0.3375,0.375,0.4125,0.45,0.4875,0.525,0.5625,0.6,0.6375,0.675,0.7125,0.75,0.7875,0.825,0.8625
+
+# Each block's shortest benches at the crossings of the ranges, then the
+# decision bench at all 15 taps at the slow and fast corners
+crossings: rtl
+	@status=0; \
+	$(SIGNOFF) sim benches/crossings.toml decision kickback ladder clock_driver \
+	    --corner ff_hot_low,tt_slow_passives,tt_fast_passives -j $(JOBS) \
+	    --out build/signoff/crossings || status=1; \
+	$(SIGNOFF) sim signoff/lovaq.toml decision --corner ss_cold,ff_cold \
+	    --at vcm=$(TAPS) -j $(JOBS) --out build/signoff/decision_taps || status=1; \
+	exit $$status
+
+# The whole converter at ss_cold with three fixed mismatch draws
+ramp-mismatch: rtl
+	$(SIGNOFF) sim signoff/lovaq.toml ramp --corner ss_cold --samples 3 -j 3 \
+	    --out build/signoff/ramp_mismatch
 
 clean:
 	rm -rf build

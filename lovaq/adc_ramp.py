@@ -470,6 +470,14 @@ def run(settings):
     print(f"nonmonotonic_steps = {codes.nonmonotonic_steps(result.codes)}")
     print(f"sparkles = {codes.sparkles(result.codes, result.inputs)}")
 
+    # Transition levels, each from the source voltage either side of it
+    for code, level in enumerate(codes.transition_levels(result.codes, result.inputs), start=1):
+        if level is None:
+            print(f"transition {code}: never reached")
+            continue
+        print(f"transition_{code}_v = {level:.5f}")
+        print(f"transition_{code}_error_lsb = {(level - codes.THRESHOLDS[code - 1]) / LSB:.3f}")
+
     # The encoder figure comes from the synthesised netlist without wires
     # until the routed flow exists.
     print(f"power_analog_mw = {analog_mw:.4f}")

@@ -77,6 +77,30 @@ def sparkles(codes, inputs):
     return int(np.count_nonzero(np.abs(values - ideal_code(voltages)) > 1))
 
 
+def transition_levels(codes, inputs):
+    """Input at which the output first reaches each code from 1 to 15.
+
+    Each level is the midpoint between the last input below the transition
+    and the first at or above it, so it lies within half a ramp step of the
+    true level. A code never reached gives None.
+    """
+    values = _codes(codes)
+    voltages = _voltages(inputs)
+    if voltages.shape != values.shape:
+        raise CodeError(f"{values.size} codes against {voltages.size} inputs")
+    if np.any(np.diff(voltages) <= 0):
+        raise CodeError("the inputs do not rise")
+    levels = []
+    for code in range(1, CODES):
+        reached = np.flatnonzero(values >= code)
+        if reached.size == 0 or reached[0] == 0:
+            levels.append(None)
+            continue
+        first = reached[0]
+        levels.append(float(voltages[first - 1] + voltages[first]) / 2)
+    return levels
+
+
 # ----------------------------------------------------------------------------
 # Bridge logic levels
 # ----------------------------------------------------------------------------

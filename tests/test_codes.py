@@ -216,3 +216,36 @@ def test_truncated_raw_file_fails(bits_raw, tmp_path):
 def test_missing_raw_file_fails(tmp_path):
     with pytest.raises(OSError):
         read(tmp_path / "absent.raw")
+
+
+# ----------------------------------------------------------------------------
+# Transition levels
+# ----------------------------------------------------------------------------
+
+def test_transition_levels_of_ideal_ramp():
+    inputs, ideal = ramp()
+    levels = codes.transition_levels(ideal, inputs)
+    assert len(levels) == 15
+    for k, level in enumerate(levels, start=1):
+        assert level == pytest.approx(0.3 + k * LSB, abs=0.051 * LSB)
+
+
+def test_transition_levels_late_code_and_missing_code():
+    inputs, ideal = ramp()
+    shifted = ideal.copy()
+    late = np.flatnonzero(ideal == 7)[:3]
+    shifted[late] = 6
+    shifted[shifted == 12] = 11
+    levels = codes.transition_levels(shifted, inputs)
+    assert levels[6] == pytest.approx(0.3 + 7 * LSB + 0.3 * LSB, abs=0.051 * LSB)
+    assert levels[11] == pytest.approx(0.3 + 13 * LSB, abs=0.051 * LSB)
+    assert levels[12] == pytest.approx(0.3 + 13 * LSB, abs=0.051 * LSB)
+    missing = ideal.copy()
+    missing[missing >= 14] = 13
+    assert codes.transition_levels(missing, inputs)[13:] == [None, None]
+
+
+def test_transition_levels_falling_inputs_fail():
+    inputs, ideal = ramp()
+    with pytest.raises(codes.CodeError):
+        codes.transition_levels(ideal, inputs[::-1])
