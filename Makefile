@@ -5,11 +5,14 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 JOBS    ?= $(shell nproc)
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 ENCODER := build/rtl/lovaq_encoder.vvp
+SLICE   := build/gds/lovaq_comparator.gds
+PICTURE := doc/lovaq_comparator_layout.png
 
-.PHONY: all rtl test check ramp pending clean
+.PHONY: all rtl gds rules plot test check ramp pending clean
 
 all: rtl
 
@@ -22,6 +25,23 @@ rtl: $(ENCODER)
 $(ENCODER): rtl/lovaq_encoder.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $<
+
+# ----------------------------------------------------------------------------
+# Slice layout
+# ----------------------------------------------------------------------------
+
+gds: $(SLICE)
+
+$(SLICE): layout/lovaq_comparator.py layout/kit.py spice/lovaq_comparator.spice
+	mkdir -p $(dir $@)
+	$(LAYOUT_PYTHON) layout/lovaq_comparator.py $@
+
+# Own check of LU.b and the wide-metal spacing rules
+rules: $(SLICE)
+	$(LAYOUT_PYTHON) layout/rules.py $(SLICE)
+
+plot: $(SLICE)
+	$(LAYOUT_PYTHON) layout/plot_layout.py $(SLICE) $(PICTURE)
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -16,7 +16,7 @@ sys.path.insert(0, HERE)
 
 import kit  # noqa: E402
 
-PIXELS_PER_UM = 24
+PIXELS_PER_UM = 16
 
 # Layers shown, bottom first
 SHOWN = ["NWell.drawing", "pSD.drawing", "Activ.drawing", "GatPoly.drawing", "Cont.drawing",
