@@ -311,21 +311,21 @@ class Device:
         return self.to_global(self.centre(terminal), 0.0)[0]
 
 
-def place_pair_common_centroid(drawing, name_a, name_b, nets_a, nets_b, x, base, fingers,
-                               dummy_net, gates_up=True):
+def place_pair_common_centroid(drawing, nets_a, nets_b, x, base, dummy_net, gates_up=True):
     """ABBA finger array of a matched pair with one shorted dummy at each end.
 
-    The pair shares its source. Fingers run A B B A for each two fingers a side,
-    so fingers must be even. The dummies are separate diffusions of one finger
-    whose gate, source and drain are joined to dummy_net (a rail, never a clock).
-    Returns the drawn wires' reach: a dict of net to a list of (x, y) via points
-    on Metal2 lines over the array.
+    Each device keeps its netlist fingers (ng, even), and the pair shares its
+    source. The dummies are separate diffusions of one finger whose gate,
+    source and drain are joined to dummy_net (a rail, never a clock). Returns
+    net to the via points drawn: Metal2 lines over the array for source and
+    drains, Metal1 bars beyond the array for the gates and the dummies.
     """
-    if fingers % 2:
-        raise ValueError("a common-centroid pair needs an even number of fingers a side")
+    fingers = int(nets_a["ng"])
+    if fingers % 2 or nets_b["ng"] != nets_a["ng"]:
+        raise ValueError("a common-centroid pair needs the same even number of fingers a side")
     if nets_a["s"] != nets_b["s"] or nets_a["w"] != nets_b["w"] or nets_a["l"] != nets_b["l"]:
-        raise ValueError(f"{name_a} and {name_b} are not a matched pair with a common source")
-    finger_w = micron(nets_a["w"]) / int(nets_a["ng"])
+        raise ValueError("not a matched pair with a common source")
+    finger_w = micron(nets_a["w"]) / fingers
     total = 2 * fingers
     params = {"w": f"{finger_w * total:.3f}u", "l": nets_a["l"], "ng": str(total)}
     array = drawing.pcell(nets_a["type"], params)
@@ -353,6 +353,13 @@ def place_pair_common_centroid(drawing, name_a, name_b, nets_a, nets_b, x, base,
     drawing.top.insert(db.DCellInstArray(array.cell_index(), trans))
     for left in (x, array_x + array_width + spacing):
         drawing.top.insert(db.DCellInstArray(dummy.cell_index(), db.DTrans(0, not gates_up, left, base)))
+
+    if nets_a["type"] == "pmos":
+        right_end = array_x + array_width + spacing + dummy_width
+        drawing.rect("NWell.drawing", box(x - 0.31, base - y_flip * 0.31, right_end + 0.31,
+                                          base + y_flip * (finger_w + 0.31)))
+        drawing.rect("pSD.drawing", box(x - 0.18, base - y_flip * 0.3, right_end + 0.18,
+                                        base + y_flip * (finger_w + 0.3)))
 
     # finger order A B B A ..., drains between A and B strips alternate
     pattern = []
@@ -382,7 +389,8 @@ def place_pair_common_centroid(drawing, name_a, name_b, nets_a, nets_b, x, base,
     for net, points in reach.items():
         xs = [p[0] for p in points]
         y = points[0][1]
-        drawing.rect("Metal2.drawing", box(min(xs) - 0.2, y - TRACK_WIDTH / 2, max(xs) + 0.2, y + TRACK_WIDTH / 2))
+        grow = max(0.2, (MIN_TRACK - (max(xs) - min(xs))) / 2)
+        drawing.rect("Metal2.drawing", box(min(xs) - grow, y - TRACK_WIDTH / 2, max(xs) + grow, y + TRACK_WIDTH / 2))
 
     # gates of A contacted beyond the far edge, of B beyond the near edge
     for (left, right), owner in zip(poly, pattern):
