@@ -1,11 +1,10 @@
 # ============================================================================
 # lovaq_comparator.py : layout of the comparator slice
 # ============================================================================
-# Run as `$PYTHON_EXE layout/lovaq_comparator.py OUT.gds` or
-# `klayout -zz -r layout/lovaq_comparator.py -rd out=OUT.gds`.
+# $PYTHON_EXE layout/lovaq_comparator.py OUT.gds, or
+# klayout -zz -r layout/lovaq_comparator.py -rd out=OUT.gds
 
 import os
-import re
 import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -23,65 +22,60 @@ CELL = "lovaq_comparator"
 # ----------------------------------------------------------------------------
 
 SLICE_WIDTH = 30.0
-EDGE        = 0.3      # keep-out from the abutting sides, half a spacing and more
-RAIL        = 0.8      # Metal1 rail height
+RAIL        = 0.8      # Metal1 rail over its tie strip
 RAIL_GAP    = 0.85     # rail edge to the row's active edge
 INPUT_SPACE = 20.0     # free height for the preamplifiers
 TRACK_PITCH = 0.5
 TRACK_WIDTH = 0.22
-CHANNEL_GAP = 0.9      # tallest device edge to the first or last track
+TRACK_GAP   = 0.6      # between two tracks' pin spans on one line
 MIN_TRACK   = 0.7      # shortest Metal2 track, for M2.d (0.144 um2)
+CHANNEL_GAP = 0.9      # tallest device edge to the first or last track
+INN_INSET   = 1.8      # inn stops short of the sides, since each slice has its own tap
+VSS_STRAP   = (0.4, 1.2)
 
 # ----------------------------------------------------------------------------
-# Rule values used in construction (kit deck names)
+# Construction values (kit rule in brackets)
 # ----------------------------------------------------------------------------
 
-CONT       = 0.16
-CONT_SPACE = 0.18
-VIA        = 0.19
-VIA_END    = 0.05      # V1.c1 and Vn.c1 on two opposite sides
-LINE       = 0.21      # Metal1 line that holds a via
-M1_SPACE   = 0.18
-POLY_ENC   = 0.07
-PAD_LIFT   = 0.16      # poly pad above active (Gat.d 0.07, Cnt.e 0.14 for its contact)
-JUMPER     = (-0.45, -0.24)
+CONT     = 0.16
+VIA      = 0.19
+VIA_END  = 0.05        # Via1 and Via2 end enclosure (V1.c1, Vn.c1)
+LINE     = 0.21        # Metal1 that holds a Via1
+M1_SPACE = 0.18        # (M1.b)
+POLY_ENC = 0.07        # (Cnt.d)
+PAD_LIFT = 0.16        # gate pad above the active edge (Gat.d, Cnt.e)
+JUMPER   = (-0.45, -0.24)
 
 # ----------------------------------------------------------------------------
-# Devices of the back end
+# Placement of the back end
 # ----------------------------------------------------------------------------
-# x is the left edge of the active area, up names the strip ('d' or 's')
-# that is taken into the routing channel, and mirror swaps source and drain
-# sides. The right half is the mirror image of the left half about the
-# slice's centre line.
+# One line per mirrored pair: the first device is placed at x (left edge of
+# its active area) in the left half, its partner at the mirror image about
+# the slice's centre line. Orientation m90 swaps the source and drain sides.
+# up names the strip ('d' or 's') that goes into the routing channel; the
+# other strip goes to the rail or to a jumper on the rail side.
 
-BACK_END_LEFT = [
-    # name    type    w      l       ng  row   x      mirror  up
-    ("XMN28", "nmos", "0.3u", "0.13u", 1, "n1",  1.6,  False, ""),
-    ("XMN27", "nmos", "0.3u", "0.13u", 1, "n1",  3.0,  False, "d"),
-    ("XMN23", "nmos", "4u",   "0.2u",  1, "n1",  4.8,  False, "d"),
-    ("XMN21", "nmos", "2u",   "0.26u", 1, "n1",  6.3,  False, "d"),
-    ("XMN25", "nmos", "4u",   "0.2u",  1, "n1",  7.9,  True,  ""),
-    ("XMP25", "pmos", "0.5u", "0.13u", 1, "p1",  9.9,  False, "d"),
-    ("XMP23", "pmos", "0.5u", "0.13u", 1, "p1", 11.3,  False, "d"),
-    ("XMP21", "pmos", "2u",   "0.13u", 1, "p1", 12.7,  False, "d"),
-    ("XMN31", "nmos", "0.4u", "0.13u", 1, "n2",  1.6,  False, "d"),
-    ("XMN33", "nmos", "1.2u", "0.13u", 1, "n2",  3.0,  False, "d"),
-    ("XMN35", "nmos", "2u",   "0.13u", 1, "n2",  4.4,  True,  "d"),
-    ("XMN36", "nmos", "2u",   "0.13u", 1, "n2",  5.8,  True,  ""),
-    ("XMP27", "pmos", "0.6u", "0.13u", 1, "p2",  7.6,  False, "d"),
-    ("XMP29", "pmos", "1.8u", "0.13u", 1, "p2",  9.0,  False, "d"),
-    ("XMP31", "pmos", "1.5u", "0.13u", 1, "p2", 10.6,  False, "d"),
-    ("XMP32", "pmos", "1.5u", "0.13u", 1, "p2", 12.2,  True,  "d"),
+DEVICES = [
+    # name    partner  type    w       l        ng  row   x      orient  up
+    ("XMN28", "XMN30", "nmos", "0.3u", "0.13u", 1, "n1",  1.6,  "r0",   ""),
+    ("XMN27", "XMN29", "nmos", "0.3u", "0.13u", 1, "n1",  3.0,  "r0",   "d"),
+    ("XMN23", "XMN24", "nmos", "4u",   "0.2u",  1, "n1",  4.8,  "r0",   "d"),
+    ("XMN21", "XMN22", "nmos", "2u",   "0.26u", 1, "n1",  6.3,  "r0",   "d"),
+    ("XMN25", "XMN26", "nmos", "4u",   "0.2u",  1, "n1",  7.9,  "m90",  ""),
+    ("XMP25", "XMP26", "pmos", "0.5u", "0.13u", 1, "p1",  9.9,  "r0",   "d"),
+    ("XMP23", "XMP24", "pmos", "0.5u", "0.13u", 1, "p1", 11.3,  "r0",   "d"),
+    ("XMP21", "XMP22", "pmos", "2u",   "0.13u", 1, "p1", 12.7,  "r0",   "d"),
+    ("XMN31", "XMN32", "nmos", "0.4u", "0.13u", 1, "n2",  1.6,  "r0",   "d"),
+    ("XMN33", "XMN34", "nmos", "1.2u", "0.13u", 1, "n2",  3.0,  "r0",   "d"),
+    ("XMN35", "XMN37", "nmos", "2u",   "0.13u", 1, "n2",  4.4,  "m90",  "d"),
+    ("XMN36", "XMN38", "nmos", "2u",   "0.13u", 1, "n2",  5.8,  "m90",  ""),
+    ("XMP27", "XMP28", "pmos", "0.6u", "0.13u", 1, "p2",  7.6,  "r0",   "d"),
+    ("XMP29", "XMP30", "pmos", "1.8u", "0.13u", 1, "p2",  9.0,  "r0",   "d"),
+    ("XMP31", "XMP33", "pmos", "1.5u", "0.13u", 1, "p2", 10.6,  "r0",   "d"),
+    ("XMP32", "XMP34", "pmos", "1.5u", "0.13u", 1, "p2", 12.2,  "m90",  "d"),
 ]
 
-MIRROR_NAMES = {
-    "XMN28": "XMN30", "XMN27": "XMN29", "XMN23": "XMN24", "XMN21": "XMN22",
-    "XMN25": "XMN26", "XMP25": "XMP26", "XMP23": "XMP24", "XMP21": "XMP22",
-    "XMN31": "XMN32", "XMN33": "XMN34", "XMN35": "XMN37", "XMN36": "XMN38",
-    "XMP27": "XMP28", "XMP29": "XMP30", "XMP31": "XMP33", "XMP32": "XMP34",
-}
-
-# Rows from bottom to top: the channel side is the side the gates face
+# Rows from bottom to top, each with the side its gates face
 ROWS = {
     "n1": {"type": "nmos", "rail": "vss", "gates_up": True},
     "p1": {"type": "pmos", "rail": "vdd", "gates_up": False},
@@ -89,27 +83,30 @@ ROWS = {
     "n2": {"type": "nmos", "rail": "vss", "gates_up": False},
 }
 
-# Nets joined on Metal1 on the rail side of a row
+# Series nodes joined on Metal1 on the rail side of a row
 JUMPERS = {"n1": ["xn", "xp", "ep", "en"], "n2": ["nq", "nqb"]}
 
-# Nets that leave channel 1 on Metal3 downwards for the preamplifiers
+# Nets that leave channel 1 downwards on Metal3 for the preamplifiers
 INPUT_STUBS = ["fp1", "rp1", "rp", "rn", "rn1", "fn1"]
 
-# Nets carried on Metal3 from channel 1 to channel 2, with their columns
+# Nets carried on Metal3 from channel 1 to channel 2, at these columns
 CROSSINGS = {"outn": 14.0, "outp": 16.0}
 
-# Full-width lines of channel 1 that abut from slice to slice
+# Full-width Metal2 lines of channel 1 that abut from slice to slice
 THROUGH_LINES = ["clk", "clkb"]
 
-VSS_STRAP = (0.4, 1.2)
-
-
-def um(value):
-    return int(round(value * 1000))
+METALS = {1: "Metal1", 2: "Metal2", 3: "Metal3"}
+CUTS = {1: "Via1", 2: "Via2"}
 
 
 def box(x0, y0, x1, y1):
-    return db.Box(um(min(x0, x1)), um(min(y0, y1)), um(max(x0, x1)), um(max(y0, y1)))
+    return db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
+
+
+def micron(text):
+    if not text.endswith("u"):
+        raise ValueError(f"size {text} is not in um")
+    return float(text[:-1])
 
 
 # ----------------------------------------------------------------------------
@@ -117,31 +114,24 @@ def box(x0, y0, x1, y1):
 # ----------------------------------------------------------------------------
 
 def read_netlist(path=NETLIST):
-    """Instance name to (d, g, s, b, type, w, l, ng) from the slice's subcircuit."""
+    """Instance name to terminals, type and sizes, from the slice's subcircuit."""
     devices = {}
+    kinds = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
     with open(path) as handle:
         for line in handle:
             fields = line.split()
             if not fields or not fields[0].upper().startswith("XM"):
                 continue
             params = dict(field.split("=") for field in fields[6:] if "=" in field)
-            kind = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}[fields[5]]
             devices[fields[0]] = {
                 "d": fields[1], "g": fields[2], "s": fields[3], "b": fields[4],
-                "type": kind, "w": params["w"], "l": params["l"], "ng": params.get("ng", "1"),
+                "type": kinds[fields[5]], "w": params["w"], "l": params["l"], "ng": params.get("ng", "1"),
             }
     return devices
 
 
-def micron(text):
-    match = re.fullmatch(r"([0-9.]+)u", text)
-    if not match:
-        raise ValueError(f"size {text} is not in um")
-    return float(match.group(1))
-
-
 # ----------------------------------------------------------------------------
-# Drawing context
+# Drawing context and routing helpers
 # ----------------------------------------------------------------------------
 
 class Drawing:
@@ -153,13 +143,17 @@ class Drawing:
         self.layout.technology_name = "sg13g2"
         self.top = self.layout.create_cell(CELL)
         self.pcells = {}
+        self.wiring = {}
 
     def layer(self, name):
         number, datatype = self.layers[name]
         return self.layout.layer(number, datatype)
 
-    def rect(self, name, shape):
+    def rect(self, name, shape, net=None):
         self.top.shapes(self.layer(name)).insert(shape)
+        if net and name.startswith("Metal"):
+            self.wiring.setdefault((name, net), db.Region()).insert(
+                shape.to_itype(self.layout.dbu))
 
     def pcell(self, kind, params):
         key = (kind, tuple(sorted(params.items())))
@@ -170,106 +164,102 @@ class Drawing:
             self.pcells[key] = cell
         return self.pcells[key]
 
+    def wire(self, net, metal, points, width):
+        """Manhattan wire on Metal1, 2 or 3 through points (um)."""
+        half = width / 2
+        for (x0, y0), (x1, y1) in zip(points, points[1:]):
+            if x0 != x1 and y0 != y1:
+                raise ValueError(f"{net}: wire segment on Metal{metal} is not Manhattan")
+            self.rect(f"{METALS[metal]}.drawing", box(x0 - half, y0 - half, x1 + half, y1 + half), net)
+
+    def via(self, net, x, y, low, high, pad=0.0):
+        """Via stack between Metal<low> and Metal<high> at (x, y), with square pads if pad is given."""
+        half = VIA / 2
+        for level in range(low, high):
+            self.rect(f"{CUTS[level]}.drawing", box(x - half, y - half, x + half, y + half))
+        if pad:
+            for level in range(low, high + 1):
+                self.rect(f"{METALS[level]}.drawing", box(x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2), net)
+
     def label(self, metal, text, shape):
         """Pin shape and label on the pin purpose (Magic's port) and the text purpose (kit LVS)."""
         self.rect(f"{metal}.pin", shape)
         centre = shape.center()
         for purpose in ("pin", "text"):
-            self.top.shapes(self.layer(f"{metal}.{purpose}")).insert(
-                db.Text(text, db.Trans(centre.x, centre.y)))
+            self.top.shapes(self.layer(f"{metal}.{purpose}")).insert(db.DText(text, centre.x, centre.y))
 
-    # ------------------------------------------------------------------------
-    # Routing helpers
-    # ------------------------------------------------------------------------
-
-    def path(self, metal, points, width):
-        """Manhattan wire through points (um) on one metal."""
-        for (x0, y0), (x1, y1) in zip(points, points[1:]):
-            if x0 != x1 and y0 != y1:
-                raise ValueError(f"wire segment on {metal} is not Manhattan")
-            half = width / 2
-            self.rect(f"{metal}.drawing", box(x0 - half, y0 - half, x1 + half, y1 + half))
-
-    def via(self, x, y, low, high, pad=0.0):
-        """Via stack from metal index low to high (1 to 3) centred at (x, y)."""
-        names = {1: "Metal1", 2: "Metal2", 3: "Metal3"}
-        cuts = {1: "Via1", 2: "Via2"}
-        half = VIA / 2
-        for level in range(low, high):
-            self.rect(f"{cuts[level]}.drawing", box(x - half, y - half, x + half, y + half))
-        if pad:
-            for level in range(low, high + 1):
-                self.rect(f"{names[level]}.drawing", box(x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2))
+    def shorts(self):
+        """Pairs of nets whose own wiring touches on one metal."""
+        found = []
+        keys = sorted(self.wiring)
+        for index, (metal, net) in enumerate(keys):
+            for other_metal, other in keys[index + 1:]:
+                if other_metal == metal and not self.wiring[(metal, net)].interacting(
+                        self.wiring[(metal, other)]).is_empty():
+                    found.append((metal, net, other))
+        return found
 
 
 # ----------------------------------------------------------------------------
-# Devices
+# Single-finger devices
 # ----------------------------------------------------------------------------
 
 class Device:
-    """One ng=1 transistor with its gate contact and terminal wires drawn in its own frame."""
+    """A PCell transistor whose gate contact and terminal wires are drawn in its own frame.
 
-    def __init__(self, drawing, name, nets, x, mirror, up):
+    Local x runs across the device from its source strip, local y away from
+    the row's rail, with the active area from 0 to w.
+    """
+
+    def __init__(self, drawing, name, nets, x, orient, up, row):
+        if nets["ng"] != "1":
+            raise ValueError(f"{name}: only single-finger devices are placed by Device")
         self.drawing = drawing
         self.name = name
         self.nets = nets
-        self.kind = nets["type"]
         self.w = micron(nets["w"])
         self.x = x
-        self.mirror = mirror
+        self.orient = orient
         self.up = up
-        if nets["ng"] != "1":
-            raise ValueError(f"{name}: Device draws single-finger transistors only")
-        self.cell = drawing.pcell(self.kind, {"w": nets["w"], "l": nets["l"], "ng": "1"})
-        self._read_frame()
-
-    def _read_frame(self):
-        dbu = self.drawing.layout.dbu
-        strips = set()
-        for shape in self.cell.shapes(self.drawing.layer("Metal1.drawing")).each():
-            b = shape.bbox()
-            strips.add((b.left * dbu, b.right * dbu))
-        strips = sorted(strips)
-        poly = [s.bbox() for s in self.cell.shapes(self.drawing.layer("GatPoly.drawing")).each()]
-        active = self.cell.bbox_per_layer(self.drawing.layer("Activ.drawing"))
-        self.active_width = active.width() * dbu
-        self.finger = (poly[0].left * dbu, poly[0].right * dbu)
+        self.row = row
+        self.cell = drawing.pcell(nets["type"], {"w": nets["w"], "l": nets["l"], "ng": "1"})
+        dbu = drawing.layout.dbu
+        strips = sorted({(s.bbox().left * dbu, s.bbox().right * dbu)
+                         for s in self.cell.shapes(drawing.layer("Metal1.drawing")).each()})
+        poly = next(iter(self.cell.shapes(drawing.layer("GatPoly.drawing")).each())).bbox()
+        self.active_width = self.cell.bbox_per_layer(drawing.layer("Activ.drawing")).width() * dbu
+        self.finger = (poly.left * dbu, poly.right * dbu)
         self.strip = {"s": strips[0], "d": strips[-1]}
+        self.gate_end = self.w + PAD_LIFT + POLY_ENC - VIA_END
+        self.frame(0.0, ROWS[row]["gates_up"])
 
-    def place(self, base, gates_up):
+    def frame(self, base, gates_up):
         """Puts the active edge that faces the rail at y = base."""
-        self.base = base
-        self.gates_up = gates_up
-        rotation, mirror_x = (0, False)
-        dx = self.x
-        if self.mirror:
-            dx = self.x + self.active_width
-        if self.mirror and gates_up:
-            rotation, mirror_x = 2, True
-        elif self.mirror and not gates_up:
-            rotation, mirror_x = 2, False
-        elif not gates_up:
-            rotation, mirror_x = 0, True
-        self.trans = db.DTrans(rotation, mirror_x, dx, base)
-        self.drawing.top.insert(db.DCellInstArray(self.cell.cell_index(), self.trans))
+        mirrored = self.orient == "m90"
+        rotation = 2 if mirrored else 0
+        flip = mirrored == gates_up
+        dx = self.x + self.active_width if mirrored else self.x
+        self.trans = db.DTrans(rotation, flip, dx, base)
 
-    # frame helpers: local x across the device, local y away from the rail
+    def place(self, base):
+        self.frame(base, ROWS[self.row]["gates_up"])
+        self.drawing.top.insert(db.DCellInstArray(self.cell.cell_index(), self.trans))
 
     def to_global(self, x, y):
         point = self.trans * db.DPoint(x, y)
         return point.x, point.y
 
-    def local_rect(self, name, x0, y0, x1, y1):
-        p0 = self.to_global(x0, y0)
-        p1 = self.to_global(x1, y1)
-        self.drawing.rect(name, box(p0[0], p0[1], p1[0], p1[1]))
+    def local_rect(self, name, x0, y0, x1, y1, net=None):
+        a = self.to_global(x0, y0)
+        b = self.to_global(x1, y1)
+        self.drawing.rect(name, box(a[0], a[1], b[0], b[1]), net)
 
     def centre(self, terminal):
         left, right = self.strip[terminal]
         return (left + right) / 2
 
     def gate_column(self):
-        """Local x range of the gate's Metal1, beside the strip that leaves upwards."""
+        """Local x range of the gate's Metal1, beside the strip that goes up."""
         if self.up == "s":
             left = self.centre("s") + LINE / 2 + M1_SPACE
             return left, left + LINE
@@ -285,31 +275,32 @@ class Device:
         pad0 = min(middle - CONT / 2 - POLY_ENC - 0.005, self.finger[0])
         pad1 = max(middle + CONT / 2 + POLY_ENC + 0.005, self.finger[1])
         self.local_rect("GatPoly.drawing", pad0, w + PAD_LIFT, pad1, w + PAD_LIFT + CONT + 2 * POLY_ENC)
-        self.gate_end = w + PAD_LIFT + POLY_ENC - VIA_END
 
     def pins(self):
-        """Channel pins: (net, x0, x1, y where the wire starts), in slice coordinates."""
-        result = []
-        g0, g1 = self.gate_column()
-        result.append((self.nets["g"], g0, g1, self.gate_end))
+        """Channel pins as (net, x0, x1, y where the Metal1 drop starts), in slice coordinates."""
+        local = [(self.nets["g"], *self.gate_column(), self.gate_end)]
         if self.up:
             middle = self.centre(self.up)
-            result.append((self.nets[self.up], middle - LINE / 2, middle + LINE / 2, self.w - 0.3))
+            local.append((self.nets[self.up], middle - LINE / 2, middle + LINE / 2, self.w - 0.3))
         pins = []
-        for net, x0, x1, y in result:
+        for net, x0, x1, y in local:
             a = self.to_global(x0, y)
             b = self.to_global(x1, y)
             pins.append((net, min(a[0], b[0]), max(a[0], b[0]), a[1]))
         return pins
 
     def rail_side(self, terminal, depth):
-        """Strip continued on Metal1 from the active area to local y = depth (negative)."""
+        """Strip continued on Metal1 past the rail-side edge, to local y = depth."""
         left, right = self.strip[terminal]
-        self.local_rect("Metal1.drawing", left, depth, right, 0.3)
+        self.local_rect("Metal1.drawing", left, depth, right, 0.3, self.nets[terminal])
 
     def rail_x(self, terminal):
         return self.to_global(self.centre(terminal), 0.0)[0]
 
+
+# ----------------------------------------------------------------------------
+# Common-centroid pair
+# ----------------------------------------------------------------------------
 
 def place_pair_common_centroid(drawing, nets_a, nets_b, x, base, dummy_net, gates_up=True):
     """ABBA finger array of a matched pair with one shorted dummy at each end.
@@ -325,111 +316,97 @@ def place_pair_common_centroid(drawing, nets_a, nets_b, x, base, dummy_net, gate
         raise ValueError("a common-centroid pair needs the same even number of fingers a side")
     if nets_a["s"] != nets_b["s"] or nets_a["w"] != nets_b["w"] or nets_a["l"] != nets_b["l"]:
         raise ValueError("not a matched pair with a common source")
-    finger_w = micron(nets_a["w"]) / fingers
-    total = 2 * fingers
-    params = {"w": f"{finger_w * total:.3f}u", "l": nets_a["l"], "ng": str(total)}
-    array = drawing.pcell(nets_a["type"], params)
-    dummy_params = {"w": f"{finger_w:.3f}u", "l": nets_a["l"], "ng": "1"}
-    dummy = drawing.pcell(nets_a["type"], dummy_params)
+    w = micron(nets_a["w"]) / fingers
+    array = drawing.pcell(nets_a["type"], {"w": f"{w * 2 * fingers:.3f}u", "l": nets_a["l"],
+                                           "ng": str(2 * fingers)})
+    dummy = drawing.pcell(nets_a["type"], {"w": f"{w:.3f}u", "l": nets_a["l"], "ng": "1"})
     dbu = drawing.layout.dbu
 
     def strips_of(cell):
-        found = set()
-        for shape in cell.shapes(drawing.layer("Metal1.drawing")).each():
-            b = shape.bbox()
-            found.add((b.left * dbu, b.right * dbu))
-        return sorted(found)
+        return sorted({(s.bbox().left * dbu, s.bbox().right * dbu)
+                       for s in cell.shapes(drawing.layer("Metal1.drawing")).each()})
 
     def poly_of(cell):
         return sorted((s.bbox().left * dbu, s.bbox().right * dbu)
                       for s in cell.shapes(drawing.layer("GatPoly.drawing")).each())
 
+    # array between the two dummies
     spacing = 0.6
     dummy_width = dummy.bbox_per_layer(drawing.layer("Activ.drawing")).width() * dbu
-    array_x = x + dummy_width + spacing
     array_width = array.bbox_per_layer(drawing.layer("Activ.drawing")).width() * dbu
-    y_flip = 1 if gates_up else -1
-    trans = db.DTrans(0, not gates_up, array_x, base)
-    drawing.top.insert(db.DCellInstArray(array.cell_index(), trans))
-    for left in (x, array_x + array_width + spacing):
+    array_x = x + dummy_width + spacing
+    dummy_xs = (x, array_x + array_width + spacing)
+    away = 1 if gates_up else -1
+    drawing.top.insert(db.DCellInstArray(array.cell_index(), db.DTrans(0, not gates_up, array_x, base)))
+    for left in dummy_xs:
         drawing.top.insert(db.DCellInstArray(dummy.cell_index(), db.DTrans(0, not gates_up, left, base)))
-
     if nets_a["type"] == "pmos":
-        right_end = array_x + array_width + spacing + dummy_width
-        drawing.rect("NWell.drawing", box(x - 0.31, base - y_flip * 0.31, right_end + 0.31,
-                                          base + y_flip * (finger_w + 0.31)))
-        drawing.rect("pSD.drawing", box(x - 0.18, base - y_flip * 0.3, right_end + 0.18,
-                                        base + y_flip * (finger_w + 0.3)))
+        right_end = dummy_xs[1] + dummy_width
+        drawing.rect("NWell.drawing", box(x - 0.31, base - away * 0.31, right_end + 0.31, base + away * (w + 0.31)))
+        drawing.rect("pSD.drawing", box(x - 0.18, base - away * 0.3, right_end + 0.18, base + away * (w + 0.3)))
 
-    # finger order A B B A ..., drains between A and B strips alternate
-    pattern = []
-    for index in range(fingers // 2):
-        pattern += ["a", "b", "b", "a"]
+    # A B B A fingers: a strip between unlike fingers is the common source
+    pattern = ["a", "b", "b", "a"] * (fingers // 2)
     strips = strips_of(array)
-    poly = poly_of(array)
-    strip_net = []
+    strip_nets = []
     for index in range(len(strips)):
         left = pattern[index - 1] if index > 0 else None
         right = pattern[index] if index < len(pattern) else None
-        if left == right or left is None or right is None:
-            side = left or right
-            strip_net.append(nets_a["d"] if side == "a" else nets_b["d"])
+        if left and right and left != right:
+            strip_nets.append(nets_a["s"])
         else:
-            strip_net.append(nets_a["s"])
-    # strips between unlike fingers carry the source, the rest a drain
-    w = micron(params["w"]) / total
+            strip_nets.append(nets_a["d"] if (left or right) == "a" else nets_b["d"])
+
+    # source and drains on Metal2 lines across the array
     reach = {}
-    lines = {nets_a["s"]: 0.25 * w, nets_a["d"]: 0.5 * w, nets_b["d"]: 0.75 * w}
-    for (left, right), net in zip(strips, strip_net):
+    heights = {nets_a["s"]: 0.25 * w, nets_a["d"]: 0.5 * w, nets_b["d"]: 0.75 * w}
+    for (left, right), net in zip(strips, strip_nets):
         middle = array_x + (left + right) / 2
-        y = base + y_flip * lines[net]
-        drawing.rect("Metal1.drawing", box(middle - LINE / 2, y - 0.145, middle + LINE / 2, y + 0.145))
-        drawing.via(middle, y, 1, 2)
+        y = base + away * heights[net]
+        drawing.rect("Metal1.drawing", box(middle - LINE / 2, y - 0.145, middle + LINE / 2, y + 0.145), net)
+        drawing.via(net, middle, y, 1, 2)
         reach.setdefault(net, []).append((middle, y))
     for net, points in reach.items():
         xs = [p[0] for p in points]
-        y = points[0][1]
         grow = max(0.2, (MIN_TRACK - (max(xs) - min(xs))) / 2)
-        drawing.rect("Metal2.drawing", box(min(xs) - grow, y - TRACK_WIDTH / 2, max(xs) + grow, y + TRACK_WIDTH / 2))
+        drawing.wire(net, 2, [(min(xs) - grow + TRACK_WIDTH / 2, points[0][1]),
+                              (max(xs) + grow - TRACK_WIDTH / 2, points[0][1])], TRACK_WIDTH)
 
     # gates of A contacted beyond the far edge, of B beyond the near edge
-    for (left, right), owner in zip(poly, pattern):
+    for (left, right), owner in zip(poly_of(array), pattern):
         middle = array_x + (left + right) / 2
-        edge = base + y_flip * (w + PAD_LIFT) if owner == "a" else base - y_flip * PAD_LIFT
-        step = y_flip if owner == "a" else -y_flip
+        net = nets_a["g"] if owner == "a" else nets_b["g"]
+        step = away if owner == "a" else -away
+        edge = base + away * (w + PAD_LIFT) if owner == "a" else base - away * PAD_LIFT
         c0 = edge + step * POLY_ENC
         c1 = c0 + step * CONT
-        drawing.rect("GatPoly.drawing", box(middle - CONT / 2 - POLY_ENC, edge,
-                                            middle + CONT / 2 + POLY_ENC, c1 + step * POLY_ENC))
-        drawing.rect("GatPoly.drawing", box(array_x + left, base + (0 if owner == "b" else y_flip * w),
+        drawing.rect("GatPoly.drawing", box(middle - CONT / 2 - POLY_ENC, edge, middle + CONT / 2 + POLY_ENC,
+                                            c1 + step * POLY_ENC))
+        drawing.rect("GatPoly.drawing", box(array_x + left, base + (away * w if owner == "a" else 0.0),
                                             array_x + right, edge))
         drawing.rect("Cont.drawing", box(middle - CONT / 2, c0, middle + CONT / 2, c1))
-        drawing.rect("Metal1.drawing", box(middle - 0.13, c0 - step * VIA_END,
-                                           middle + 0.13, c1 + step * VIA_END))
-        net = nets_a["g"] if owner == "a" else nets_b["g"]
+        drawing.rect("Metal1.drawing", box(middle - 0.13, c0 - step * VIA_END, middle + 0.13, c1 + step * VIA_END), net)
         reach.setdefault(net, []).append((middle, (c0 + c1) / 2))
-    for owner, net in (("a", nets_a["g"]), ("b", nets_b["g"])):
-        points = reach[net]
-        xs = [p[0] for p in points]
-        y = points[0][1]
-        drawing.rect("Metal1.drawing", box(min(xs) - 0.13, y - 0.13, max(xs) + 0.13, y + 0.13))
+    for net in (nets_a["g"], nets_b["g"]):
+        xs = [p[0] for p in reach[net]]
+        drawing.wire(net, 1, [(min(xs), reach[net][0][1]), (max(xs), reach[net][0][1])], 0.26)
 
     # dummies: gate, source and drain on one Metal1 plate beyond the far edge
+    far = base + away * (w + PAD_LIFT)
+    gate = poly_of(dummy)[0]
     dummy_strips = strips_of(dummy)
-    for left in (x, array_x + array_width + spacing):
-        far = base + y_flip * (w + PAD_LIFT)
-        plate0 = base + y_flip * (w - 0.3)
+    for left in dummy_xs:
         for s0, s1 in dummy_strips:
-            drawing.rect("Metal1.drawing", box(left + s0, plate0, left + s1, far + y_flip * 0.44))
-        drawing.rect("Metal1.drawing", box(left + dummy_strips[0][0], far + y_flip * 0.02,
-                                           left + dummy_strips[-1][1], far + y_flip * 0.44))
-        gate = poly_of(dummy)[0]
+            drawing.rect("Metal1.drawing", box(left + s0, base + away * (w - 0.3), left + s1, far + away * 0.44),
+                         dummy_net)
+        drawing.rect("Metal1.drawing", box(left + dummy_strips[0][0], far + away * 0.02,
+                                           left + dummy_strips[-1][1], far + away * 0.44), dummy_net)
         middle = left + (gate[0] + gate[1]) / 2
-        drawing.rect("GatPoly.drawing", box(middle - 0.15, far, middle + 0.15, far + y_flip * 0.3))
-        drawing.rect("GatPoly.drawing", box(left + gate[0], base + y_flip * w, left + gate[1], far))
-        drawing.rect("Cont.drawing", box(middle - CONT / 2, far + y_flip * POLY_ENC,
-                                         middle + CONT / 2, far + y_flip * (POLY_ENC + CONT)))
-        reach.setdefault(dummy_net, []).append((middle, far + y_flip * 0.23))
+        drawing.rect("GatPoly.drawing", box(middle - 0.15, far, middle + 0.15, far + away * 0.3))
+        drawing.rect("GatPoly.drawing", box(left + gate[0], base + away * w, left + gate[1], far))
+        drawing.rect("Cont.drawing", box(middle - CONT / 2, far + away * POLY_ENC,
+                                         middle + CONT / 2, far + away * (POLY_ENC + CONT)))
+        reach.setdefault(dummy_net, []).append((middle, far + away * 0.23))
     return reach
 
 
@@ -440,9 +417,9 @@ def place_pair_common_centroid(drawing, nets_a, nets_b, x, base, dummy_net, gate
 def assign_tracks(pins, landings, through):
     """Left-edge track assignment with vertical constraints.
 
-    pins: (net, x0, x1, y, side) with side 'low' or 'high'; landings: net to
-    Metal3 columns; through: nets drawn across the whole slice. Returns net
-    to track index, counted from the low side.
+    pins are (net, x0, x1, y, side) with side 'low' or 'high', landings map a
+    net to its Metal3 columns, and through nets span the slice. Returns the
+    track index of each net, counted from the low side, and its span.
     """
     spans = {}
     for net, x0, x1, _, _ in pins:
@@ -451,7 +428,7 @@ def assign_tracks(pins, landings, through):
     for net, columns in landings.items():
         for column in columns:
             lo, hi = spans.get(net, (column, column))
-            spans[net] = (min(lo, column - 0.11), max(hi, column + 0.11))
+            spans[net] = (min(lo, column - TRACK_WIDTH / 2), max(hi, column + TRACK_WIDTH / 2))
     for net, (lo, hi) in spans.items():
         if hi - lo < MIN_TRACK:
             middle = (lo + hi) / 2
@@ -459,11 +436,10 @@ def assign_tracks(pins, landings, through):
     for net in through:
         spans[net] = (0.0, SLICE_WIDTH)
 
+    # a drop from below must end under a drop from above in the same column
     below = {net: set() for net in spans}
-    lows = [p for p in pins if p[4] == "low"]
-    highs = [p for p in pins if p[4] == "high"]
-    for low in lows:
-        for high in highs:
+    for low in (p for p in pins if p[4] == "low"):
+        for high in (p for p in pins if p[4] == "high"):
             if low[0] != high[0] and low[1] < high[2] + M1_SPACE and high[1] < low[2] + M1_SPACE:
                 below[high[0]].add(low[0])
 
@@ -473,39 +449,42 @@ def assign_tracks(pins, landings, through):
         ready = sorted((spans[net][0], net) for net in spans
                        if net not in tracks and below[net] <= set(tracks))
         if not ready:
-            left = sorted(set(spans) - set(tracks))
-            raise RuntimeError(f"cyclic vertical constraints among {left}")
+            raise RuntimeError(f"cyclic vertical constraints among {sorted(set(spans) - set(tracks))}")
         end = None
         for start, net in ready:
-            if end is None or start > end + 0.6:
+            if end is None or start > end + TRACK_GAP:
                 tracks[net] = index
                 end = spans[net][1]
         index += 1
     return tracks, spans
 
 
-def draw_channel(drawing, pins, landings, through, y0, tracks, spans):
-    """Metal2 tracks from y0 upwards, Metal1 drops from the pins, Via1 and Via2 at the ends."""
-    for net, index in tracks.items():
-        y = y0 + index * TRACK_PITCH
-        lo, hi = spans[net]
-        if net in through:
-            lo, hi = 0.0, SLICE_WIDTH
-        else:
-            lo, hi = lo - 0.06, hi + 0.06
-        drawing.rect("Metal2.drawing", box(lo, y - TRACK_WIDTH / 2, hi, y + TRACK_WIDTH / 2))
-    for net, x0, x1, y, side in pins:
-        track = y0 + tracks[net] * TRACK_PITCH
-        end = track + VIA / 2 + VIA_END if side == "low" else track - VIA / 2 - VIA_END
-        drawing.rect("Metal1.drawing", box(x0, y, x1, end))
-        drawing.via((x0 + x1) / 2, track, 1, 2)
-    for net, columns in landings.items():
-        for column in columns:
-            drawing.via(column, y0 + tracks[net] * TRACK_PITCH, 2, 3)
+class Channel:
+    """Metal2 tracks between two rows, reached by Metal1 drops and Metal3 columns."""
 
+    def __init__(self, pins, landings, through=()):
+        self.landings = landings
+        self.through = list(through)
+        self.tracks, self.spans = assign_tracks(pins, landings, self.through)
+        self.height = max(self.tracks.values()) * TRACK_PITCH
+        self.y0 = None
 
-def track_y(y0, tracks, net):
-    return y0 + tracks[net] * TRACK_PITCH
+    def y(self, net):
+        return self.y0 + self.tracks[net] * TRACK_PITCH
+
+    def draw(self, drawing, pins):
+        for net in self.tracks:
+            lo, hi = (0.0, SLICE_WIDTH) if net in self.through else (self.spans[net][0] - 0.06,
+                                                                       self.spans[net][1] + 0.06)
+            drawing.rect("Metal2.drawing", box(lo, self.y(net) - TRACK_WIDTH / 2, hi, self.y(net) + TRACK_WIDTH / 2),
+                         net)
+        for net, x0, x1, y, side in pins:
+            reach = VIA / 2 + VIA_END if side == "low" else -VIA / 2 - VIA_END
+            drawing.rect("Metal1.drawing", box(x0, y, x1, self.y(net) + reach), net)
+            drawing.via(net, (x0 + x1) / 2, self.y(net), 1, 2)
+        for net, columns in self.landings.items():
+            for column in columns:
+                drawing.via(net, column, self.y(net), 2, 3)
 
 
 # ----------------------------------------------------------------------------
@@ -517,8 +496,9 @@ def draw_rail(drawing, y0, net, well):
     # The tie's active area stops short of the sides, so that the implant
     # (ptap) or the well (ntap) encloses it in a lone slice too.
     y1 = y0 + RAIL
-    drawing.rect("Metal1.drawing", box(0.0, y0, SLICE_WIDTH, y1))
     middle = (y0 + y1) / 2
+    rail = box(0.0, y0, SLICE_WIDTH, y1)
+    drawing.rect("Metal1.drawing", rail, net)
     inset = 0.3 if well else 0.15
     drawing.rect("Activ.drawing", box(inset, middle - 0.2, SLICE_WIDTH - inset, middle + 0.2))
     if not well:
@@ -529,174 +509,144 @@ def draw_rail(drawing, y0, net, well):
     for index in range(count):
         x = start + index * pitch
         drawing.rect("Cont.drawing", box(x - CONT / 2, middle - CONT / 2, x + CONT / 2, middle + CONT / 2))
-    return box(0.0, y0, SLICE_WIDTH, y1)
+    return rail
 
 
 # ----------------------------------------------------------------------------
 # Slice
 # ----------------------------------------------------------------------------
 
-def device_table():
-    """The placement table, left half as written and right half mirrored (x of None)."""
-    table = []
-    for name, kind, w, l, ng, row, x, mirror, up in BACK_END_LEFT:
-        table.append((name, kind, w, l, ng, row, x, mirror, up))
-        table.append((MIRROR_NAMES[name], kind, w, l, ng, row, None, not mirror, up))
-    return table
+def make_devices(drawing, netlist):
+    """Both halves of the placement table, checked against the netlist."""
+    devices = {}
+    for name, partner, kind, w, l, ng, row, x, orient, up in DEVICES:
+        if ROWS[row]["type"] != kind:
+            raise ValueError(f"{name} is a {kind}, not a device of row {row}")
+        for instance in (name, partner):
+            nets = netlist[instance]
+            if (nets["type"], nets["w"], nets["l"], nets["ng"]) != (kind, w, l, str(ng)):
+                raise ValueError(f"{instance} differs from the netlist: {nets}")
+        first = Device(drawing, name, netlist[name], x, orient, up, row)
+        mirror_x = SLICE_WIDTH - x - first.active_width
+        second = Device(drawing, partner, netlist[partner], mirror_x, "r0" if orient == "m90" else "m90", up, row)
+        devices[name] = first
+        devices[partner] = second
+    return devices
+
+
+def channel_pins(rows, low_row, high_row):
+    return [(net, x0, x1, y, side)
+            for row, side in ((low_row, "low"), (high_row, "high"))
+            for device in rows[row]
+            for net, x0, x1, y in device.pins()]
+
+
+def stub_columns(pins, taken):
+    """A Metal3 column for each input net, over one of its pins and clear of the other columns."""
+    columns = {}
+    for net in INPUT_STUBS:
+        for candidate in sorted((p[1] + p[2]) / 2 for p in pins if p[0] == net):
+            if all(abs(candidate - other) > 1.0 for other in taken):
+                columns[net] = candidate
+                taken.append(candidate)
+                break
+        else:
+            raise RuntimeError(f"no Metal3 column for {net}")
+    return columns
+
+
+def draw_rail_side(drawing, rows):
+    """Sources to the rail, series nodes joined by jumpers."""
+    for row, members in rows.items():
+        rail_net = ROWS[row]["rail"]
+        ends = {}
+        for device in members:
+            for terminal in ("s", "d"):
+                net = device.nets[terminal]
+                if net == rail_net:
+                    device.rail_side(terminal, -(RAIL_GAP + 0.1))
+                elif net in JUMPERS.get(row, []):
+                    device.rail_side(terminal, JUMPER[0])
+                    ends.setdefault(net, []).append(device.rail_x(terminal))
+        for net, xs in ends.items():
+            if len(xs) < 2:
+                raise RuntimeError(f"jumper {net} in row {row} has one end")
+            y0 = members[0].to_global(0.0, JUMPER[0])[1]
+            y1 = members[0].to_global(0.0, JUMPER[1])[1]
+            drawing.rect("Metal1.drawing", box(min(xs) - 0.08, y0, max(xs) + 0.08, y1), net)
 
 
 def build(out_path):
     netlist = read_netlist()
     drawing = Drawing()
-
-    # devices from the table, checked against the netlist
-    devices = {}
-    mirrored_x = {MIRROR_NAMES[entry[0]]: entry[6] for entry in BACK_END_LEFT}
-    for name, kind, w, l, ng, row, x, mirror, up in device_table():
-        nets = netlist[name]
-        if (nets["type"], nets["w"], nets["l"], nets["ng"]) != (kind, w, l, str(ng)):
-            raise ValueError(f"{name} in the table differs from the netlist: {nets}")
-        if ROWS[row]["type"] != kind:
-            raise ValueError(f"{name} is a {kind}, not a device of row {row}")
-        device = Device(drawing, name, nets, 0.0, mirror, up)
-        device.x = x if x is not None else SLICE_WIDTH - mirrored_x[name] - device.active_width
-        device.row = row
-        devices[name] = device
-
+    devices = make_devices(drawing, netlist)
     rows = {row: [d for d in devices.values() if d.row == row] for row in ROWS}
     height = {row: max(d.w for d in members) for row, members in rows.items()}
 
-    # channel pins (x only), to size the channels before the rows are stacked
-    def channel_pins(low_row, high_row):
-        pins = []
-        for row, side in ((low_row, "low"), (high_row, "high")):
-            for device in rows[row]:
-                device.place(0.0, ROWS[row]["gates_up"])
-                device.gate_end = device.w + PAD_LIFT + POLY_ENC - VIA_END
-                for net, x0, x1, _ in device.pins():
-                    pins.append((net, x0, x1, 0.0, side))
-        drawing.top.clear_insts()
-        return pins
-
-    stub_columns = {}
-    used = [VSS_STRAP[0] + 0.4] + list(CROSSINGS.values())
-    for net in INPUT_STUBS:
-        candidates = sorted((p[1] + p[2]) / 2 for p in channel_pins("n1", "p1") if p[0] == net)
-        for candidate in candidates:
-            if all(abs(candidate - other) > 1.0 for other in used):
-                stub_columns[net] = candidate
-                used.append(candidate)
-                break
-        else:
-            raise RuntimeError(f"no Metal3 column for {net}")
-
-    landings_1 = {net: [column] for net, column in stub_columns.items()}
+    # channels first, since their track counts set the rows' heights
+    strap_x = (VSS_STRAP[0] + VSS_STRAP[1]) / 2
+    stubs = stub_columns(channel_pins(rows, "n1", "p1"), [strap_x] + list(CROSSINGS.values()))
+    landings_1 = {net: [column] for net, column in stubs.items()}
     for net, column in CROSSINGS.items():
         landings_1.setdefault(net, []).append(column)
-    landings_2 = {net: [column] for net, column in CROSSINGS.items()}
-    pins_1 = channel_pins("n1", "p1")
-    pins_2 = channel_pins("p2", "n2")
-    tracks_1, spans_1 = assign_tracks(pins_1, landings_1, THROUGH_LINES)
-    tracks_2, spans_2 = assign_tracks(pins_2, landings_2, [])
+    channel_1 = Channel(channel_pins(rows, "n1", "p1"), landings_1, THROUGH_LINES)
+    channel_2 = Channel(channel_pins(rows, "p2", "n2"), {net: [column] for net, column in CROSSINGS.items()})
 
-    # vertical stack
-    y = 0.0
-    rail_bottom = draw_rail(drawing, y, "vss", well=False)
-    y += RAIL
-    input_low, input_high = y, y + INPUT_SPACE
-    y = input_high + 0.2
-    rail_a = draw_rail(drawing, y, "vss", well=False)
-    y += RAIL + RAIL_GAP
-    base_n1 = y
-    channel_1 = base_n1 + height["n1"] + CHANNEL_GAP
-    top_1 = channel_1 + (max(tracks_1.values())) * TRACK_PITCH
-    base_p1 = top_1 + CHANNEL_GAP + height["p1"]
-    rail_b_y = base_p1 + RAIL_GAP
-    base_p2 = rail_b_y + RAIL + RAIL_GAP
-    channel_2 = base_p2 + height["p2"] + CHANNEL_GAP
-    top_2 = channel_2 + (max(tracks_2.values())) * TRACK_PITCH
-    base_n2 = top_2 + CHANNEL_GAP + height["n2"]
-    rail_c_y = base_n2 + RAIL_GAP
+    # rows and rails from the bottom
+    rail_bottom = draw_rail(drawing, 0.0, "vss", well=False)
+    input_low, input_high = RAIL, RAIL + INPUT_SPACE
+    rail_a = draw_rail(drawing, input_high + 0.2, "vss", well=False)
+    base = {"n1": rail_a.top + RAIL_GAP}
+    channel_1.y0 = base["n1"] + height["n1"] + CHANNEL_GAP
+    base["p1"] = channel_1.y0 + channel_1.height + CHANNEL_GAP + height["p1"]
+    rail_b_y = base["p1"] + RAIL_GAP
+    base["p2"] = rail_b_y + RAIL + RAIL_GAP
+    channel_2.y0 = base["p2"] + height["p2"] + CHANNEL_GAP
+    base["n2"] = channel_2.y0 + channel_2.height + CHANNEL_GAP + height["n2"]
+    rail_c_y = base["n2"] + RAIL_GAP
     slice_height = rail_c_y + RAIL
 
-    # well over both pMOS rows and the vdd rail's ntap
-    well_low = base_p1 - height["p1"] - 0.6
-    well_high = base_p2 + height["p2"] + 0.6
-    drawing.rect("NWell.drawing", box(0.0, well_low, SLICE_WIDTH, well_high))
     rail_b = draw_rail(drawing, rail_b_y, "vdd", well=True)
     rail_c = draw_rail(drawing, rail_c_y, "vss", well=False)
+    drawing.rect("NWell.drawing", box(0.0, base["p1"] - height["p1"] - 0.6, SLICE_WIDTH,
+                                      base["p2"] + height["p2"] + 0.6))
 
-    bases = {"n1": base_n1, "p1": base_p1, "p2": base_p2, "n2": base_n2}
     for row, members in rows.items():
         for device in members:
-            device.place(bases[row], ROWS[row]["gates_up"])
+            device.place(base[row])
             device.draw_gate_contact()
 
-    # one implant over each pMOS row, since the PCells' own are too close (pSD.b)
+    # one implant over each pMOS row, since the PCells' own lie too close (pSD.b)
     for row in ("p1", "p2"):
+        away = 1 if ROWS[row]["gates_up"] else -1
         left = min(d.x for d in rows[row]) - 0.18
         right = max(d.x + d.active_width for d in rows[row]) + 0.18
-        away = 1 if ROWS[row]["gates_up"] else -1
-        drawing.rect("pSD.drawing", box(left, bases[row] - away * 0.3,
-                                        right, bases[row] + away * (height[row] + 0.3)))
+        drawing.rect("pSD.drawing", box(left, base[row] - away * 0.3, right, base[row] + away * (height[row] + 0.3)))
 
-    # rail side: sources to the rail, jumpers between series devices
-    for row, members in rows.items():
-        rail_net = ROWS[row]["rail"]
-        depth_rail = -(RAIL_GAP + 0.1)
-        jumped = {}
-        for device in members:
-            for terminal in ("s", "d"):
-                net = device.nets[terminal]
-                if net == rail_net:
-                    device.rail_side(terminal, depth_rail)
-                elif net in JUMPERS.get(row, []):
-                    device.rail_side(terminal, JUMPER[0])
-                    jumped.setdefault(net, []).append(device.rail_x(terminal))
-        for net, xs in jumped.items():
-            if len(xs) < 2:
-                raise RuntimeError(f"jumper {net} in row {row} has one end")
-            sample = members[0]
-            a = sample.to_global(0.0, JUMPER[0])[1]
-            b = sample.to_global(0.0, JUMPER[1])[1]
-            drawing.rect("Metal1.drawing", box(min(xs) - 0.08, a, max(xs) + 0.08, b))
-
-    # channels
-    def placed_pins(low_row, high_row):
-        pins = []
-        for row, side in ((low_row, "low"), (high_row, "high")):
-            for device in rows[row]:
-                for net, x0, x1, y_pin in device.pins():
-                    pins.append((net, x0, x1, y_pin, side))
-        return pins
-
-    draw_channel(drawing, placed_pins("n1", "p1"), landings_1, THROUGH_LINES, channel_1, tracks_1, spans_1)
-    draw_channel(drawing, placed_pins("p2", "n2"), landings_2, [], channel_2, tracks_2, spans_2)
+    draw_rail_side(drawing, rows)
+    channel_1.draw(drawing, channel_pins(rows, "n1", "p1"))
+    channel_2.draw(drawing, channel_pins(rows, "p2", "n2"))
 
     # Metal3 columns
-    for net, column in stub_columns.items():
-        drawing.path("Metal3", [(column, input_high), (column, track_y(channel_1, tracks_1, net) + 0.15)],
-                     TRACK_WIDTH)
+    for net, column in stubs.items():
+        drawing.wire(net, 3, [(column, input_high), (column, channel_1.y(net) + 0.04)], TRACK_WIDTH)
     for net, column in CROSSINGS.items():
-        drawing.path("Metal3", [(column, track_y(channel_1, tracks_1, net) - 0.15),
-                                (column, track_y(channel_2, tracks_2, net) + 0.15)], TRACK_WIDTH)
+        drawing.wire(net, 3, [(column, channel_1.y(net) - 0.04), (column, channel_2.y(net) + 0.04)], TRACK_WIDTH)
 
-    # vss rails joined on Metal3 at the left side
-    strap_x = (VSS_STRAP[0] + VSS_STRAP[1]) / 2
-    drawing.rect("Metal3.drawing", box(VSS_STRAP[0], RAIL / 2 - 0.3, VSS_STRAP[1], rail_c_y + RAIL / 2 + 0.3))
+    # vss rails joined at the left side
+    drawing.rect("Metal3.drawing", box(VSS_STRAP[0], RAIL / 2 - 0.3, VSS_STRAP[1], rail_c_y + RAIL / 2 + 0.3), "vss")
     for rail in (rail_bottom, rail_a, rail_c):
-        middle = rail.center().y * 0.001
+        middle = rail.center().y
+        drawing.rect("Metal2.drawing", box(VSS_STRAP[0], middle - 0.3, VSS_STRAP[1], middle + 0.3), "vss")
         for offset in (-0.25, 0.25):
-            drawing.via(strap_x + offset, middle, 1, 3)
-        drawing.rect("Metal2.drawing", box(VSS_STRAP[0], middle - 0.3, VSS_STRAP[1], middle + 0.3))
+            drawing.via("vss", strap_x + offset, middle, 1, 3)
 
     # input lines: inp abuts from slice to slice, inn is the slice's own tap
-    inp_y = (input_low + input_high) / 2 - 0.4
-    inn_y = (input_low + input_high) / 2 + 0.4
-    inp_line = box(0.0, inp_y - 0.15, SLICE_WIDTH, inp_y + 0.15)
-    inn_line = box(EDGE + 1.5, inn_y - 0.15, SLICE_WIDTH - EDGE - 1.5, inn_y + 0.15)
-    drawing.rect("Metal2.drawing", inp_line)
-    drawing.rect("Metal2.drawing", inn_line)
+    middle = (input_low + input_high) / 2
+    inp_line = box(0.0, middle - 0.55, SLICE_WIDTH, middle - 0.25)
+    inn_line = box(INN_INSET, middle + 0.25, SLICE_WIDTH - INN_INSET, middle + 0.55)
+    drawing.rect("Metal2.drawing", inp_line, "inp")
+    drawing.rect("Metal2.drawing", inn_line, "inn")
 
     # ports
     drawing.label("Metal1", "vss", rail_a)
@@ -704,32 +654,30 @@ def build(out_path):
     drawing.label("Metal2", "inp", inp_line)
     drawing.label("Metal2", "inn", inn_line)
     for net in THROUGH_LINES:
-        y = track_y(channel_1, tracks_1, net)
-        drawing.label("Metal2", net, box(0.0, y - TRACK_WIDTH / 2, SLICE_WIDTH, y + TRACK_WIDTH / 2))
+        drawing.label("Metal2", net, box(0.0, channel_1.y(net) - TRACK_WIDTH / 2,
+                                         SLICE_WIDTH, channel_1.y(net) + TRACK_WIDTH / 2))
     for net in ("q", "qb"):
-        y = track_y(channel_2, tracks_2, net)
-        lo, hi = spans_2[net]
-        drawing.label("Metal2", net, box(lo, y - TRACK_WIDTH / 2, hi, y + TRACK_WIDTH / 2))
+        lo, hi = channel_2.spans[net]
+        drawing.label("Metal2", net, box(lo, channel_2.y(net) - TRACK_WIDTH / 2, hi, channel_2.y(net) + TRACK_WIDTH / 2))
+    drawing.rect("prBoundary.drawing", box(0.0, 0.0, SLICE_WIDTH, slice_height))
 
-    # outline
-    drawing.rect("prBoundary.drawing" if "prBoundary.drawing" in drawing.layers else "Metal1.boundary",
-                 box(0.0, 0.0, SLICE_WIDTH, slice_height))
-
+    shorts = drawing.shorts()
+    if shorts:
+        raise RuntimeError(f"wires of different nets touch: {shorts}")
     os.makedirs(os.path.dirname(os.path.abspath(out_path)), exist_ok=True)
     drawing.layout.write(out_path)
-    return drawing, slice_height
+    return slice_height
 
 
 def output_path():
     if len(sys.argv) > 1 and sys.argv[-1].endswith(".gds"):
         return sys.argv[-1]
-    out = globals().get("out")
-    if out:
-        return out
+    if globals().get("out"):
+        return globals()["out"]
     raise SystemExit("usage: lovaq_comparator.py OUT.gds")
 
 
 if __name__ == "__main__":
     path = output_path()
-    _, height = build(path)
+    height = build(path)
     print(f"{CELL}: {SLICE_WIDTH:.1f} um x {height:.2f} um written to {path}")

@@ -1,0 +1,54 @@
+# ============================================================================
+# test_layout.py : channel router and placement table of the slice layout
+# ============================================================================
+
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "layout"))
+
+import lovaq_comparator as slice_layout  # noqa: E402
+
+
+def test_tracks_follow_vertical_constraints():
+    pins = [
+        ("a", 1.0, 1.21, 0.0, "low"),
+        ("b", 1.1, 1.31, 9.0, "high"),
+        ("b", 5.0, 5.21, 9.0, "high"),
+        ("c", 3.0, 3.21, 0.0, "low"),
+    ]
+    tracks, spans = slice_layout.assign_tracks(pins, {}, ["clk"])
+    assert tracks["a"] < tracks["b"]
+    assert spans["clk"] == (0.0, slice_layout.SLICE_WIDTH)
+    assert len(set(tracks.values())) >= 3
+
+
+def test_tracks_share_a_line_when_apart():
+    pins = [("a", 1.0, 1.21, 0.0, "low"), ("b", 9.0, 9.21, 0.0, "low")]
+    tracks, _ = slice_layout.assign_tracks(pins, {}, [])
+    assert tracks["a"] == tracks["b"]
+
+
+def test_cyclic_constraints_are_refused():
+    pins = [
+        ("a", 1.0, 1.21, 0.0, "low"),
+        ("b", 1.0, 1.21, 9.0, "high"),
+        ("b", 5.0, 5.21, 0.0, "low"),
+        ("a", 5.0, 5.21, 9.0, "high"),
+    ]
+    with pytest.raises(RuntimeError, match="cyclic"):
+        slice_layout.assign_tracks(pins, {}, [])
+
+
+def test_table_matches_netlist():
+    netlist = slice_layout.read_netlist()
+    placed = set()
+    for name, partner, kind, w, l, ng, *_ in slice_layout.DEVICES:
+        for instance in (name, partner):
+            nets = netlist[instance]
+            assert (nets["type"], nets["w"], nets["l"], nets["ng"]) == (kind, w, l, str(ng))
+            placed.add(instance)
+    assert len(placed) == 2 * len(slice_layout.DEVICES)

@@ -11,6 +11,7 @@ The sources are arranged by kind, as listed in the following table.
 | benches/ | Plain ngspice decks, one per bench |
 | lovaq/ | Python measurement code: raw-file reader, post scripts and the adc_ramp command |
 | flow/ | Scripts of the logic tools (synthesis and power of the encoder) |
+| layout/ | Slice layout script (klayout.db with the kit's PCells), the own LU.b and wide-metal spacing check, and the layout plot |
 | tests/ | Unit tests (pytest), with inputs the project writes in tests/cases/ and planted faults in tests/faults/ |
 | signoff/ | The sign-off configuration, the locked limits and the list of open items |
 | doc/ | Datasheet, design review record and notes on design failures |
@@ -18,6 +19,8 @@ The sources are arranged by kind, as listed in the following table.
 ## 2. Everyday commands
 
 `make test` builds the encoder for d_cosim and runs the unit tests. `make ramp` runs the whole converter on a full-scale ramp at the typical corner. `make check` is what CI runs: it builds everything, runs the unit tests, runs `signoff run` on every configuration in signoff/ and prints signoff/pending.
+
+`make gds` draws the comparator slice into build/gds/lovaq_comparator.gds, `make rules` runs the project's own LU.b and wide-metal spacing check on it, and `make plot` renews doc/lovaq_comparator_layout.png. The scripts run under $PYTHON_EXE when it is set, since that interpreter carries the klayout module.
 
 While a block is being designed, run one bench at one corner:
 
