@@ -60,12 +60,13 @@ The checks run on this branch and what they printed are listed in the following 
 | Kit DRC on three abutting slices | run_drc.py on a scratch cell of three instances at 30 um pitch | 0 errors |
 | LVS | signoff extract on a scratch analog configuration (build/lvs/backend.toml) with a scratch subcircuit of the 32 back-end devices | netgen: circuits match uniquely, 32 devices and 8 ports |
 | signoff drc and lvs | signoff run build/lvs/backend.toml --only drc,lvs | both PASS, area 1341 um2 |
+| Kit KLayout LVS | run_lvs.py on the slice against the same subcircuit written with M elements (the kit's reader takes MOS devices only in that form) | PASS (netlists match), strict port mode |
 | Own rules on the slice | make rules | 0 for all 12 rules |
 | Own rules with the ties of the upper two vss rails removed (scratch) | rules.py | LU.b 18 (the kit deck reports 12 LU.b, counted per cell) |
 | Common-centroid helper | scratch cell of XMN1 and XMN2 (ng=4 each, ABBA ABBA, two dummies) with a ptap rail | kit DRC 0 errors, rules.py clean, LVS match with the dummies dropped |
 | Unit tests | make test | 164 passed (16 of them new: 12 in test_rules.py, 4 in test_layout.py) |
 
-The kit's own KLayout LVS deck and the antenna rules were not run.
+The antenna rules were not run.
 
 ## 6. Open items
 
