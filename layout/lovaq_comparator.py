@@ -326,9 +326,10 @@ def place_pair_common_centroid(drawing, nets_a, nets_b, x, base, dummy_net, gate
         return sorted({(s.bbox().left * dbu, s.bbox().right * dbu)
                        for s in cell.shapes(drawing.layer("Metal1.drawing")).each()})
 
+    # the pMOS PCell draws some shapes twice, hence the sets
     def poly_of(cell):
-        return sorted((s.bbox().left * dbu, s.bbox().right * dbu)
-                      for s in cell.shapes(drawing.layer("GatPoly.drawing")).each())
+        return sorted({(s.bbox().left * dbu, s.bbox().right * dbu)
+                       for s in cell.shapes(drawing.layer("GatPoly.drawing")).each()})
 
     # array between the two dummies
     spacing = 0.6

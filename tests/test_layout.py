@@ -52,3 +52,23 @@ def test_table_matches_netlist():
             assert (nets["type"], nets["w"], nets["l"], nets["ng"]) == (kind, w, l, str(ng))
             placed.add(instance)
     assert len(placed) == 2 * len(slice_layout.DEVICES)
+
+
+@pytest.mark.parametrize("first, second, gates_up", [("XMN1", "XMN2", True), ("XMP7", "XMP8", False)])
+def test_common_centroid_pair(first, second, gates_up):
+    netlist = slice_layout.read_netlist()
+    drawing = slice_layout.Drawing()
+    a, b = netlist[first], netlist[second]
+    reach = slice_layout.place_pair_common_centroid(drawing, a, b, 2.0, 10.0, "vss", gates_up)
+    fingers = int(a["ng"])
+    gates_a = sorted(x for x, _ in reach[a["g"]])
+    gates_b = sorted(x for x, _ in reach[b["g"]])
+    assert len(gates_a) == len(gates_b) == fingers
+    assert not set(gates_a) & set(gates_b)
+    # same centroid for both devices
+    assert sum(gates_a) / fingers == pytest.approx(sum(gates_b) / fingers)
+    assert len(reach["vss"]) == 2
+    assert len(reach[a["s"]]) == fingers
+    assert len(reach[a["d"]]) == fingers // 2 + 1
+    assert len(reach[b["d"]]) == fingers // 2
+    assert not drawing.shorts()

@@ -63,8 +63,8 @@ The checks run on this branch and what they printed are listed in the following 
 | Kit KLayout LVS | run_lvs.py on the slice against the same subcircuit written with M elements (the kit's reader takes MOS devices only in that form) | PASS (netlists match), strict port mode |
 | Own rules on the slice | make rules | 0 for all 12 rules |
 | Own rules with the ties of the upper two vss rails removed (scratch) | rules.py | LU.b 18 (the kit deck reports 12 LU.b, counted per cell) |
-| Common-centroid helper | scratch cell of XMN1 and XMN2 (ng=4 each, ABBA ABBA, two dummies) with a ptap rail | kit DRC 0 errors, rules.py clean, LVS match with the dummies dropped |
-| Unit tests | make test | 164 passed (16 of them new: 12 in test_rules.py, 4 in test_layout.py) |
+| Common-centroid helper | scratch cells of XMN1 and XMN2 (ng=4 each, ABBA ABBA, two dummies) with a ptap rail, and of XMP7 and XMP8 (ng=2 each, ABBA) with an ntap rail | kit DRC 0 errors, rules.py clean, LVS match with the dummies dropped, for both. The first pMOS run shorted inp to inn, because the pMOS PCell draws each gate finger twice, and the helper now reads the fingers as a set |
+| Unit tests | make test | 166 passed (18 of them new: 12 in test_rules.py, 6 in test_layout.py) |
 
 The antenna rules were not run.
 
