@@ -73,5 +73,5 @@ The antenna rules were not run.
 - The input stage is not drawn. The rails of the input region are a guess: the bottom rail is vss, and it may have to become a vdd rail in an n-well if the pMOS preamplifier is placed at the bottom as the mirror image of the nMOS one about inp and inn. Metal3 columns for the clock drops of the input stage must keep clear of the stub columns and of x 14 and 16.
 - FN, FP and their counterparts, and the input lines to the pairs, are not routed yet (matched routing comes with the input stage).
 - signoff/lovaq.toml has no layout key and signoff/slice.toml does not exist, as asked. The estimated wire loads stay in the netlist until the whole slice is drawn and extracted.
-- The scratch LVS configuration and back-end subcircuit live in build/lvs/ and are not committed.
+- The scratch LVS configuration and back-end subcircuit live in build/lvs/ and are not committed. The subcircuit is the 32 back-end lines of spice/lovaq_comparator.spice under the slice's port list. The configuration is of kind analog for ihp-sg13g2, with the tt, ss_cold and ff_cold corners of the limits file and one cell (layout build/gds/lovaq_comparator.gds, that subcircuit as schematic, ports "inp inn clk clkb q qb vdd vss").
 - The slice's array of 15 for the abutment check of signoff is not built.
