@@ -18,11 +18,6 @@ XMN4  ts    clk   vss   vss sg13_lv_nmos  w=1.5u  l=0.13u ng=1
 XMP1  fp    clk   vdd   vdd sg13_lv_pmos  w=1u    l=0.13u ng=1
 XMP2  fn    clk   vdd   vdd sg13_lv_pmos  w=1u    l=0.13u ng=1
 
-* Channel-charge dummies, two thirds of the input device's area. Each gives
-* back on the CLK edge the channel charge that its input device draws.
-XMN5  clk   inp   clk   vss sg13_lv_nmos  w=13.2u l=0.25u ng=4
-XMN6  clk   inn   clk   vss sg13_lv_nmos  w=13.2u l=0.25u ng=4
-
 * ----------------------------------------------------------------------------
 * nMOS path second stage
 * ----------------------------------------------------------------------------
@@ -49,9 +44,6 @@ XMP10 tq    clkb  vdd   vdd sg13_lv_pmos  w=16u   l=0.13u ng=4
 XMN9  rp1   clkb  vss   vss sg13_lv_nmos  w=0.5u  l=0.13u ng=1
 XMN10 rn1   clkb  vss   vss sg13_lv_nmos  w=0.5u  l=0.13u ng=1
 
-* Channel-charge dummies on CLKB, two thirds of the input device's area
-XMP11 clkb  inp   clkb  vdd sg13_lv_pmos  w=5.4u  l=0.5u  ng=2
-XMP12 clkb  inn   clkb  vdd sg13_lv_pmos  w=5.4u  l=0.5u  ng=2
 
 * ----------------------------------------------------------------------------
 * pMOS path second stage
