@@ -19,12 +19,12 @@ Rclk   clk_src clk_in 200
 Xdrive clk_in clk clkb clk_logic vdd vss lovaq_clock_driver
 
 * The 14 idle slices are replaced by their clock-pin capacitance. One slice
-* draws 73 fC from CLK and 74 fC from CLKB on each edge at 1.2 V, typical and
-* vcm = 0.6 V (ideal clock sources, 80 ps edges), which is 61 fF on each
-* phase; it varies by about 25 % over the three thresholds. Times 14, plus
-* 200 fF of clock line on each phase.
-XCclk  clk  vss cparasitic c=1050f
-XCclkb clkb vss cparasitic c=1070f
+* draws 18 fC from CLK and 45 fC from CLKB on each edge at 1.2 V, typical and
+* vcm = 0.6 V (ideal clock sources, 80 ps edges), which is 15 fF and 38 fF;
+* it varies by under 6 % over the three thresholds. Times 14, plus 200 fF of
+* clock line on each phase.
+XCclk  clk  vss cparasitic c=405f
+XCclkb clkb vss cparasitic c=725f
 
 * ----------------------------------------------------------------------------
 * Input, sign alternating every cycle
@@ -51,11 +51,14 @@ XLqb3  yqb3 qb vdd vdd vss sg13g2_nand2_1
 XCq    q    vss cparasitic c=5f
 XCqb   qb   vss cparasitic c=5f
 
+* The SR latch powers up in an undefined state, so it starts with q low
+.ic v(q)=0 v(qb)={vdd}
+
 * ----------------------------------------------------------------------------
 * Runs
 * ----------------------------------------------------------------------------
 * Four decisions at 1 mV, then four at 100 mV for the fastest decision
-.csparam tstop={3.7/fsample}
+.csparam tstop={4.1/fsample}
 
 .control
 save v(clk) v(q) v(srcp) v(srcn) v(vdd)
