@@ -11,7 +11,10 @@ the kit's model files, and by working concrete cases through them. A second
 reading of the architecture against the specification added case P1. Every finding
 from R1 to R13 was fixed in the architecture before design work started, and
 no limit was eased. Finding F1 came from the first simulation of the whole
-converter and changed the analog top.
+converter and changed the analog top. Findings K1 to K6 came from the review
+of the first cut (section 3), and S1 to S4 from an independent review of the
+steered-current input stage that was proposed to meet the kickback limit
+(section 4).
 
 2. Findings
 ===========
@@ -39,9 +42,8 @@ signoff/pending and has not run yet.
        source and drain on its pair's clock phase, at about two thirds of the
        device's W L. Input length near 0.5 um, and each preamplifier's
        discharge stops once its second stage has fired.
-     - kickback row at three thresholds and four corners, unmet and pending;
-       the planted fault with the pMOS dummies on CLK, pending until the row
-       is met
+     - superseded by K1 and K2, which found this fix wrong; the dummies are
+       removed and the kickback row stays open
    * - R2
      - blocking
      - At 0.3375 V the nMOS pair is nearly off, RP and RN stay low and the
@@ -114,7 +116,8 @@ signoff/pending and has not run yet.
        pMOS pair no longer moves kickback once each pair cancels its own
        charge.
      - Directed bubble patterns in the encoder bench, the ladder fault on
-       inner segment 8, the kickback fault on the pMOS dummies' clock.
+       inner segment 8. The kickback fault on the pMOS dummies' clock is
+       superseded by K3.
      - faults check
    * - R11
      - minor
@@ -155,3 +158,133 @@ signoff/pending and has not run yet.
      - ramp_sparkles_tt and the other ramp rows, with no sparkle, missing
        code or non-monotonic step at any corner in the signoff run of
        2026-12-25; ladder bench with the feed resistors in place
+
+3. Review of the first cut
+==========================
+
+The first cut converts without a missing code at every corner, but its slice
+kicked each input by 61 to 362 mV. The netlists and the kickback waveforms
+(internal nodes of the slice at 0.8625 V and tt, with and without the
+dummies) were read, and section 3 of the architecture was revised. The
+findings are listed below with the state of the slice that is built out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 38 30 18
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - K1
+     - blocking
+     - Kickback at 0.8625 V and tt. The dummies of R1, with source and drain
+       on CLK, form a MOS capacitor from the clock to the input and add
+       +302 mV within 50 ps of the CLK edge. Without them the peak is
+       183 mV. R1's fix was wrong.
+     - The dummies are removed, so no device of the slice has its source or
+       drain on a clock phase beside an input. The peak is then 53 to 203 mV
+       over the corners and thresholds.
+     - kickback row, unmet and open; the note on the kickback peak
+   * - K2
+     - blocking
+     - A lone pair's kick behind 4 kohm is about 4 kohm times Cgd times the
+       drain slew, plus the tail's step through Cgs. Slowing the edges alone
+       cannot reach 20 mV, because FP must fall 0.7 V before the pMOS second
+       stage fires and a slow precharge cannot finish within the reset half
+       period at ss_cold.
+     - Constant tails with steered drain currents were built and met the
+       kickback limit (15.6 mV worst), but missed the offset limit (6 to
+       13 mV, see S1 to S3), and every variant that met the offset missed
+       the decision time at ss_cold. The first cut's input stage is kept.
+     - kickback row, open with six recorded attempts in the note on the
+       kickback peak
+   * - K3
+     - major
+     - The planned kickback fault changes nothing once the tail is at minimum
+       length, and a netlist patch alone does not reach an extracted
+       simulation.
+     - The fault waits for a slice that meets the kickback row, since no
+       fault can be caught by a row that is already missed. The patch with
+       the pMOS dummies on CLK is removed with the dummies.
+     - open list (fault_kickback)
+   * - K4
+     - major
+     - CI time: about 115 minutes on 8 cores once the slices are extracted,
+       most of it in 14 idle slices of each comparator bench.
+     - The comparator benches drive the clock driver into a lumped load equal
+       to the idle slices' clock pins (15 fF on CLK and 38 fF on CLKB a
+       slice, 14 slices and 200 fF of line). Each bench's time is recorded
+       in the README.
+     - run times in the README
+   * - K5
+     - minor
+     - At reset the node between the pMOS tail's two switches rises above
+       vdd through the gate overlap of the CLKB switch.
+     - Not changed. Measured again at tt and 0.3375 V it peaks at 1.44 V,
+       0.24 V above vdd, for about 0.15 ns, which forward-biases the source
+       junction well below its turn-on.
+     - kickback and decision benches
+   * - K6
+     - minor
+     - The kick is almost all common mode, and the row judges each input
+       alone.
+     - The kickback bench prints each input's peak and the differential kick
+       (4.8 to 9.9 mV without the dummies) beside the row's figure.
+     - kickback bench
+
+4. Review of the steered-current input stage
+============================================
+
+The stage had constant tails, steering devices that pass each drain current
+into FP and FN (or RP1 and RN1) in evaluation and to a dump in reset, floor
+and ceiling clamps, and gate capacitance on the steering nodes. It was
+reviewed by working cases on its schematic with the offset bench (10 samples
+a point), operating points and a 10 mV source in one device's gate at a
+time. The stage was not adopted. Its own offset runs with 20 samples
+confirmed S1 and S2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 38 30 18
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - S1
+     - blocking
+     - Offset at ss_cold and 0.8625 V. The nMOS pair is in triode (Vds
+       0.095 V against Vdsat 0.274 V) because the 1u/0.13u dumps need 0.81 V
+       of gate drive at 46 uA a side. FP and FN reach the clamps before the
+       second stage fires, so the first stage's gain is below 1. The offset
+       sensitivities are 1.67 (steering), 2.21 (clamp) and 0.59 (dump) mV
+       per mV of threshold, about 28 mV sigma in all. 3 of 10 samples fall
+       outside the search bracket.
+     - Keep the pair saturated and stop FP before a clamp is reached. A
+       stop and larger steering devices were tried (attempt 6 of the note)
+       and brought the offset to 3.6 to 4.7 mV, with a decision time of
+       2.2 ns at ss_cold.
+     - the note on the kickback peak; offset row on the slice built out
+   * - S2
+     - blocking
+     - Offset at ss_cold and 0.6 V: both tails are in triode (n tail Vds
+       0.059 V against Vdsat 0.155 V) and the clamps limit the gain. 7.2 mV
+       sigma in 10 samples.
+     - As S1.
+     - as S1
+   * - S3
+     - major
+     - Offset at ss_cold and 0.3375 V: the short pMOS steering and dump
+       devices add 4.1 and 5.3 mV, 7.0 mV with the pair.
+     - About eight times their area.
+     - as S1
+   * - S4
+     - minor
+     - Power: 146 to 171 uA a slice at tt, about 4.6 mW with the clock
+       driver, above the architecture's 4.5 mW target. The lumped clock load
+       of the first cut no longer applied.
+     - The lumped clock load is measured for each slice that is built out.
+     - power row; lumped loads in the comparator benches
