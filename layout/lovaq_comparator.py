@@ -492,7 +492,7 @@ class Channel:
 # Rails and ties
 # ----------------------------------------------------------------------------
 
-def draw_rail(drawing, y0, net, well):
+def draw_rail(drawing, y0, net, well, tie=0.4):
     """Metal1 rail across the slice over a tie strip: ptap outside the well, ntap inside."""
     # The tie's active area stops short of the sides, so that the implant
     # (ptap) or the well (ntap) encloses it in a lone slice too.
@@ -501,7 +501,7 @@ def draw_rail(drawing, y0, net, well):
     rail = box(0.0, y0, SLICE_WIDTH, y1)
     drawing.rect("Metal1.drawing", rail, net)
     inset = 0.3 if well else 0.15
-    drawing.rect("Activ.drawing", box(inset, middle - 0.2, SLICE_WIDTH - inset, middle + 0.2))
+    drawing.rect("Activ.drawing", box(inset, middle - tie / 2, SLICE_WIDTH - inset, middle + tie / 2))
     if not well:
         drawing.rect("pSD.drawing", box(0.0, middle - 0.3, SLICE_WIDTH, middle + 0.3))
     pitch = CONT + 0.24
@@ -577,8 +577,25 @@ def draw_rail_side(drawing, rows):
             drawing.rect("Metal1.drawing", box(min(xs) - 0.08, y0, max(xs) + 0.08, y1), net)
 
 
-def build(out_path):
-    netlist = read_netlist()
+def draw_input_stage(drawing, netlist_path, stage, channel_1, stubs):
+    """Preamplifiers between the inp and inn lines: nMOS half above, pMOS half below in an n-well."""
+    import input_stage as region
+
+    placement, order, sides = stage
+    tracks = {net: channel_1.y(net) for net in THROUGH_LINES}
+    rows = region.draw_input_region(drawing, netlist_path, placement, order, tracks, stubs, sides)
+    pair_edge = region.AXIS - region.PAIR_GAP
+    drawing.rect("NWell.drawing", box(0.0, 0.0, SLICE_WIDTH, pair_edge + 0.31))
+    _, rail_base = region.half_frame("p")
+    if rows["p"]:
+        left = min(x0 for x0, _ in rows["p"]) - 0.18
+        right = max(x1 for _, x1 in rows["p"]) + 0.18
+        drawing.rect("pSD.drawing", box(left, rail_base - 0.3, right, pair_edge - 0.3))
+
+
+def build(out_path, netlist_path=NETLIST, input_stage=None):
+    """Draws the slice. input_stage, if given, is (placement, routing order, sides) for the input region."""
+    netlist = read_netlist(netlist_path)
     drawing = Drawing()
     devices = make_devices(drawing, netlist)
     rows = {row: [d for d in devices.values() if d.row == row] for row in ROWS}
@@ -594,7 +611,10 @@ def build(out_path):
     channel_2 = Channel(channel_pins(rows, "p2", "n2"), {net: [column] for net, column in CROSSINGS.items()})
 
     # rows and rails from the bottom
-    rail_bottom = draw_rail(drawing, 0.0, "vss", well=False)
+    bottom_net = "vdd" if input_stage else "vss"
+    # an ntap on the bottom rail is narrowed, so that the well ending at the
+    # slice's edge encloses it (NW.e)
+    rail_bottom = draw_rail(drawing, 0.0, bottom_net, well=bool(input_stage), tie=0.3 if input_stage else 0.4)
     input_low, input_high = RAIL, RAIL + INPUT_SPACE
     rail_a = draw_rail(drawing, input_high + 0.2, "vss", well=False)
     base = {"n1": rail_a.top + RAIL_GAP}
@@ -634,13 +654,22 @@ def build(out_path):
     for net, column in CROSSINGS.items():
         drawing.wire(net, 3, [(column, channel_1.y(net) - 0.04), (column, channel_2.y(net) + 0.04)], TRACK_WIDTH)
 
-    # vss rails joined at the left side
-    drawing.rect("Metal3.drawing", box(VSS_STRAP[0], RAIL / 2 - 0.3, VSS_STRAP[1], rail_c_y + RAIL / 2 + 0.3), "vss")
-    for rail in (rail_bottom, rail_a, rail_c):
-        middle = rail.center().y
-        drawing.rect("Metal2.drawing", box(VSS_STRAP[0], middle - 0.3, VSS_STRAP[1], middle + 0.3), "vss")
-        for offset in (-0.25, 0.25):
-            drawing.via("vss", strap_x + offset, middle, 1, 3)
+    # vss rails joined at the left side, vdd rails at the right
+    straps = [("vss", VSS_STRAP, [rail_a, rail_c] if input_stage else [rail_bottom, rail_a, rail_c])]
+    if input_stage:
+        straps.append(("vdd", (SLICE_WIDTH - VSS_STRAP[1], SLICE_WIDTH - VSS_STRAP[0]), [rail_bottom, rail_b]))
+    for net, (left, right), rails in straps:
+        low = min(rail.center().y for rail in rails) - 0.3
+        high = max(rail.center().y for rail in rails) + 0.3
+        drawing.rect("Metal3.drawing", box(left, low, right, high), net)
+        for rail in rails:
+            middle = rail.center().y
+            drawing.rect("Metal2.drawing", box(left, middle - 0.3, right, middle + 0.3), net)
+            for offset in (-0.25, 0.25):
+                drawing.via(net, (left + right) / 2 + offset, middle, 1, 3)
+
+    if input_stage:
+        draw_input_stage(drawing, netlist_path, input_stage, channel_1, stubs)
 
     # input lines: inp abuts from slice to slice, inn is the slice's own tap
     middle = (input_low + input_high) / 2
