@@ -427,6 +427,13 @@ def pair_width(drawing, nets):
     return finger_width(drawing, array) + 2 * finger_width(drawing, dummy) + 2 * 0.6
 
 
+def check_input_devices(devices):
+    """Refuses a device gated by inp or inn with a source or drain on a clock."""
+    for name, nets in devices.items():
+        if nets["g"] in ("inp", "inn") and {nets["d"], nets["s"]} & {"clk", "clkb"}:
+            raise ValueError(f"{name}: gated by {nets['g']} with a source or drain on a clock")
+
+
 def draw_input_region(drawing, netlist_path, placement, order, clock_tracks, stubs, sides=None):
     """Input stage from a placement table, routed on Metal3 columns and Metal2 lanes.
 
@@ -443,6 +450,7 @@ def draw_input_region(drawing, netlist_path, placement, order, clock_tracks, stu
 
     devices = read_netlist(netlist_path)
     resistors = read_resistors(netlist_path)
+    check_input_devices(devices)
     landings = Landings()
     rows = {"n": [], "p": []}
     pair_reach = {"n": 0.0, "p": 0.0}    # far reach of each pair row from its near edge

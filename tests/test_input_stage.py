@@ -161,3 +161,11 @@ def test_floorplan_draws_and_passes_own_rules(tmp_path):
     assert height == pytest.approx(44.7)
     import rules
     assert rules.check(str(gds)) == dict.fromkeys(rules.check(str(gds)), 0)
+
+
+def test_input_devices_keep_off_the_clocks():
+    devices = {"XMN1": device("nmos", "4u", "1.2u", 2, d="fp", g="inp", s="tn")}
+    input_stage.check_input_devices(devices)
+    devices["XMN5"] = device("nmos", "4u", "1.2u", 2, d="clk", g="inp", s="clk")
+    with pytest.raises(ValueError, match="XMN5"):
+        input_stage.check_input_devices(devices)
