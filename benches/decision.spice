@@ -51,11 +51,14 @@ XLqb3  yqb3 qb vdd vdd vss sg13g2_nand2_1
 XCq    q    vss cparasitic c=5f
 XCqb   qb   vss cparasitic c=5f
 
+* The SR latch powers up in an undefined state, so it starts with q low
+.ic v(q)=0 v(qb)={vdd}
+
 * ----------------------------------------------------------------------------
 * Runs
 * ----------------------------------------------------------------------------
 * Four decisions at 1 mV, then four at 100 mV for the fastest decision
-.csparam tstop={3.7/fsample}
+.csparam tstop={4.1/fsample}
 
 .control
 save v(clk) v(q) v(srcp) v(srcn) v(vdd)
