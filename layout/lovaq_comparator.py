@@ -24,13 +24,11 @@ CELL = "lovaq_comparator"
 SLICE_WIDTH = 30.0
 RAIL        = 0.8      # Metal1 rail over its tie strip
 RAIL_GAP    = 0.85     # rail edge to the row's active edge
-INPUT_SPACE = 20.0     # free height for the preamplifiers
 TRACK_PITCH = 0.5
 TRACK_WIDTH = 0.22
 TRACK_GAP   = 0.6      # between two tracks' pin spans on one line
 MIN_TRACK   = 0.7      # shortest Metal2 track, for M2.d (0.144 um2)
 CHANNEL_GAP = 0.9      # tallest device edge to the first or last track
-INN_INSET   = 1.8      # inn stops short of the sides, since each slice has its own tap
 VSS_STRAP   = (0.4, 1.2)
 
 # ----------------------------------------------------------------------------
@@ -86,8 +84,8 @@ ROWS = {
 # Series nodes joined on Metal1 on the rail side of a row
 JUMPERS = {"n1": ["xn", "xp", "ep", "en"], "n2": ["nq", "nqb"]}
 
-# Nets that leave channel 1 downwards on Metal3 for the preamplifiers
-INPUT_STUBS = ["fp1", "rp1", "rp", "rn", "rn1", "fn1"]
+# Nets that leave channel 1 downwards on Metal3 for the preamplifiers, in mirrored pairs
+INPUT_STUBS = ["fp1", "fn1", "rp1", "rn1", "rp", "rn"]
 
 # Nets carried on Metal3 from channel 1 to channel 2, at these columns
 CROSSINGS = {"outn": 14.0, "outp": 16.0}
@@ -211,7 +209,7 @@ class Device:
     the row's rail, with the active area from 0 to w.
     """
 
-    def __init__(self, drawing, name, nets, x, orient, up, row):
+    def __init__(self, drawing, name, nets, x, orient, up, row, gates_up=None):
         if nets["ng"] != "1":
             raise ValueError(f"{name}: only single-finger devices are placed by Device")
         self.drawing = drawing
@@ -231,7 +229,8 @@ class Device:
         self.finger = (poly.left * dbu, poly.right * dbu)
         self.strip = {"s": strips[0], "d": strips[-1]}
         self.gate_end = self.w + PAD_LIFT + POLY_ENC - VIA_END
-        self.frame(0.0, ROWS[row]["gates_up"])
+        self.gates_up = ROWS[row]["gates_up"] if gates_up is None else gates_up
+        self.frame(0.0, self.gates_up)
 
     def frame(self, base, gates_up):
         """Puts the active edge that faces the rail at y = base."""
@@ -242,7 +241,7 @@ class Device:
         self.trans = db.DTrans(rotation, flip, dx, base)
 
     def place(self, base):
-        self.frame(base, ROWS[self.row]["gates_up"])
+        self.frame(base, self.gates_up)
         self.drawing.top.insert(db.DCellInstArray(self.cell.cell_index(), self.trans))
 
     def to_global(self, x, y):
@@ -288,6 +287,16 @@ class Device:
             b = self.to_global(x1, y)
             pins.append((net, min(a[0], b[0]), max(a[0], b[0]), a[1]))
         return pins
+
+    def down_pin(self):
+        """The strip that is neither taken up nor on a rail, as a pin on the rail side, or None."""
+        terminal = {"d": "s", "s": "d"}.get(self.up)
+        if terminal is None:
+            return None
+        middle = self.centre(terminal)
+        a = self.to_global(middle - LINE / 2, 0.3)
+        b = self.to_global(middle + LINE / 2, 0.3)
+        return (self.nets[terminal], min(a[0], b[0]), max(a[0], b[0]), a[1])
 
     def rail_side(self, terminal, depth):
         """Strip continued on Metal1 past the rail-side edge, to local y = depth."""
@@ -543,16 +552,18 @@ def channel_pins(rows, low_row, high_row):
 
 
 def stub_columns(pins, taken):
-    """A Metal3 column for each input net, over one of its pins and clear of the other columns."""
+    """Metal3 columns for the input nets, over their pins, mirrored pair by pair and clear of the other columns."""
     columns = {}
-    for net in INPUT_STUBS:
-        for candidate in sorted((p[1] + p[2]) / 2 for p in pins if p[0] == net):
-            if all(abs(candidate - other) > 1.0 for other in taken):
-                columns[net] = candidate
-                taken.append(candidate)
+    for first, second in zip(INPUT_STUBS[0::2], INPUT_STUBS[1::2]):
+        own = {net: sorted(round((p[1] + p[2]) / 2, 3) for p in pins if p[0] == net) for net in (first, second)}
+        for candidate in own[first]:
+            mirror = round(SLICE_WIDTH - candidate, 3)
+            if mirror in own[second] and all(abs(x - other) > 1.0 for x in (candidate, mirror) for other in taken):
+                columns[first], columns[second] = candidate, mirror
+                taken += [candidate, mirror]
                 break
         else:
-            raise RuntimeError(f"no Metal3 column for {net}")
+            raise RuntimeError(f"no mirrored Metal3 columns for {first} and {second}")
     return columns
 
 
@@ -577,46 +588,36 @@ def draw_rail_side(drawing, rows):
             drawing.rect("Metal1.drawing", box(min(xs) - 0.08, y0, max(xs) + 0.08, y1), net)
 
 
-def draw_input_stage(drawing, netlist_path, stage, channel_1, stubs):
-    """Preamplifiers between the inp and inn lines: nMOS half above, pMOS half below in an n-well."""
-    import input_stage as region
+def build(out_path, netlist_path=NETLIST):
+    """Draws the slice and returns its height."""
+    import preamplifiers
 
-    placement, order, sides = stage
-    tracks = {net: channel_1.y(net) for net in THROUGH_LINES}
-    rows = region.draw_input_region(drawing, netlist_path, placement, order, tracks, stubs, sides)
-    pair_edge = region.AXIS - region.PAIR_GAP
-    drawing.rect("NWell.drawing", box(0.0, 0.0, SLICE_WIDTH, pair_edge + 0.31))
-    _, rail_base = region.half_frame("p")
-    if rows["p"]:
-        left = min(x0 for x0, _ in rows["p"]) - 0.18
-        right = max(x1 for _, x1 in rows["p"]) + 0.18
-        drawing.rect("pSD.drawing", box(left, rail_base - 0.3, right, pair_edge - 0.3))
-
-
-def build(out_path, netlist_path=NETLIST, input_stage=None):
-    """Draws the slice. input_stage, if given, is (placement, routing order, sides) for the input region."""
     netlist = read_netlist(netlist_path)
     drawing = Drawing()
     devices = make_devices(drawing, netlist)
     rows = {row: [d for d in devices.values() if d.row == row] for row in ROWS}
     height = {row: max(d.w for d in members) for row, members in rows.items()}
 
-    # channels first, since their track counts set the rows' heights
+    # every device of the netlist is placed exactly once
+    region = preamplifiers.InputRegion(drawing, netlist)
+    missing = set(netlist) - set(devices) - region.names
+    twice = set(devices) & region.names
+    if missing or twice:
+        raise ValueError(f"devices not placed: {sorted(missing)}, placed twice: {sorted(twice)}")
+
+    # columns and channels first, since their track counts set the rows' heights
     strap_x = (VSS_STRAP[0] + VSS_STRAP[1]) / 2
     stubs = stub_columns(channel_pins(rows, "n1", "p1"), [strap_x] + list(CROSSINGS.values()))
+    clocks = region.plan(stubs, list(CROSSINGS.items()))
     landings_1 = {net: [column] for net, column in stubs.items()}
-    for net, column in CROSSINGS.items():
+    for net, column in list(CROSSINGS.items()) + list(clocks.items()):
         landings_1.setdefault(net, []).append(column)
     channel_1 = Channel(channel_pins(rows, "n1", "p1"), landings_1, THROUGH_LINES)
     channel_2 = Channel(channel_pins(rows, "p2", "n2"), {net: [column] for net, column in CROSSINGS.items()})
 
-    # rows and rails from the bottom
-    bottom_net = "vdd" if input_stage else "vss"
-    # an ntap on the bottom rail is narrowed, so that the well ending at the
-    # slice's edge encloses it (NW.e)
-    rail_bottom = draw_rail(drawing, 0.0, bottom_net, well=bool(input_stage), tie=0.3 if input_stage else 0.4)
-    input_low, input_high = RAIL, RAIL + INPUT_SPACE
-    rail_a = draw_rail(drawing, input_high + 0.2, "vss", well=False)
+    # input region, then the back end's rows and rails from its vss rail up
+    rails, input_high = region.draw()
+    rail_a = rails["n:rail_C"]
     base = {"n1": rail_a.top + RAIL_GAP}
     channel_1.y0 = base["n1"] + height["n1"] + CHANNEL_GAP
     base["p1"] = channel_1.y0 + channel_1.height + CHANNEL_GAP + height["p1"]
@@ -648,41 +649,31 @@ def build(out_path, netlist_path=NETLIST, input_stage=None):
     channel_1.draw(drawing, channel_pins(rows, "n1", "p1"))
     channel_2.draw(drawing, channel_pins(rows, "p2", "n2"))
 
-    # Metal3 columns
-    for net, column in stubs.items():
+    # Metal3 columns from the region's top into channel 1, and between the channels
+    for net, column in list(stubs.items()) + list(clocks.items()):
         drawing.wire(net, 3, [(column, input_high), (column, channel_1.y(net) + 0.04)], TRACK_WIDTH)
     for net, column in CROSSINGS.items():
         drawing.wire(net, 3, [(column, channel_1.y(net) - 0.04), (column, channel_2.y(net) + 0.04)], TRACK_WIDTH)
 
     # vss rails joined at the left side, vdd rails at the right
-    straps = [("vss", VSS_STRAP, [rail_a, rail_c] if input_stage else [rail_bottom, rail_a, rail_c])]
-    if input_stage:
-        straps.append(("vdd", (SLICE_WIDTH - VSS_STRAP[1], SLICE_WIDTH - VSS_STRAP[0]), [rail_bottom, rail_b]))
-    for net, (left, right), rails in straps:
-        low = min(rail.center().y for rail in rails) - 0.3
-        high = max(rail.center().y for rail in rails) + 0.3
+    straps = [("vss", VSS_STRAP, [rails["n:rail_A"], rail_a, rail_c]),
+              ("vdd", (SLICE_WIDTH - VSS_STRAP[1], SLICE_WIDTH - VSS_STRAP[0]),
+               [rails["p:rail_C"], rails["p:rail_A"], rail_b])]
+    for net, (left, right), strapped in straps:
+        low = min(rail.center().y for rail in strapped) - 0.3
+        high = max(rail.center().y for rail in strapped) + 0.3
         drawing.rect("Metal3.drawing", box(left, low, right, high), net)
-        for rail in rails:
+        for rail in strapped:
             middle = rail.center().y
             drawing.rect("Metal2.drawing", box(left, middle - 0.3, right, middle + 0.3), net)
             for offset in (-0.25, 0.25):
                 drawing.via(net, (left + right) / 2 + offset, middle, 1, 3)
 
-    if input_stage:
-        draw_input_stage(drawing, netlist_path, input_stage, channel_1, stubs)
-
-    # input lines: inp abuts from slice to slice, inn is the slice's own tap
-    middle = (input_low + input_high) / 2
-    inp_line = box(0.0, middle - 0.55, SLICE_WIDTH, middle - 0.25)
-    inn_line = box(INN_INSET, middle + 0.25, SLICE_WIDTH - INN_INSET, middle + 0.55)
-    drawing.rect("Metal2.drawing", inp_line, "inp")
-    drawing.rect("Metal2.drawing", inn_line, "inn")
-
     # ports
     drawing.label("Metal1", "vss", rail_a)
     drawing.label("Metal1", "vdd", rail_b)
-    drawing.label("Metal2", "inp", inp_line)
-    drawing.label("Metal2", "inn", inn_line)
+    drawing.label("Metal2", "inp", region.lines["inp"])
+    drawing.label("Metal2", "inn", region.lines["inn"])
     for net in THROUGH_LINES:
         drawing.label("Metal2", net, box(0.0, channel_1.y(net) - TRACK_WIDTH / 2,
                                          SLICE_WIDTH, channel_1.y(net) + TRACK_WIDTH / 2))

@@ -1,0 +1,640 @@
+# ============================================================================
+# preamplifiers.py : input region of the slice with both preamplifiers
+# ============================================================================
+
+from input_stage import check_input_devices, land
+from lovaq_comparator import (CONT, LINE, PAD_LIFT, POLY_ENC, RAIL, RAIL_GAP, SLICE_WIDTH, TRACK_PITCH,
+                              TRACK_WIDTH, VIA, Channel, Device, box, db, micron, place_pair_common_centroid)
+
+# ----------------------------------------------------------------------------
+# Floorplan (um)
+# ----------------------------------------------------------------------------
+# Heights are counted outwards from the axis between the input lines, up for
+# the nMOS half and down for the pMOS half. The pMOS half is the mirror image
+# of the nMOS half in one n-well: pair, channel C1, row A, rail, row B,
+# channel C2, row C, rail. Every mirrored element takes the larger height of
+# the two halves, so the halves stay mirror images in y too.
+
+PAIR_GAP      = 1.4     # axis to the pair's near active edge
+LINE_OFFSET   = 0.4     # inn above and inp below the axis
+LINE_HALF     = 0.15
+INN_INSET     = 1.8     # inn stops short of the sides, since each slice has its own tap
+EDGE          = 0.4     # slice side to the first active area of a row
+DEVICE_GAP    = 0.65    # between two active areas of a row
+ROW_CLEAR     = 1.0     # device's far edge to the first track of its channel
+SIDE_CLEAR    = 0.5     # rail-side edge or rail to a rail-side track
+COLUMN_PITCH  = 0.6     # Metal3 columns of two nets
+COLUMN_RANGE  = (1.6, SLICE_WIDTH - 1.6)
+COLUMN_STEP   = 0.05
+PAIR_REACH    = PAD_LIFT + 0.44   # dummy plate beyond the pair's far edge
+
+HALVES = {
+    "n": {"sign":  1, "type": "nmos", "rail": "vss"},
+    "p": {"sign": -1, "type": "pmos", "rail": "vdd"},
+}
+
+# ----------------------------------------------------------------------------
+# Rows
+# ----------------------------------------------------------------------------
+# side lines are (name, partner, orientation, strip taken to the gate side),
+# packed from the slice's left side inwards and mirrored to the right; the
+# centre group is packed side by side about the centre line. A centre entry
+# of more than one finger is drawn by Fingers.
+
+PAIRS = {"n": ("XMN1", "XMN2"), "p": ("XMP7", "XMP8")}
+
+ROWS = {
+    ("n", "A"): {"side": [("XMN47", "XMN48", "r0", ""),
+                          ("XMN7",  "XMN8",  "r0", "d"),
+                          ("XMN45", "XMN46", "r0", "s"),
+                          ("XMN43", "XMN44", "r0", "d"),
+                          ("XMN41", "XMN42", "r0", "d")],
+                 "centre": []},
+    ("n", "B"): {"side": [], "centre": [("XMN3", "d"), ("XMB2", "d")]},
+    ("n", "C"): {"side": [("XMN9",  "XMN10", "r0", "d"),
+                          ("XMN13", "XMN14", "r0", "d"),
+                          ("XMN11", "XMN12", "r0", "s")],
+                 "centre": [("XMB3", "d")]},
+    ("p", "A"): {"side": [("XMP47", "XMP48", "r0", ""),
+                          ("XMP13", "XMP14", "r0", "d"),
+                          ("XMP45", "XMP46", "r0", "s"),
+                          ("XMP43", "XMP44", "r0", "d"),
+                          ("XMP41", "XMP42", "r0", "d")],
+                 "centre": []},
+    ("p", "B"): {"side": [], "centre": [("XMP9", "d"), ("XMB4", "d")]},
+    ("p", "C"): {"side": [("XMP1",  "XMP2",  "r0", "d"),
+                          ("XMP5",  "XMP6",  "r0", "d"),
+                          ("XMP3",  "XMP4",  "r0", "s")],
+                 "centre": [("XMB1", "d")]},
+}
+
+# Rows A and C face the axis, row B faces away from it
+OUTWARD = {"A": False, "B": True, "C": False}
+
+# Nets routed as mirror images about the slice's centre line
+MATCHED = [("fp", "fn"), ("rp", "rn"), ("rp1", "rn1"), ("fp1", "fn1"), ("cp", "cn"), ("cp1", "cn1"),
+           ("sp", "sn"), ("sp1", "sn1")]
+
+# Levels from the bottom of the slice to the back end, as the columns see them
+LEVELS = (["p:rail_C", "p:J_C", "p:row_C", "p:C2", "p:row_B", "p:J_B", "p:rail_A", "p:J_A", "p:row_A",
+           "p:C1", "p:pair", "inp", "inn", "n:pair", "n:C1", "n:row_A", "n:J_A", "n:rail_A", "n:J_B",
+           "n:row_B", "n:C2", "n:row_C", "n:J_C", "n:rail_C", "top"])
+LEVEL = {name: index for index, name in enumerate(LEVELS)}
+
+
+def gates_up(half, row):
+    return (HALVES[half]["sign"] > 0) == OUTWARD[row]
+
+
+# ----------------------------------------------------------------------------
+# Multi-finger device
+# ----------------------------------------------------------------------------
+
+class Fingers:
+    """A device of ng fingers in a row: gates strapped on a Metal1 bar on the channel side,
+    strips on the rail net run to the rail, the other strips joined on a Metal2 line."""
+
+    def __init__(self, drawing, name, nets, x, rail, up):
+        self.drawing = drawing
+        self.name = name
+        self.nets = nets
+        self.x = x
+        self.rail = rail
+        self.gates_up = up
+        self.fingers = int(nets["ng"])
+        self.w = micron(nets["w"]) / self.fingers
+        self.cell = drawing.pcell(nets["type"], {"w": nets["w"], "l": nets["l"], "ng": nets["ng"]})
+        dbu = drawing.layout.dbu
+        self.active_width = self.cell.bbox_per_layer(drawing.layer("Activ.drawing")).width() * dbu
+        self.strips = sorted({(s.bbox().left * dbu, s.bbox().right * dbu)
+                              for s in self.cell.shapes(drawing.layer("Metal1.drawing")).each()})
+        self.polys = sorted({(s.bbox().left * dbu, s.bbox().right * dbu)
+                             for s in self.cell.shapes(drawing.layer("GatPoly.drawing")).each()})
+        if len(self.strips) != self.fingers + 1 or len(self.polys) != self.fingers:
+            raise RuntimeError(f"{name}: PCell has {len(self.strips)} strips and {len(self.polys)} gates")
+        if nets["s"] != rail or nets["d"] == rail:
+            raise ValueError(f"{name}: a finger array needs its source alone on the rail")
+        self.base = 0.0
+
+    def away(self):
+        return 1 if self.gates_up else -1
+
+    def bar_y(self):
+        return self.base + self.away() * (self.w + PAD_LIFT + POLY_ENC + CONT / 2)
+
+    def line_y(self):
+        return self.base + self.away() * self.w / 2
+
+    def pins(self):
+        middle = self.x + self.active_width / 2
+        return [(self.nets["g"], middle - LINE / 2, middle + LINE / 2, self.bar_y())]
+
+    def down_pin(self):
+        return None
+
+    def landings(self):
+        """The drain line as (net, metal, x0, x1, y) where a Via2 can sit."""
+        drains = self.strips[1::2]
+        x0 = self.x + (drains[0][0] + drains[0][1]) / 2
+        x1 = self.x + (drains[-1][0] + drains[-1][1]) / 2
+        return [(self.nets["d"], 2, x0, x1, self.line_y())]
+
+    def place(self, base, depth):
+        """Draws the array with its rail-side edge at base; rail strips run depth beyond it."""
+        self.base = base
+        drawing = self.drawing
+        away = self.away()
+        drawing.top.insert(db.DCellInstArray(self.cell.cell_index(), db.DTrans(0, not self.gates_up, self.x, base)))
+        rail = self.nets["s"]
+        for left, right in self.strips[0::2]:
+            drawing.rect("Metal1.drawing", box(self.x + left, base + away * 0.3, self.x + right, base - away * depth),
+                         rail)
+        drain = self.nets["d"]
+        y = self.line_y()
+        for left, right in self.strips[1::2]:
+            middle = self.x + (left + right) / 2
+            drawing.rect("Metal1.drawing", box(middle - LINE / 2, y - 0.145, middle + LINE / 2, y + 0.145), drain)
+            drawing.via(drain, middle, y, 1, 2)
+        (_, _, x0, x1, _), = self.landings()
+        drawing.rect("Metal2.drawing", box(x0 - 0.2, y - TRACK_WIDTH / 2, x1 + 0.2, y + TRACK_WIDTH / 2), drain)
+
+        edge = base + away * (self.w + PAD_LIFT)
+        c0 = edge + away * POLY_ENC
+        c1 = c0 + away * CONT
+        for left, right in self.polys:
+            middle = self.x + (left + right) / 2
+            drawing.rect("GatPoly.drawing", box(self.x + left, base + away * self.w, self.x + right, edge))
+            drawing.rect("GatPoly.drawing", box(middle - CONT / 2 - POLY_ENC, edge, middle + CONT / 2 + POLY_ENC,
+                                                c1 + away * POLY_ENC))
+            drawing.rect("Cont.drawing", box(middle - CONT / 2, c0, middle + CONT / 2, c1))
+        y = (c0 + c1) / 2
+        drawing.rect("Metal1.drawing", box(self.x - 0.1, y - 0.13, self.x + self.active_width + 0.1, y + 0.13),
+                     self.nets["g"])
+
+
+# ----------------------------------------------------------------------------
+# Column router
+# ----------------------------------------------------------------------------
+
+class Presence:
+    """Where a net can be reached by a Metal3 column: a channel track, a Metal1 or Metal2
+    piece, or the top of the region."""
+
+    def __init__(self, net, level, kind, x_range, y=None, channel=None, hint=None):
+        self.net = net
+        self.hint = hint
+        self.level = LEVEL[level]
+        self.kind = kind
+        self.x_range = x_range
+        self.y = y
+        self.channel = channel
+
+
+class Columns:
+    """Metal3 columns between the presences of each net, taken in order of height."""
+
+    def __init__(self):
+        self.columns = []      # (net, x, low level, high level)
+        self.segments = []     # (net, x, lower presence, upper presence)
+
+    def block(self, net, x, low, high):
+        self.columns.append((net, x, low, high))
+
+    def free(self, net, x, low, high):
+        return all(other == net or high < o_low or o_high < low or abs(x - o_x) >= COLUMN_PITCH - 1e-6
+                   for other, o_x, o_low, o_high in self.columns)
+
+    def candidates(self, x_range, targets):
+        lo = max(x_range[0], COLUMN_RANGE[0])
+        hi = min(x_range[1], COLUMN_RANGE[1])
+        if hi < lo - 1e-9:
+            return []
+        count = int((hi - lo) / COLUMN_STEP + 1e-6) + 1
+        spots = {round(lo + index * COLUMN_STEP, 3) for index in range(count)} | {round(hi, 3)}
+        return sorted(spots, key=lambda x: (min(abs(x - t) for t in targets), x))
+
+    def chain(self, presences, rails):
+        """Presences of one net in order of height, with the nearest rail put in if the net has rails."""
+        chain = sorted(presences, key=lambda p: p.level)
+        if rails:
+            nearest = min(rails, key=lambda r: min(abs(r.level - p.level) for p in chain))
+            chain = sorted(chain + [nearest], key=lambda p: p.level)
+        return chain
+
+    def segment_range(self, lower, upper):
+        lo = max(lower.x_range[0], upper.x_range[0])
+        hi = min(lower.x_range[1], upper.x_range[1])
+        return lo, hi
+
+    def targets(self, lower, upper, previous):
+        fixed = [p for p in (lower, upper) if p.kind != "track"]
+        targets = [sum(p.x_range) / 2 for p in fixed] or [p.hint for p in (lower, upper) if p.hint is not None]
+        return ([previous] if previous is not None else []) + targets
+
+    def route(self, net, chain, mirror=None):
+        """Routes one chain; with mirror = (net, chain), the partner takes the mirrored columns."""
+        previous = None
+        for index, (lower, upper) in enumerate(zip(chain, chain[1:])):
+            low, high = lower.level, upper.level
+            spots = self.candidates(self.segment_range(lower, upper), self.targets(lower, upper, previous))
+            if previous is not None and previous in spots:
+                spots.remove(previous)
+                spots.insert(0, previous)
+            for x in spots:
+                if not self.free(net, x, low, high):
+                    continue
+                if mirror:
+                    partner, partner_chain = mirror
+                    p_lower, p_upper = partner_chain[index], partner_chain[index + 1]
+                    lo, hi = self.segment_range(p_lower, p_upper)
+                    x_mirror = round(SLICE_WIDTH - x, 3)
+                    if not (lo - 1e-6 <= x_mirror <= hi + 1e-6 and abs(x - x_mirror) >= COLUMN_PITCH - 1e-6
+                            and self.free(partner, x_mirror, low, high)):
+                        continue
+                    self.block(partner, x_mirror, low, high)
+                    self.segments.append((partner, x_mirror, p_lower, p_upper))
+                self.block(net, x, low, high)
+                self.segments.append((net, x, lower, upper))
+                previous = x
+                break
+            else:
+                raise RuntimeError(f"{net}: no free column from {LEVELS[low]} to {LEVELS[high]}")
+
+
+# ----------------------------------------------------------------------------
+# Input region
+# ----------------------------------------------------------------------------
+
+class InputRegion:
+    """Both preamplifiers, the tail bias and the second stages, between the slice's bottom
+    vdd rail and the vss rail under the back end."""
+
+    def __init__(self, drawing, netlist):
+        check_input_devices(netlist)
+        self.drawing = drawing
+        self.netlist = netlist
+        self.rows = {}
+        self.pairs = {}
+        for (half, row), content in ROWS.items():
+            self.rows[(half, row)] = self.make_row(half, row, content)
+        placed = {d.name for members in self.rows.values() for d in members}
+        placed |= {name for pair in PAIRS.values() for name in pair}
+        self.names = placed
+
+    # placement in x -------------------------------------------------------
+
+    def device(self, name, x, orient, up, half, row):
+        nets = self.netlist[name]
+        if nets["type"] != HALVES[half]["type"]:
+            raise ValueError(f"{name} is a {nets['type']} in the {HALVES[half]['type']} half")
+        if nets["ng"] != "1":
+            return Fingers(self.drawing, name, nets, x, HALVES[half]["rail"], gates_up(half, row))
+        return Device(self.drawing, name, nets, x, orient, up, row, gates_up(half, row))
+
+    def width_of(self, name):
+        nets = self.netlist[name]
+        cell = self.drawing.pcell(nets["type"], {"w": nets["w"], "l": nets["l"], "ng": nets["ng"]})
+        return cell.bbox_per_layer(self.drawing.layer("Activ.drawing")).width() * self.drawing.layout.dbu
+
+    def make_row(self, half, row, content):
+        members = []
+        x = EDGE
+        for name, partner, orient, up in content["side"]:
+            first = self.device(name, x, orient, up, half, row)
+            mirror_x = SLICE_WIDTH - x - first.active_width
+            second = self.device(partner, mirror_x, "r0" if orient == "m90" else "m90", up, half, row)
+            members += [first, second]
+            x += first.active_width + DEVICE_GAP
+        side_end = x - DEVICE_GAP
+        widths = [self.width_of(name) for name, _ in content["centre"]]
+        total = sum(widths) + DEVICE_GAP * (len(widths) - 1)
+        x = (SLICE_WIDTH - total) / 2
+        if widths and x < side_end + DEVICE_GAP - 1e-6:
+            raise ValueError(f"row {half}{row}: the centre group overlaps the side devices")
+        for (name, up), width in zip(content["centre"], widths):
+            members.append(self.device(name, x, "r0", up, half, row))
+            x += width + DEVICE_GAP
+        return members
+
+    # pins -------------------------------------------------------------------
+
+    def row_pins(self, half, row):
+        """Gate-side pins and rail-side pins of a row, each with its side in its channel."""
+        up = gates_up(half, row)
+        gate_side = "low" if up else "high"
+        rail_side = "high" if up else "low"
+        rail = HALVES[half]["rail"]
+        gate_pins, rail_pins = [], []
+        for device in self.rows[(half, row)]:
+            for net, x0, x1, y in device.pins():
+                gate_pins.append((net, x0, x1, y, gate_side))
+            pin = device.down_pin()
+            if pin and pin[0] != rail:
+                rail_pins.append((*pin, rail_side))
+        return gate_pins, rail_pins
+
+    def channel_pins(self):
+        pins = {}
+        for half in HALVES:
+            gate_a, rail_a = self.row_pins(half, "A")
+            gate_b, rail_b = self.row_pins(half, "B")
+            gate_c, rail_c = self.row_pins(half, "C")
+            pins[f"{half}:C1"] = gate_a + self.dummy_pins(half)
+            pins[f"{half}:J_A"] = rail_a
+            pins[f"{half}:J_B"] = rail_b
+            pins[f"{half}:C2"] = gate_b + gate_c
+            pins[f"{half}:J_C"] = rail_c
+        return pins
+
+    def dummy_pins(self, half):
+        pair = self.pairs.get(half, {})
+        sign = HALVES[half]["sign"]
+        return [(net, x - LINE / 2, x + LINE / 2, pair.get("base", 0.0) + sign * offset, "low" if sign > 0 else "high")
+                for net, x, offset in pair.get("dummies", [])]
+
+    # pairs --------------------------------------------------------------------
+
+    def pair_left(self, half):
+        from input_stage import pair_width
+
+        return (SLICE_WIDTH - pair_width(self.drawing, self.netlist[PAIRS[half][0]])) / 2
+
+    def pair_geometry(self, half):
+        """Via points of a pair drawn at base 0 in a scratch layout, as offsets away from its near edge."""
+        from lovaq_comparator import Drawing
+
+        first, second = PAIRS[half]
+        sign = HALVES[half]["sign"]
+        scratch = Drawing()
+        reach = place_pair_common_centroid(scratch, self.netlist[first], self.netlist[second], self.pair_left(half),
+                                           0.0, HALVES[half]["rail"], sign > 0)
+        return {net: [(x, y * sign) for x, y in points] for net, points in reach.items()}
+
+    def plan_pairs(self):
+        for half in HALVES:
+            geometry = self.pair_geometry(half)
+            first, second = (self.netlist[name] for name in PAIRS[half])
+            array = [x for net in (first["s"], first["d"], second["d"]) for x, _ in geometry[net]]
+            self.pairs[half] = {
+                "geometry": geometry,
+                "dummies": [(HALVES[half]["rail"], x, offset) for x, offset in geometry[HALVES[half]["rail"]]],
+                "array": (min(array), max(array)),
+                "height": micron(first["w"]) / int(first["ng"]),
+            }
+
+    # planning -----------------------------------------------------------------
+
+    def presences(self, stubs, clocks):
+        found = {}
+
+        def add(presence):
+            found.setdefault(presence.net, []).append(presence)
+
+        for key, pins in self.pins.items():
+            for net in sorted({pin[0] for pin in pins}):
+                xs = [(pin[1] + pin[2]) / 2 for pin in pins if pin[0] == net]
+                add(Presence(net, key, "track", COLUMN_RANGE, channel=key, hint=sum(xs) / len(xs)))
+        for (half, row), members in self.rows.items():
+            for device in members:
+                if isinstance(device, Fingers):
+                    for net, metal, x0, x1, _ in device.landings():
+                        add(Presence(net, f"{half}:row_{row}", f"m{metal}", (x0, x1)))
+        for half in HALVES:
+            first, second = (self.netlist[name] for name in PAIRS[half])
+            geometry = self.pairs[half]["geometry"]
+            lo, hi = self.pairs[half]["array"]
+            for net in (first["s"], first["d"], second["d"]):
+                add(Presence(net, f"{half}:pair", "m2", (lo + 0.15, hi - 0.15)))
+            xs = [x for x, _ in geometry[first["g"]]]
+            add(Presence(first["g"], f"{half}:pair", "m1", (min(xs) + 0.2, max(xs) - 0.2)))
+        add(Presence("inp", "inp", "m2", (0.0, SLICE_WIDTH)))
+        add(Presence("inn", "inn", "m2", (INN_INSET + 0.2, SLICE_WIDTH - INN_INSET - 0.2)))
+        for net, x in stubs.items():
+            add(Presence(net, "top", "top", (x, x)))
+        for net in clocks:
+            add(Presence(net, "top", "top", COLUMN_RANGE))
+        rails = {"vss": [Presence("vss", "n:rail_A", "m1", (0.0, SLICE_WIDTH)),
+                         Presence("vss", "n:rail_C", "m1", (0.0, SLICE_WIDTH))],
+                 "vdd": [Presence("vdd", "p:rail_A", "m1", (0.0, SLICE_WIDTH)),
+                         Presence("vdd", "p:rail_C", "m1", (0.0, SLICE_WIDTH))]}
+        return found, rails
+
+    def plan(self, stubs, blocks, clocks=("clk", "clkb")):
+        """Pins, Metal3 columns and channels. stubs maps a net to the column that the back end
+        brings down to the region's top, blocks are other Metal3 columns there as (net, x)."""
+        self.plan_pairs()
+        self.pins = self.channel_pins()
+        found, rails = self.presences(stubs, clocks)
+        router = Columns()
+        for net, x in stubs.items():
+            router.block(net, x, LEVEL["n:J_C"], LEVEL["top"])
+        for net, x in blocks:
+            router.block(net, x, LEVEL["top"], LEVEL["top"])
+        chains = {net: router.chain(presences, rails.get(net)) for net, presences in found.items()}
+        # the narrowest pieces first, then the longest chains
+        partner = {a: b for a, b in MATCHED}
+        partner.update({b: a for a, b in MATCHED})
+
+        def priority(net):
+            chain = chains[net]
+            return (min(p.x_range[1] - p.x_range[0] for p in chain), -(chain[-1].level - chain[0].level), net)
+
+        done = set()
+        for net in sorted((n for n in chains if len(chains[n]) > 1), key=priority):
+            if net in done:
+                continue
+            other = partner.get(net)
+            mine, theirs = chains[net], chains.get(other, [])
+            if other and [p.level for p in mine] == [p.level for p in theirs]:
+                first = net if net in dict(MATCHED) else other
+                second = other if first == net else net
+                router.route(first, chains[first], (second, chains[second]))
+                done |= {first, second}
+            else:
+                router.route(net, mine)
+                done.add(net)
+        self.router = router
+
+        landings = {key: {} for key in self.pins}
+        for net, x, lower, upper in router.segments:
+            for end in (lower, upper):
+                if end.kind == "track":
+                    landings[end.channel].setdefault(net, []).append(x)
+        self.channels = {key: (Channel(pins, landings[key]) if pins or landings[key] else None)
+                         for key, pins in self.pins.items()}
+        self.clock_columns = {net: x for net, x, _, upper in router.segments
+                              if net in clocks and upper.kind == "top"}
+        return self.clock_columns
+
+    # heights ------------------------------------------------------------------
+
+    def channel_height(self, name):
+        """Height of a mirrored channel pair from first to last track, or None if both are empty."""
+        heights = [self.channels[f"{half}:{name}"].height for half in HALVES if self.channels[f"{half}:{name}"]]
+        return max(heights) if heights else None
+
+    def row_height(self, row):
+        return max(d.w for half in HALVES for d in self.rows[(half, row)])
+
+    def stack(self):
+        """Distances from the axis: channel spans, row edges and rails, the same in both halves."""
+        spans, rows, rails = {}, {}, {}
+        pair_height = max(self.pairs[half]["height"] for half in HALVES)
+        d = PAIR_GAP + pair_height + ROW_CLEAR
+
+        def channel(name, start, clear):
+            height = self.channel_height(name)
+            if height is None:
+                return None
+            spans[name] = (start + clear, start + clear + height)
+            return start + 2 * clear + height
+
+        d = channel("C1", d - ROW_CLEAR, ROW_CLEAR)
+        rows["A"] = (d, d + self.row_height("A"))          # gate edge, rail-side edge
+        d = rows["A"][1]
+        d = channel("J_A", d, SIDE_CLEAR) or d + RAIL_GAP
+        rails["A"] = d
+        d += RAIL
+        d = channel("J_B", d, SIDE_CLEAR) or d + RAIL_GAP
+        rows["B"] = (d + self.row_height("B"), d)
+        d = rows["B"][0]
+        d = channel("C2", d, ROW_CLEAR)
+        rows["C"] = (d, d + self.row_height("C"))
+        d = rows["C"][1]
+        d = channel("J_C", d, SIDE_CLEAR) or d + RAIL_GAP
+        rails["C"] = d
+        return spans, rows, rails, d + RAIL
+
+    # drawing ------------------------------------------------------------------
+
+    def draw(self):
+        """Draws the region with its bottom rail at y = 0. Returns the rails by name and the
+        height of the region's top (the near edge of the vss rail under the back end)."""
+        from lovaq_comparator import draw_rail
+
+        drawing = self.drawing
+        spans, rows, rails, total = self.stack()
+        axis = total
+        self.axis = axis
+
+        def y_of(half, d):
+            return axis + HALVES[half]["sign"] * d
+
+        # rails
+        boxes = {}
+        for half in HALVES:
+            sign = HALVES[half]["sign"]
+            for name, near in rails.items():
+                low = y_of(half, near) if sign > 0 else y_of(half, near + RAIL)
+                bottom = half == "p" and name == "C"
+                boxes[f"{half}:rail_{name}"] = draw_rail(drawing, low, HALVES[half]["rail"], well=half == "p",
+                                                         tie=0.3 if bottom else 0.4)
+
+        # channels
+        for key, channel in self.channels.items():
+            if channel is None:
+                continue
+            half, name = key.split(":")
+            first, last = spans[name]
+            channel.y0 = y_of(half, first) if HALVES[half]["sign"] > 0 else y_of(half, last)
+
+        # rows
+        for (half, row), members in self.rows.items():
+            gate_edge, rail_edge = rows[row]
+            base = y_of(half, rail_edge)
+            rail_box = boxes[f"{half}:rail_{'A' if row in 'AB' else 'C'}"]
+            near = rail_box.bottom if rail_box.center().y > base else rail_box.top
+            depth = abs(near - base) + 0.1
+            rail = HALVES[half]["rail"]
+            for device in members:
+                if isinstance(device, Fingers):
+                    device.place(base, depth)
+                    continue
+                device.place(base)
+                device.draw_gate_contact()
+                for terminal in ("s", "d"):
+                    if device.nets[terminal] == rail:
+                        device.rail_side(terminal, -depth)
+            if half == "p":
+                away = 1 if gates_up(half, row) else -1
+                left = min(d.x for d in members) - 0.18
+                right = max(d.x + d.active_width for d in members) + 0.18
+                drawing.rect("pSD.drawing", box(left, base - away * 0.3, right,
+                                                y_of(half, gate_edge) + away * 0.3))
+
+        # pairs and input lines
+        lines = {"inp": box(0.0, axis - LINE_OFFSET - LINE_HALF, SLICE_WIDTH, axis - LINE_OFFSET + LINE_HALF),
+                 "inn": box(INN_INSET, axis + LINE_OFFSET - LINE_HALF, SLICE_WIDTH - INN_INSET,
+                            axis + LINE_OFFSET + LINE_HALF)}
+        for net, shape in lines.items():
+            drawing.rect("Metal2.drawing", shape, net)
+        for half in HALVES:
+            self.draw_pair(half, y_of(half, PAIR_GAP), lines)
+        drawing.rect("NWell.drawing", box(0.0, 0.0, SLICE_WIDTH, y_of("p", PAIR_GAP) + 0.31))
+
+        # channels and columns
+        pins = self.channel_pins()
+        for key, channel in self.channels.items():
+            if channel is not None:
+                channel.draw(drawing, pins[key])
+        self.draw_columns(lines, boxes)
+        self.lines = lines
+        return boxes, boxes["n:rail_C"].bottom
+
+    def draw_pair(self, half, base, lines):
+        drawing = self.drawing
+        first, second = (self.netlist[name] for name in PAIRS[half])
+        sign = HALVES[half]["sign"]
+        self.pairs[half]["base"] = base
+        reach = place_pair_common_centroid(drawing, first, second, self.pair_left(half), base,
+                                           HALVES[half]["rail"], sign > 0)
+        # the inner drain line is drawn across the array, so that both drains
+        # can be taken off at mirrored columns
+        lo, hi = self.pairs[half]["array"]
+        (_, y), = reach[second["d"]][:1]
+        drawing.rect("Metal2.drawing", box(lo - 0.1, y - TRACK_WIDTH / 2, hi + 0.1, y + TRACK_WIDTH / 2), second["d"])
+        # near-side gates drop straight onto their input line
+        net = second["g"]
+        line_y = lines[net].center().y
+        for x, y in reach[net]:
+            drawing.rect("Metal1.drawing", box(x - 0.13, y, x + 0.13, line_y - sign * (VIA / 2 + 0.05)), net)
+            drawing.via(net, x, line_y, 1, 2)
+        self.pairs[half]["reach"] = reach
+
+    def presence_y(self, presence, lines, boxes):
+        level = LEVELS[presence.level]
+        if presence.kind == "track":
+            return self.channels[presence.channel].y(presence.net)
+        if level in ("inp", "inn"):
+            return lines[level].center().y
+        if ":rail_" in level:
+            return boxes[level].center().y
+        if level == "top":
+            return boxes["n:rail_C"].bottom
+        half, kind = level.split(":")
+        if kind == "pair":
+            points = self.pairs[half]["reach"][presence.net]
+            return points[0][1]
+        for device in self.rows[(half, kind[-1])]:
+            if isinstance(device, Fingers):
+                for net, _, _, _, y in device.landings():
+                    if net == presence.net:
+                        return y
+        raise RuntimeError(f"{presence.net}: no height for a presence at {level}")
+
+    def draw_columns(self, lines, boxes):
+        from input_stage import COLUMN_WIDTH
+
+        drawing = self.drawing
+        for net, x, lower, upper in self.router.segments:
+            ys = []
+            for end in (lower, upper):
+                y = self.presence_y(end, lines, boxes)
+                ys.append(y)
+                if end.kind == "m1":
+                    land(drawing, net, 1, x, y)
+                elif end.kind == "m2":
+                    land(drawing, net, 2, x, y, bare=True)
+            reach = 0.0 if upper.kind == "top" else VIA / 2 + 0.05
+            drawing.rect("Metal3.drawing", box(x - COLUMN_WIDTH / 2, min(ys) - VIA / 2 - 0.05,
+                                               x + COLUMN_WIDTH / 2, max(ys) + reach), net)
