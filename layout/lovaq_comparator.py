@@ -4,6 +4,7 @@
 # $PYTHON_EXE layout/lovaq_comparator.py OUT.gds, or
 # klayout -zz -r layout/lovaq_comparator.py -rd out=OUT.gds
 
+import math
 import os
 import sys
 
@@ -35,6 +36,7 @@ VSS_STRAP   = (0.4, 1.2)
 # Construction values (kit rule in brackets)
 # ----------------------------------------------------------------------------
 
+GRID     = 0.005
 CONT     = 0.16
 VIA      = 0.19
 VIA_END  = 0.05        # Via1 and Via2 end enclosure (V1.c1, Vn.c1)
@@ -281,6 +283,13 @@ class Device:
         if self.up:
             middle = self.centre(self.up)
             local.append((self.nets[self.up], middle - LINE / 2, middle + LINE / 2, self.w - 0.3))
+            # a diode's gate and drain share one drop, since their vias would lie too close (V1.b)
+            if local[0][0] == local[1][0]:
+                other = self.centre("s" if self.up == "d" else "d")
+                x0, x1 = min(local[0][1], local[1][1]), max(local[0][2], local[1][2])
+                if x0 - M1_SPACE < other < x1 + M1_SPACE:
+                    raise ValueError(f"{self.name}: a shared gate and drain drop would cover the other strip")
+                local = [(local[0][0], x0, x1, self.w - 0.3)]
         pins = []
         for net, x0, x1, y in local:
             a = self.to_global(x0, y)
@@ -486,6 +495,7 @@ class Channel:
         for net in self.tracks:
             lo, hi = (0.0, SLICE_WIDTH) if net in self.through else (self.spans[net][0] - 0.06,
                                                                        self.spans[net][1] + 0.06)
+            lo, hi = math.floor(lo / GRID + 1e-6) * GRID, math.ceil(hi / GRID - 1e-6) * GRID
             drawing.rect("Metal2.drawing", box(lo, self.y(net) - TRACK_WIDTH / 2, hi, self.y(net) + TRACK_WIDTH / 2),
                          net)
         for net, x0, x1, y, side in pins:

@@ -2,6 +2,8 @@
 # preamplifiers.py : input region of the slice with both preamplifiers
 # ============================================================================
 
+import math
+
 from input_stage import check_input_devices, land
 from lovaq_comparator import (CONT, LINE, PAD_LIFT, POLY_ENC, RAIL, RAIL_GAP, SLICE_WIDTH, TRACK_PITCH,
                               TRACK_WIDTH, VIA, Channel, Device, box, db, micron, place_pair_common_centroid)
@@ -209,8 +211,12 @@ class Columns:
         hi = min(x_range[1], COLUMN_RANGE[1])
         if hi < lo - 1e-9:
             return []
-        count = int((hi - lo) / COLUMN_STEP + 1e-6) + 1
-        spots = {round(lo + index * COLUMN_STEP, 3) for index in range(count)} | {round(hi, 3)}
+        # spots on a 0.05 um grid, so that every column edge is on the layout grid
+        first = math.ceil(lo / COLUMN_STEP - 1e-6)
+        last = math.floor(hi / COLUMN_STEP + 1e-6)
+        spots = {round(index * COLUMN_STEP, 3) for index in range(first, last + 1)}
+        if x_range[0] == x_range[1]:
+            spots = {round(x_range[0], 3)}
         return sorted(spots, key=lambda x: (min(abs(x - t) for t in targets), x))
 
     def chain(self, presences, rails):
@@ -308,7 +314,7 @@ class InputRegion:
         side_end = x - DEVICE_GAP
         widths = [self.width_of(name) for name, _ in content["centre"]]
         total = sum(widths) + DEVICE_GAP * (len(widths) - 1)
-        x = (SLICE_WIDTH - total) / 2
+        x = round((SLICE_WIDTH - total) / 2, 2)
         if widths and x < side_end + DEVICE_GAP - 1e-6:
             raise ValueError(f"row {half}{row}: the centre group overlaps the side devices")
         for (name, up), width in zip(content["centre"], widths):
@@ -403,8 +409,11 @@ class InputRegion:
             first, second = (self.netlist[name] for name in PAIRS[half])
             geometry = self.pairs[half]["geometry"]
             lo, hi = self.pairs[half]["array"]
-            for net in (first["s"], first["d"], second["d"]):
-                add(Presence(net, f"{half}:pair", "m2", (lo + 0.15, hi - 0.15)))
+            for net in (first["s"], first["d"]):
+                xs = [x for x, _ in geometry[net]]
+                grow = max(0.2, (0.7 - (max(xs) - min(xs))) / 2)
+                add(Presence(net, f"{half}:pair", "m2", (min(xs) - grow + 0.15, max(xs) + grow - 0.15)))
+            add(Presence(second["d"], f"{half}:pair", "m2", (lo + 0.15, hi - 0.15)))
             xs = [x for x, _ in geometry[first["g"]]]
             add(Presence(first["g"], f"{half}:pair", "m1", (min(xs) + 0.2, max(xs) - 0.2)))
         add(Presence("inp", "inp", "m2", (0.0, SLICE_WIDTH)))
