@@ -433,12 +433,13 @@ def place_pair_common_centroid(drawing, nets_a, nets_b, x, base, dummy_net, gate
 # Channel router
 # ----------------------------------------------------------------------------
 
-def assign_tracks(pins, landings, through):
+def assign_tracks(pins, landings, through, matched=()):
     """Left-edge track assignment with vertical constraints.
 
     pins are (net, x0, x1, y, side) with side 'low' or 'high', landings map a
-    net to its Metal3 columns, and through nets span the slice. Returns the
-    track index of each net, counted from the low side, and its span.
+    net to its Metal3 columns, and through nets span the slice. The two nets
+    of a matched pair are then put on one track where the constraints allow.
+    Returns the track index of each net, counted from the low side, and its span.
     """
     spans = {}
     for net, x0, x1, _, _ in pins:
@@ -475,16 +476,34 @@ def assign_tracks(pins, landings, through):
                 tracks[net] = index
                 end = spans[net][1]
         index += 1
+
+    for pair in matched:
+        if not set(pair) <= set(tracks) or tracks[pair[0]] == tracks[pair[1]]:
+            continue
+        a, b = (spans[net] for net in pair)
+        if not (a[1] + TRACK_GAP < b[0] or b[1] + TRACK_GAP < a[0]):
+            continue
+        for track in sorted(set(tracks.values()), key=lambda t: min(abs(t - tracks[net]) for net in pair)):
+            if all(lower in pair or tracks[lower] < track for net in pair for lower in below[net]) and all(
+                    upper in pair or tracks[upper] > track for upper in spans for net in pair if net in below[upper]) and all(
+                    other in pair or tracks[other] != track or spans[other][1] + TRACK_GAP < spans[net][0]
+                    or spans[net][1] + TRACK_GAP < spans[other][0] for other in tracks for net in pair):
+                for net in pair:
+                    tracks[net] = track
+                break
     return tracks, spans
 
 
 class Channel:
     """Metal2 tracks between two rows, reached by Metal1 drops and Metal3 columns."""
 
-    def __init__(self, pins, landings, through=()):
+    def __init__(self, pins, landings, through=(), matched=()):
         self.landings = landings
         self.through = list(through)
-        self.tracks, self.spans = assign_tracks(pins, landings, self.through)
+        self.tracks, self.spans = assign_tracks(pins, landings, self.through, matched)
+        # tracks emptied by matching are closed up
+        used = sorted(set(self.tracks.values()))
+        self.tracks = {net: used.index(track) for net, track in self.tracks.items()}
         self.height = max(self.tracks.values()) * TRACK_PITCH
         self.y0 = None
 

@@ -250,6 +250,9 @@ class Columns:
                 if not self.free(net, x, low, high):
                     continue
                 if mirror:
+                    # the first net of a pair keeps to the left half, so that the two do not cross
+                    if x > SLICE_WIDTH / 2 - COLUMN_PITCH / 2 + 1e-6:
+                        continue
                     partner, partner_chain = mirror
                     p_lower, p_upper = partner_chain[index], partner_chain[index + 1]
                     lo, hi = self.segment_range(p_lower, p_upper)
@@ -469,7 +472,7 @@ class InputRegion:
             for end in (lower, upper):
                 if end.kind == "track":
                     landings[end.channel].setdefault(net, []).append(x)
-        self.channels = {key: (Channel(pins, landings[key]) if pins or landings[key] else None)
+        self.channels = {key: (Channel(pins, landings[key], matched=MATCHED) if pins or landings[key] else None)
                          for key, pins in self.pins.items()}
         self.clock_columns = {net: x for net, x, _, upper in router.segments
                               if net in clocks and upper.kind == "top"}
