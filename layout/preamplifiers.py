@@ -4,9 +4,9 @@
 
 import math
 
-from input_stage import check_input_devices, land
-from lovaq_comparator import (CONT, LINE, PAD_LIFT, POLY_ENC, RAIL, RAIL_GAP, SLICE_WIDTH, TRACK_PITCH,
-                              TRACK_WIDTH, VIA, Channel, Device, box, db, micron, place_pair_common_centroid)
+from input_stage import COLUMN_WIDTH, Fingers, check_input_devices, land, pair_width
+from lovaq_comparator import (LINE, RAIL, RAIL_GAP, SLICE_WIDTH, TRACK_WIDTH, VIA, Channel, Device, Drawing, box,
+                              draw_rail, micron, place_pair_common_centroid)
 
 # ----------------------------------------------------------------------------
 # Floorplan (um)
@@ -28,7 +28,6 @@ SIDE_CLEAR    = 0.5     # rail-side edge or rail to a rail-side track
 COLUMN_PITCH  = 0.6     # Metal3 columns of two nets
 COLUMN_RANGE  = (1.6, SLICE_WIDTH - 1.6)
 COLUMN_STEP   = 0.05
-PAIR_REACH    = PAD_LIFT + 0.44   # dummy plate beyond the pair's far edge
 
 HALVES = {
     "n": {"sign":  1, "type": "nmos", "rail": "vss"},
@@ -86,92 +85,6 @@ LEVEL = {name: index for index, name in enumerate(LEVELS)}
 
 def gates_up(half, row):
     return (HALVES[half]["sign"] > 0) == OUTWARD[row]
-
-
-# ----------------------------------------------------------------------------
-# Multi-finger device
-# ----------------------------------------------------------------------------
-
-class Fingers:
-    """A device of ng fingers in a row: gates strapped on a Metal1 bar on the channel side,
-    strips on the rail net run to the rail, the other strips joined on a Metal2 line."""
-
-    def __init__(self, drawing, name, nets, x, rail, up):
-        self.drawing = drawing
-        self.name = name
-        self.nets = nets
-        self.x = x
-        self.rail = rail
-        self.gates_up = up
-        self.fingers = int(nets["ng"])
-        self.w = micron(nets["w"]) / self.fingers
-        self.cell = drawing.pcell(nets["type"], {"w": nets["w"], "l": nets["l"], "ng": nets["ng"]})
-        dbu = drawing.layout.dbu
-        self.active_width = self.cell.bbox_per_layer(drawing.layer("Activ.drawing")).width() * dbu
-        self.strips = sorted({(s.bbox().left * dbu, s.bbox().right * dbu)
-                              for s in self.cell.shapes(drawing.layer("Metal1.drawing")).each()})
-        self.polys = sorted({(s.bbox().left * dbu, s.bbox().right * dbu)
-                             for s in self.cell.shapes(drawing.layer("GatPoly.drawing")).each()})
-        if len(self.strips) != self.fingers + 1 or len(self.polys) != self.fingers:
-            raise RuntimeError(f"{name}: PCell has {len(self.strips)} strips and {len(self.polys)} gates")
-        if nets["s"] != rail or nets["d"] == rail:
-            raise ValueError(f"{name}: a finger array needs its source alone on the rail")
-        self.base = 0.0
-
-    def away(self):
-        return 1 if self.gates_up else -1
-
-    def bar_y(self):
-        return self.base + self.away() * (self.w + PAD_LIFT + POLY_ENC + CONT / 2)
-
-    def line_y(self):
-        return self.base + self.away() * self.w / 2
-
-    def pins(self):
-        middle = self.x + self.active_width / 2
-        return [(self.nets["g"], middle - LINE / 2, middle + LINE / 2, self.bar_y())]
-
-    def down_pin(self):
-        return None
-
-    def landings(self):
-        """The drain line as (net, metal, x0, x1, y) where a Via2 can sit."""
-        drains = self.strips[1::2]
-        x0 = self.x + (drains[0][0] + drains[0][1]) / 2
-        x1 = self.x + (drains[-1][0] + drains[-1][1]) / 2
-        return [(self.nets["d"], 2, x0, x1, self.line_y())]
-
-    def place(self, base, depth):
-        """Draws the array with its rail-side edge at base; rail strips run depth beyond it."""
-        self.base = base
-        drawing = self.drawing
-        away = self.away()
-        drawing.top.insert(db.DCellInstArray(self.cell.cell_index(), db.DTrans(0, not self.gates_up, self.x, base)))
-        rail = self.nets["s"]
-        for left, right in self.strips[0::2]:
-            drawing.rect("Metal1.drawing", box(self.x + left, base + away * 0.3, self.x + right, base - away * depth),
-                         rail)
-        drain = self.nets["d"]
-        y = self.line_y()
-        for left, right in self.strips[1::2]:
-            middle = self.x + (left + right) / 2
-            drawing.rect("Metal1.drawing", box(middle - LINE / 2, y - 0.145, middle + LINE / 2, y + 0.145), drain)
-            drawing.via(drain, middle, y, 1, 2)
-        (_, _, x0, x1, _), = self.landings()
-        drawing.rect("Metal2.drawing", box(x0 - 0.2, y - TRACK_WIDTH / 2, x1 + 0.2, y + TRACK_WIDTH / 2), drain)
-
-        edge = base + away * (self.w + PAD_LIFT)
-        c0 = edge + away * POLY_ENC
-        c1 = c0 + away * CONT
-        for left, right in self.polys:
-            middle = self.x + (left + right) / 2
-            drawing.rect("GatPoly.drawing", box(self.x + left, base + away * self.w, self.x + right, edge))
-            drawing.rect("GatPoly.drawing", box(middle - CONT / 2 - POLY_ENC, edge, middle + CONT / 2 + POLY_ENC,
-                                                c1 + away * POLY_ENC))
-            drawing.rect("Cont.drawing", box(middle - CONT / 2, c0, middle + CONT / 2, c1))
-        y = (c0 + c1) / 2
-        drawing.rect("Metal1.drawing", box(self.x - 0.1, y - 0.13, self.x + self.active_width + 0.1, y + 0.13),
-                     self.nets["g"])
 
 
 # ----------------------------------------------------------------------------
@@ -364,14 +277,10 @@ class InputRegion:
     # pairs --------------------------------------------------------------------
 
     def pair_left(self, half):
-        from input_stage import pair_width
-
         return (SLICE_WIDTH - pair_width(self.drawing, self.netlist[PAIRS[half][0]])) / 2
 
     def pair_geometry(self, half):
         """Via points of a pair drawn at base 0 in a scratch layout, as offsets away from its near edge."""
-        from lovaq_comparator import Drawing
-
         first, second = PAIRS[half]
         sign = HALVES[half]["sign"]
         scratch = Drawing()
@@ -522,8 +431,6 @@ class InputRegion:
     def draw(self):
         """Draws the region with its bottom rail at y = 0. Returns the rails by name and the
         height of the region's top (the near edge of the vss rail under the back end)."""
-        from lovaq_comparator import draw_rail
-
         drawing = self.drawing
         spans, rows, rails, total = self.stack()
         axis = total
@@ -635,8 +542,6 @@ class InputRegion:
         raise RuntimeError(f"{presence.net}: no height for a presence at {level}")
 
     def draw_columns(self, lines, boxes):
-        from input_stage import COLUMN_WIDTH
-
         drawing = self.drawing
         for net, x, lower, upper in self.router.segments:
             ys = []

@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "layout"))
 
 import lovaq_comparator as slice_layout  # noqa: E402
+import preamplifiers  # noqa: E402
 
 
 def test_tracks_follow_vertical_constraints():
@@ -43,6 +44,19 @@ def test_cyclic_constraints_are_refused():
         slice_layout.assign_tracks(pins, {}, [])
 
 
+def test_matched_nets_share_a_track():
+    pins = [
+        ("a", 1.0, 1.21, 0.0, "low"),
+        ("x", 0.5, 0.71, 0.0, "low"),
+        ("x", 20.0, 20.21, 0.0, "low"),
+        ("b", 28.79, 29.0, 0.0, "low"),
+    ]
+    tracks, _ = slice_layout.assign_tracks(pins, {"a": [5.0], "b": [25.0]}, [])
+    assert tracks["a"] != tracks["b"]
+    tracks, _ = slice_layout.assign_tracks(pins, {"a": [5.0], "b": [25.0]}, [], [("a", "b")])
+    assert tracks["a"] == tracks["b"]
+
+
 def test_table_matches_netlist():
     netlist = slice_layout.read_netlist()
     placed = set()
@@ -52,6 +66,84 @@ def test_table_matches_netlist():
             assert (nets["type"], nets["w"], nets["l"], nets["ng"]) == (kind, w, l, str(ng))
             placed.add(instance)
     assert len(placed) == 2 * len(slice_layout.DEVICES)
+
+
+def region_names():
+    names = [name for pair in preamplifiers.PAIRS.values() for name in pair]
+    for content in preamplifiers.ROWS.values():
+        names += [name for line in content["side"] for name in line[:2]]
+        names += [name for name, _ in content["centre"]]
+    return names
+
+
+def test_every_device_is_placed_once():
+    netlist = slice_layout.read_netlist()
+    back_end = [name for line in slice_layout.DEVICES for name in line[:2]]
+    placed = back_end + region_names()
+    assert sorted(placed) == sorted(netlist)
+    assert not [name for name in netlist if not name.upper().startswith("XM")]
+
+
+def test_region_rows_hold_their_half_and_mirror_alike():
+    netlist = slice_layout.read_netlist()
+    for (half, row), content in preamplifiers.ROWS.items():
+        kind = preamplifiers.HALVES[half]["type"]
+        for name, partner, *_ in content["side"]:
+            first, second = netlist[name], netlist[partner]
+            assert first["type"] == second["type"] == kind
+            assert (first["w"], first["l"], first["ng"]) == (second["w"], second["l"], second["ng"])
+        for name, _ in content["centre"]:
+            assert netlist[name]["type"] == kind
+        other = preamplifiers.ROWS[("p" if half == "n" else "n", row)]
+        assert len(other["side"]) == len(content["side"]) and len(other["centre"]) == len(content["centre"])
+    for half, (first, second) in preamplifiers.PAIRS.items():
+        a, b = netlist[first], netlist[second]
+        assert {a["g"], b["g"]} == {"inp", "inn"} and a["s"] == b["s"]
+        assert a["type"] == preamplifiers.HALVES[half]["type"]
+
+
+@pytest.fixture(scope="module")
+def region():
+    netlist = slice_layout.read_netlist()
+    drawing = slice_layout.Drawing()
+    devices = slice_layout.make_devices(drawing, netlist)
+    rows = {row: [d for d in devices.values() if d.row == row] for row in slice_layout.ROWS}
+    stubs = slice_layout.stub_columns(slice_layout.channel_pins(rows, "n1", "p1"),
+                                      [0.8] + list(slice_layout.CROSSINGS.values()))
+    planned = preamplifiers.InputRegion(drawing, netlist)
+    planned.plan(stubs, list(slice_layout.CROSSINGS.items()))
+    return planned, stubs
+
+
+def test_stub_columns_are_mirrored(region):
+    _, stubs = region
+    for first, second in zip(slice_layout.INPUT_STUBS[0::2], slice_layout.INPUT_STUBS[1::2]):
+        assert stubs[first] + stubs[second] == pytest.approx(slice_layout.SLICE_WIDTH)
+
+
+@pytest.mark.parametrize("first, second", [("fp", "fn"), ("rp", "rn"), ("rp1", "rn1"), ("fp1", "fn1"),
+                                           ("cp", "cn"), ("cp1", "cn1")])
+def test_matched_nets_are_routed_as_mirror_images(region, first, second):
+    planned, _ = region
+    columns = {net: sorted((lower.level, upper.level, x) for n, x, lower, upper in planned.router.segments
+                           if n == net) for net in (first, second)}
+    assert columns[first]
+    assert [(low, high) for low, high, _ in columns[first]] == [(low, high) for low, high, _ in columns[second]]
+    for (_, _, x), (_, _, x_mirror) in zip(columns[first], columns[second]):
+        assert x + x_mirror == pytest.approx(slice_layout.SLICE_WIDTH)
+        assert x < slice_layout.SLICE_WIDTH / 2
+    for channel in planned.channels.values():
+        if channel and first in channel.tracks:
+            assert channel.tracks[first] == channel.tracks[second]
+
+
+def test_columns_keep_apart(region):
+    planned, _ = region
+    columns = planned.router.columns
+    for index, (net, x, low, high) in enumerate(columns):
+        for other, other_x, other_low, other_high in columns[index + 1:]:
+            if other != net and low <= other_high and other_low <= high:
+                assert abs(x - other_x) >= preamplifiers.COLUMN_PITCH - 1e-6
 
 
 @pytest.mark.parametrize("first, second, gates_up", [("XMN1", "XMN2", True), ("XMP7", "XMP8", False)])
