@@ -477,20 +477,30 @@ def assign_tracks(pins, landings, through, matched=()):
                 end = spans[net][1]
         index += 1
 
+    def fits(pair, track, placed):
+        return all(lower in pair or placed[lower] < track for net in pair for lower in below[net]) and all(
+            upper in pair or placed[upper] > track for upper in spans for net in pair if net in below[upper]) and all(
+            other in pair or placed[other] != track or spans[other][1] + TRACK_GAP < spans[net][0]
+            or spans[net][1] + TRACK_GAP < spans[other][0] for other in placed for net in pair)
+
+    # a matched pair takes a track of its own when it shares none
     for pair in matched:
         if not set(pair) <= set(tracks) or tracks[pair[0]] == tracks[pair[1]]:
             continue
         a, b = (spans[net] for net in pair)
         if not (a[1] + TRACK_GAP < b[0] or b[1] + TRACK_GAP < a[0]):
             continue
-        for track in sorted(set(tracks.values()), key=lambda t: min(abs(t - tracks[net]) for net in pair)):
-            if all(lower in pair or tracks[lower] < track for net in pair for lower in below[net]) and all(
-                    upper in pair or tracks[upper] > track for upper in spans for net in pair if net in below[upper]) and all(
-                    other in pair or tracks[other] != track or spans[other][1] + TRACK_GAP < spans[net][0]
-                    or spans[net][1] + TRACK_GAP < spans[other][0] for other in tracks for net in pair):
-                for net in pair:
-                    tracks[net] = track
-                break
+        nearest = sorted(set(tracks.values()), key=lambda t: min(abs(t - tracks[net]) for net in pair))
+        chosen = next((t for t in nearest if fits(pair, t, tracks)), None)
+        if chosen is None:
+            for gap in sorted(range(max(tracks.values()) + 2), key=lambda t: min(abs(t - tracks[net]) for net in pair)):
+                shifted = {net: track + (track >= gap) for net, track in tracks.items()}
+                if fits(pair, gap, shifted):
+                    tracks, chosen = shifted, gap
+                    break
+        if chosen is not None:
+            for net in pair:
+                tracks[net] = chosen
     return tracks, spans
 
 
@@ -641,7 +651,7 @@ def build(out_path, netlist_path=NETLIST):
     landings_1 = {net: [column] for net, column in stubs.items()}
     for net, column in list(CROSSINGS.items()) + list(clocks.items()):
         landings_1.setdefault(net, []).append(column)
-    channel_1 = Channel(channel_pins(rows, "n1", "p1"), landings_1, THROUGH_LINES)
+    channel_1 = Channel(channel_pins(rows, "n1", "p1"), landings_1, THROUGH_LINES, preamplifiers.MATCHED)
     channel_2 = Channel(channel_pins(rows, "p2", "n2"), {net: [column] for net, column in CROSSINGS.items()})
 
     # input region, then the back end's rows and rails from its vss rail up
