@@ -164,3 +164,15 @@ def test_common_centroid_pair(first, second, gates_up):
     assert len(reach[a["d"]]) == fingers // 2 + 1
     assert len(reach[b["d"]]) == fingers // 2
     assert not drawing.shorts()
+
+
+def test_input_nets_share_tracks_in_channel_1(region):
+    _, stubs = region
+    drawing = slice_layout.Drawing()
+    devices = slice_layout.make_devices(drawing, slice_layout.read_netlist())
+    rows = {row: [d for d in devices.values() if d.row == row] for row in slice_layout.ROWS}
+    landings = {net: [x] for net, x in stubs.items()}
+    channel = slice_layout.Channel(slice_layout.channel_pins(rows, "n1", "p1"), landings, slice_layout.THROUGH_LINES,
+                                   preamplifiers.MATCHED)
+    for first, second in zip(slice_layout.INPUT_STUBS[0::2], slice_layout.INPUT_STUBS[1::2]):
+        assert channel.tracks[first] == channel.tracks[second]
