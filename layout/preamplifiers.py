@@ -37,7 +37,7 @@ HALVES = {
 # ----------------------------------------------------------------------------
 # Rows
 # ----------------------------------------------------------------------------
-# side lines are (name, partner, orientation, strip taken to the gate side),
+# Side lines are (name, partner, orientation, strip taken to the gate side),
 # packed from the slice's left side inwards and mirrored to the right; the
 # centre group is packed side by side about the centre line. A centre entry
 # of more than one finger is drawn by Fingers.
@@ -95,14 +95,13 @@ class Presence:
     """Where a net can be reached by a Metal3 column: a channel track, a Metal1 or Metal2
     piece, or the top of the region."""
 
-    def __init__(self, net, level, kind, x_range, y=None, channel=None, hint=None):
+    def __init__(self, net, level, kind, x_range, channel=None, hint=None):
         self.net = net
-        self.hint = hint
         self.level = LEVEL[level]
         self.kind = kind
         self.x_range = x_range
-        self.y = y
         self.channel = channel
+        self.hint = hint
 
 
 class Columns:
@@ -148,7 +147,7 @@ class Columns:
     def targets(self, lower, upper, previous):
         fixed = [p for p in (lower, upper) if p.kind != "track"]
         targets = [sum(p.x_range) / 2 for p in fixed] or [p.hint for p in (lower, upper) if p.hint is not None]
-        return ([previous] if previous is not None else []) + targets
+        return ([previous] if previous is not None else []) + (targets or [SLICE_WIDTH / 2])
 
     def route(self, net, chain, mirror=None):
         """Routes one chain; with mirror = (net, chain), the partner takes the mirrored columns."""
