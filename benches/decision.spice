@@ -19,12 +19,12 @@ Rclk   clk_src clk_in 200
 Xdrive clk_in clk clkb clk_logic vdd vss lovaq_clock_driver
 
 * The 14 idle slices are replaced by their clock-pin capacitance. One slice
-* draws 73 fC from CLK and 74 fC from CLKB on each edge at 1.2 V, typical and
-* vcm = 0.6 V (ideal clock sources, 80 ps edges), which is 61 fF on each
-* phase; it varies by about 25 % over the three thresholds. Times 14, plus
-* 200 fF of clock line on each phase.
-XCclk  clk  vss cparasitic c=1050f
-XCclkb clkb vss cparasitic c=1070f
+* draws 18 fC from CLK and 45 fC from CLKB on each edge at 1.2 V, typical and
+* vcm = 0.6 V (ideal clock sources, 80 ps edges), which is 15 fF and 38 fF;
+* it varies by under 6 % over the three thresholds. Times 14, plus 200 fF of
+* clock line on each phase.
+XCclk  clk  vss cparasitic c=405f
+XCclkb clkb vss cparasitic c=725f
 
 * ----------------------------------------------------------------------------
 * Input, sign alternating every cycle

@@ -5,91 +5,81 @@
 .subckt lovaq_comparator inp inn clk clkb q qb vdd vss
 
 * ----------------------------------------------------------------------------
-* Tail bias
-* ----------------------------------------------------------------------------
-* Each reference is a long device with its gate on a rail feeding a diode, so
-* the slice needs no start-up and no bias line.
-XMB1  vbn   vss   vdd   vdd sg13_lv_pmos  w=0.5u  l=6u    ng=1
-XMB2  vbn   vbn   vss   vss sg13_lv_nmos  w=1u    l=2u    ng=1
-XMB3  vbp   vdd   vss   vss sg13_lv_nmos  w=0.5u  l=12u   ng=1
-XMB4  vbp   vbp   vdd   vdd sg13_lv_pmos  w=1u    l=2u    ng=1
-
-* ----------------------------------------------------------------------------
 * nMOS preamplifier
 * ----------------------------------------------------------------------------
-* 4.8 um2 a device for 2.5 mV of pair offset, narrow for a small Cgd, and
-* two fingers for the common-centroid pair
-XMN1  cp    inp   tn    vss sg13_lv_nmos  w=4u    l=1.2u  ng=2
-XMN2  cn    inn   tn    vss sg13_lv_nmos  w=4u    l=1.2u  ng=2
-* Tail, on in both phases. A switched tail moves tn on every edge and kicks
-* the inputs through Cgs. Long for a low Vdsat at 0.6 V and 1.08 V.
-XMN3  tn    vbn   vss   vss sg13_lv_nmos  w=36u   l=2u    ng=9
-* steering: into fp and fn in evaluation, to vdd in reset
-XMN41 fp    clk   cp    vss sg13_lv_nmos  w=2u    l=0.13u ng=1
-XMN42 fn    clk   cn    vss sg13_lv_nmos  w=2u    l=0.13u ng=1
-* Dumps, half the steering width, so that cp sits in reset near its level
-* at the end of evaluation and the input pair sees the same drain voltage.
-XMN43 vdd   clkb  cp    vss sg13_lv_nmos  w=1u    l=0.13u ng=1
-XMN44 vdd   clkb  cn    vss sg13_lv_nmos  w=1u    l=0.13u ng=1
-* Gate capacitance on cp and cn. It absorbs the charge of the steering
-* edges, which otherwise reaches the inputs through Cgd.
-XMP47 vdd   cp    vdd   vdd sg13_lv_pmos  w=4u    l=2u    ng=1
-XMP48 vdd   cn    vdd   vdd sg13_lv_pmos  w=4u    l=2u    ng=1
-* precharge
+* 5 um2 a device for 2.5 mV of pair offset. A W/L of 80 keeps the overdrive
+* low, so the preamplifier has gain before fp and fn reach their floor.
+XMN1  fp    inp   tn    vss sg13_lv_nmos  w=20u   l=0.25u ng=4
+XMN2  fn    inn   tn    vss sg13_lv_nmos  w=20u   l=0.25u ng=4
+* tail, narrow to set the current and keep the pair near weak inversion
+XMN3  tn    stopn ts    vss sg13_lv_nmos  w=1.5u  l=0.13u ng=1
+XMN4  ts    clk   vss   vss sg13_lv_nmos  w=1.5u  l=0.13u ng=1
+* precharge, restores 30 fF within the reset half period
 XMP1  fp    clk   vdd   vdd sg13_lv_pmos  w=1u    l=0.13u ng=1
 XMP2  fn    clk   vdd   vdd sg13_lv_pmos  w=1u    l=0.13u ng=1
-* Floor clamps. fp stops about 0.1 V above cp, so the steering device stays
-* out of deep triode and cp, tn and the inputs hold still at 0.8625 V.
-XMN45 vdd   vdd   fp    vss sg13_lv_nmos  w=3u    l=0.13u ng=1
-XMN46 vdd   vdd   fn    vss sg13_lv_nmos  w=3u    l=0.13u ng=1
 
 * ----------------------------------------------------------------------------
 * nMOS path second stage
 * ----------------------------------------------------------------------------
-XMP3  rp    fp    sp    vdd sg13_lv_pmos  w=4u    l=0.13u ng=1
-XMP4  rn    fn    sn    vdd sg13_lv_pmos  w=4u    l=0.13u ng=1
-* enables
+* 0.26 um long, so their mismatch stays small against the preamplifier gain
+XMP3  rp    fp    sp    vdd sg13_lv_pmos  w=6u    l=0.26u ng=1
+XMP4  rn    fn    sn    vdd sg13_lv_pmos  w=6u    l=0.26u ng=1
+* enables, as wide as the devices they feed
 XMP5  sp    clkb  vdd   vdd sg13_lv_pmos  w=4u    l=0.13u ng=1
 XMP6  sn    clkb  vdd   vdd sg13_lv_pmos  w=4u    l=0.13u ng=1
-* resets
+* resets, minimum width
 XMN7  rp    clkb  vss   vss sg13_lv_nmos  w=0.5u  l=0.13u ng=1
 XMN8  rn    clkb  vss   vss sg13_lv_nmos  w=0.5u  l=0.13u ng=1
 
 * ----------------------------------------------------------------------------
 * pMOS preamplifier
 * ----------------------------------------------------------------------------
-* The mirror image of the nMOS preamplifier. 2.4 um2 a device for 2.0 mV.
-XMP7  cp1   inn   tp    vdd sg13_lv_pmos  w=4u    l=0.6u  ng=2
-XMP8  cn1   inp   tp    vdd sg13_lv_pmos  w=4u    l=0.6u  ng=2
-* tail, on in both phases
-XMP9  tp    vbp   vdd   vdd sg13_lv_pmos  w=36u   l=2u    ng=9
-* steering
-XMP41 rp1   clkb  cp1   vdd sg13_lv_pmos  w=2u    l=0.13u ng=1
-XMP42 rn1   clkb  cn1   vdd sg13_lv_pmos  w=2u    l=0.13u ng=1
-* dumps
-XMP43 vss   clk   cp1   vdd sg13_lv_pmos  w=1u    l=0.13u ng=1
-XMP44 vss   clk   cn1   vdd sg13_lv_pmos  w=1u    l=0.13u ng=1
-* gate capacitance on cp1 and cn1
-XMN47 vss   cp1   vss   vss sg13_lv_nmos  w=4u    l=2u    ng=1
-XMN48 vss   cn1   vss   vss sg13_lv_nmos  w=4u    l=2u    ng=1
-* resets
+* 4 um2 a device, and wide for speed at the lowest threshold
+XMP7  rp1   inn   tp    vdd sg13_lv_pmos  w=8u    l=0.5u  ng=2
+XMP8  rn1   inp   tp    vdd sg13_lv_pmos  w=8u    l=0.5u  ng=2
+* tail, wide so that the pair alone sets the current at 0.3375 V
+XMP9  tp    stopp tq    vdd sg13_lv_pmos  w=16u   l=0.13u ng=4
+XMP10 tq    clkb  vdd   vdd sg13_lv_pmos  w=16u   l=0.13u ng=4
+* resets, minimum width
 XMN9  rp1   clkb  vss   vss sg13_lv_nmos  w=0.5u  l=0.13u ng=1
 XMN10 rn1   clkb  vss   vss sg13_lv_nmos  w=0.5u  l=0.13u ng=1
-* ceiling clamps
-XMP45 vss   vss   rp1   vdd sg13_lv_pmos  w=3u    l=0.13u ng=1
-XMP46 vss   vss   rn1   vdd sg13_lv_pmos  w=3u    l=0.13u ng=1
+
 
 * ----------------------------------------------------------------------------
 * pMOS path second stage
 * ----------------------------------------------------------------------------
-XMN11 fp1   rp1   sp1   vss sg13_lv_nmos  w=2u    l=0.13u ng=1
-XMN12 fn1   rn1   sn1   vss sg13_lv_nmos  w=2u    l=0.13u ng=1
-* enables
-XMN13 sp1   clk   vss   vss sg13_lv_nmos  w=2u    l=0.13u ng=1
-XMN14 sn1   clk   vss   vss sg13_lv_nmos  w=2u    l=0.13u ng=1
-* resets
+* small gates keep the load on rp1 and rn1 low
+XMN11 fp1   rp1   sp1   vss sg13_lv_nmos  w=1u    l=0.13u ng=1
+XMN12 fn1   rn1   sn1   vss sg13_lv_nmos  w=1u    l=0.13u ng=1
+* enables, as wide as the devices they feed
+XMN13 sp1   clk   vss   vss sg13_lv_nmos  w=1u    l=0.13u ng=1
+XMN14 sn1   clk   vss   vss sg13_lv_nmos  w=1u    l=0.13u ng=1
+* resets, minimum width
 XMP13 fp1   clk   vdd   vdd sg13_lv_pmos  w=0.5u  l=0.13u ng=1
 XMP14 fn1   clk   vdd   vdd sg13_lv_pmos  w=0.5u  l=0.13u ng=1
+
+* ----------------------------------------------------------------------------
+* Swing limits
+* ----------------------------------------------------------------------------
+* stopn falls once rp or rn has risen and opens the nMOS tail, so fp and fn
+* stop short of vss. Each series stack is split in two with the order
+* swapped, so that rp and rn see the same gate load and the gate adds no
+* offset.
+XMP15 nor1  rp    vdd   vdd sg13_lv_pmos  w=0.5u  l=0.13u ng=1
+XMP16 stopn rn    nor1  vdd sg13_lv_pmos  w=0.5u  l=0.13u ng=1
+XMP17 nor2  rn    vdd   vdd sg13_lv_pmos  w=0.5u  l=0.13u ng=1
+XMP18 stopn rp    nor2  vdd sg13_lv_pmos  w=0.5u  l=0.13u ng=1
+* pull-downs, twice the pMOS halves for a fast turn-off
+XMN15 stopn rp    vss   vss sg13_lv_nmos  w=1u    l=0.13u ng=1
+XMN16 stopn rn    vss   vss sg13_lv_nmos  w=1u    l=0.13u ng=1
+
+* stopp rises once fp1 or fn1 has fallen and opens the pMOS tail
+XMP19 stopp fp1   vdd   vdd sg13_lv_pmos  w=1u    l=0.13u ng=1
+XMP20 stopp fn1   vdd   vdd sg13_lv_pmos  w=1u    l=0.13u ng=1
+XMN17 stopp fp1   nand1 vss sg13_lv_nmos  w=0.5u  l=0.13u ng=1
+XMN18 nand1 fn1   vss   vss sg13_lv_nmos  w=0.5u  l=0.13u ng=1
+XMN19 stopp fn1   nand2 vss sg13_lv_nmos  w=0.5u  l=0.13u ng=1
+XMN20 nand2 fp1   vss   vss sg13_lv_nmos  w=0.5u  l=0.13u ng=1
 
 * ----------------------------------------------------------------------------
 * Latch
@@ -166,11 +156,9 @@ XC7   fp1   vss cparasitic c=2f
 XC8   fn1   vss cparasitic c=2f
 XC9   tn    vss cparasitic c=2f
 XC10  tp    vss cparasitic c=2f
-XC13  cp    vss cparasitic c=1f
-XC14  cn    vss cparasitic c=1f
-XC15  cp1   vss cparasitic c=1f
-XC16  cn1   vss cparasitic c=1f
 XC11  outp  vss cparasitic c=2f
 XC12  outn  vss cparasitic c=2f
+XC13  stopn vss cparasitic c=1f
+XC14  stopp vss cparasitic c=1f
 
 .ends lovaq_comparator
