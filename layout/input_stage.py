@@ -2,7 +2,7 @@
 # input_stage.py : device and via helpers for the input region
 # ============================================================================
 
-from lovaq_comparator import CONT, LINE, PAD_LIFT, POLY_ENC, TRACK_WIDTH, VIA, VIA_END, box, db, micron
+from lovaq_comparator import CONT, LINE, MIN_TRACK, PAD_LIFT, POLY_ENC, TRACK_WIDTH, VIA, VIA_END, box, db, micron
 
 LANDING_PAD  = VIA + 2 * VIA_END  # square Metal1 and Metal2 pad under a Via1 or Via2
 COLUMN_WIDTH = 0.22
@@ -33,12 +33,17 @@ def land(drawing, net, metal, x, y, bare=False):
 # ----------------------------------------------------------------------------
 
 class Fingers:
-    """A device of ng fingers in a row: gates strapped on a Metal1 bar on the channel side,
-    strips on the rail net run to the rail, the other strips joined on a Metal2 line."""
+    """A device of ng fingers in a row with its gates strapped on a Metal1 bar on the channel side.
 
-    def __init__(self, drawing, name, nets, x, rail, up):
+    Source strips on the rail net run to the rail. Every other net gets a
+    Metal2 line over its strips, at the fraction of the finger width given in
+    lines (the drain at the middle unless told).
+    """
+
+    def __init__(self, drawing, name, nets, x, rail, up, lines=None):
         self.drawing = drawing
         self.name = name
+        self.names = {name}
         self.nets = nets
         self.x = x
         self.rail = rail
@@ -54,8 +59,11 @@ class Fingers:
                              for s in self.cell.shapes(drawing.layer("GatPoly.drawing")).each()})
         if len(self.strips) != self.fingers + 1 or len(self.polys) != self.fingers:
             raise RuntimeError(f"{name}: PCell has {len(self.strips)} strips and {len(self.polys)} gates")
-        if nets["s"] != rail or nets["d"] == rail:
-            raise ValueError(f"{name}: a finger array needs its source alone on the rail")
+        self.lines = dict(lines or {nets["d"]: 0.5})
+        if nets["d"] == rail or nets["d"] not in self.lines:
+            raise ValueError(f"{name}: the drain needs a line of its own, off the rail")
+        if nets["s"] != rail and nets["s"] not in self.lines:
+            raise ValueError(f"{name}: the source is neither on the rail nor on a line")
         self.base = 0.0
 
     def away(self):
@@ -64,9 +72,6 @@ class Fingers:
     def bar_y(self):
         return self.base + self.away() * (self.w + PAD_LIFT + POLY_ENC + CONT / 2)
 
-    def line_y(self):
-        return self.base + self.away() * self.w / 2
-
     def pins(self):
         middle = self.x + self.active_width / 2
         return [(self.nets["g"], middle - LINE / 2, middle + LINE / 2, self.bar_y())]
@@ -74,12 +79,22 @@ class Fingers:
     def down_pin(self):
         return None
 
+    def strips_of(self, net):
+        own = self.strips[0::2] if net == self.nets["s"] else self.strips[1::2]
+        return [self.x + (left + right) / 2 for left, right in own]
+
+    def line_extent(self, net):
+        xs = self.strips_of(net)
+        grow = max(0.2, (MIN_TRACK - (max(xs) - min(xs))) / 2)
+        return min(xs) - grow, max(xs) + grow
+
     def landings(self):
-        """The drain line as (net, metal, x0, x1, y) where a Via2 can sit."""
-        drains = self.strips[1::2]
-        x0 = self.x + (drains[0][0] + drains[0][1]) / 2
-        x1 = self.x + (drains[-1][0] + drains[-1][1]) / 2
-        return [(self.nets["d"], 2, x0, x1, self.line_y())]
+        """Metal2 lines as (net, metal, x0, x1, y), x0 to x1 being where a Via2 can sit."""
+        found = []
+        for net, fraction in self.lines.items():
+            lo, hi = self.line_extent(net)
+            found.append((net, 2, lo + 0.15, hi - 0.15, self.base + self.away() * fraction * self.w))
+        return found
 
     def place(self, base, depth):
         """Draws the array with its rail-side edge at base; rail strips run depth beyond it."""
@@ -87,18 +102,17 @@ class Fingers:
         drawing = self.drawing
         away = self.away()
         drawing.top.insert(db.DCellInstArray(self.cell.cell_index(), db.DTrans(0, not self.gates_up, self.x, base)))
-        rail = self.nets["s"]
-        for left, right in self.strips[0::2]:
-            drawing.rect("Metal1.drawing", box(self.x + left, base + away * 0.3, self.x + right, base - away * depth),
-                         rail)
-        drain = self.nets["d"]
-        y = self.line_y()
-        for left, right in self.strips[1::2]:
-            middle = self.x + (left + right) / 2
-            drawing.rect("Metal1.drawing", box(middle - LINE / 2, y - 0.145, middle + LINE / 2, y + 0.145), drain)
-            drawing.via(drain, middle, y, 1, 2)
-        (_, _, x0, x1, _), = self.landings()
-        drawing.rect("Metal2.drawing", box(x0 - 0.2, y - TRACK_WIDTH / 2, x1 + 0.2, y + TRACK_WIDTH / 2), drain)
+        if self.nets["s"] == self.rail:
+            for left, right in self.strips[0::2]:
+                drawing.rect("Metal1.drawing", box(self.x + left, base + away * 0.3, self.x + right,
+                                                   base - away * depth), self.rail)
+        for net, fraction in self.lines.items():
+            y = base + away * fraction * self.w
+            for middle in self.strips_of(net):
+                drawing.rect("Metal1.drawing", box(middle - LINE / 2, y - 0.145, middle + LINE / 2, y + 0.145), net)
+                drawing.via(net, middle, y, 1, 2)
+            lo, hi = self.line_extent(net)
+            drawing.rect("Metal2.drawing", box(lo, y - TRACK_WIDTH / 2, hi, y + TRACK_WIDTH / 2), net)
 
         edge = base + away * (self.w + PAD_LIFT)
         c0 = edge + away * POLY_ENC
@@ -112,6 +126,50 @@ class Fingers:
         y = (c0 + c1) / 2
         drawing.rect("Metal1.drawing", box(self.x - 0.1, y - 0.13, self.x + self.active_width + 0.1, y + 0.13),
                      self.nets["g"])
+
+
+# ----------------------------------------------------------------------------
+# Series stack
+# ----------------------------------------------------------------------------
+
+class Stack:
+    """Two finger arrays in series side by side, the lower one with its source on the rail.
+
+    The node between them runs on one Metal2 line across both arrays, below
+    the upper device's drain line.
+    """
+
+    def __init__(self, drawing, lower, upper, netlist, x, rail, up, gap):
+        below, above = netlist[lower], netlist[upper]
+        self.middle = below["d"]
+        if below["s"] != rail or above["s"] != self.middle or above["type"] != below["type"]:
+            raise ValueError(f"{lower} and {upper} are not a series stack on {rail}")
+        self.lower = Fingers(drawing, lower, below, x, rail, up, {self.middle: 0.3})
+        self.upper = Fingers(drawing, upper, above, x + self.lower.active_width + gap, rail, up,
+                             {self.middle: 0.3, above["d"]: 0.7})
+        self.drawing = drawing
+        self.name = f"{lower}+{upper}"
+        self.names = {lower, upper}
+        self.x = x
+        self.w = max(self.lower.w, self.upper.w)
+        self.active_width = self.upper.x + self.upper.active_width - x
+
+    def pins(self):
+        return self.lower.pins() + self.upper.pins()
+
+    def down_pin(self):
+        return None
+
+    def landings(self):
+        return [landing for landing in self.upper.landings() if landing[0] != self.middle]
+
+    def place(self, base, depth):
+        self.lower.place(base, depth)
+        self.upper.place(base, depth)
+        y = base + self.lower.away() * 0.3 * self.lower.w
+        lo = self.lower.line_extent(self.middle)[0]
+        hi = self.upper.line_extent(self.middle)[1]
+        self.drawing.rect("Metal2.drawing", box(lo, y - TRACK_WIDTH / 2, hi, y + TRACK_WIDTH / 2), self.middle)
 
 
 # ----------------------------------------------------------------------------

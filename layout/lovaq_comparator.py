@@ -283,13 +283,6 @@ class Device:
         if self.up:
             middle = self.centre(self.up)
             local.append((self.nets[self.up], middle - LINE / 2, middle + LINE / 2, self.w - 0.3))
-            # a diode's gate and drain share one drop, since their vias would lie too close (V1.b)
-            if local[0][0] == local[1][0]:
-                other = self.centre("s" if self.up == "d" else "d")
-                x0, x1 = min(local[0][1], local[1][1]), max(local[0][2], local[1][2])
-                if x0 - M1_SPACE < other < x1 + M1_SPACE:
-                    raise ValueError(f"{self.name}: a shared gate and drain drop would cover the other strip")
-                local = [(local[0][0], x0, x1, self.w - 0.3)]
         pins = []
         for net, x0, x1, y in local:
             a = self.to_global(x0, y)

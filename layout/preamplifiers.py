@@ -4,7 +4,7 @@
 
 import math
 
-from input_stage import COLUMN_WIDTH, Fingers, check_input_devices, land, pair_width
+from input_stage import COLUMN_WIDTH, Stack, check_input_devices, land, pair_width
 from lovaq_comparator import (LINE, RAIL, RAIL_GAP, SLICE_WIDTH, TRACK_WIDTH, VIA, Channel, Device, Drawing, box,
                               draw_rail, micron, place_pair_common_centroid)
 
@@ -23,6 +23,7 @@ LINE_HALF     = 0.15
 INN_INSET     = 1.8     # inn stops short of the sides, since each slice has its own tap
 EDGE          = 0.4     # slice side to the first active area of a row
 DEVICE_GAP    = 0.65    # between two active areas of a row
+PAIR_REACH    = 3.0     # pair's Metal2 lines beyond its array, room for the columns
 ROW_CLEAR     = 1.0     # device's far edge to the first track of its channel
 SIDE_CLEAR    = 0.5     # rail-side edge or rail to a rail-side track
 COLUMN_PITCH  = 0.6     # Metal3 columns of two nets
@@ -38,43 +39,39 @@ HALVES = {
 # Rows
 # ----------------------------------------------------------------------------
 # Side lines are (name, partner, orientation, strip taken to the gate side),
-# packed from the slice's left side inwards and mirrored to the right; the
-# centre group is packed side by side about the centre line. A centre entry
-# of more than one finger is drawn by Fingers.
+# packed from the slice's left side inwards and mirrored to the right. A
+# centre entry is a series stack (lower, upper) drawn by Stack.
 
 PAIRS = {"n": ("XMN1", "XMN2"), "p": ("XMP7", "XMP8")}
 
 ROWS = {
-    ("n", "A"): {"side": [("XMN47", "XMN48", "r0", ""),
-                          ("XMN7",  "XMN8",  "r0", "d"),
-                          ("XMN45", "XMN46", "r0", "s"),
-                          ("XMN43", "XMN44", "r0", "d"),
-                          ("XMN41", "XMN42", "r0", "d")],
+    ("n", "A"): {"side": [("XMN7",  "XMN8",  "r0", "d"),
+                          ("XMN9",  "XMN10", "r0", "d"),
+                          ("XMN15", "XMN16", "r0", "d"),
+                          ("XMN17", "XMN19", "r0", "s"),
+                          ("XMN20", "XMN18", "r0", "d")],
                  "centre": []},
-    ("n", "B"): {"side": [], "centre": [("XMN3", "d"), ("XMB2", "d")]},
-    ("n", "C"): {"side": [("XMN9",  "XMN10", "r0", "d"),
-                          ("XMN13", "XMN14", "r0", "d"),
-                          ("XMN11", "XMN12", "r0", "s")],
-                 "centre": [("XMB3", "d")]},
-    ("p", "A"): {"side": [("XMP47", "XMP48", "r0", ""),
+    ("n", "B"): {"side": [("XMN13", "XMN14", "r0", "d")],
+                 "centre": [("XMN4", "XMN3")]},
+    ("n", "C"): {"side": [("XMN11", "XMN12", "r0", "s")],
+                 "centre": []},
+    ("p", "A"): {"side": [("XMP1",  "XMP2",  "r0", "d"),
                           ("XMP13", "XMP14", "r0", "d"),
-                          ("XMP45", "XMP46", "r0", "s"),
-                          ("XMP43", "XMP44", "r0", "d"),
-                          ("XMP41", "XMP42", "r0", "d")],
+                          ("XMP19", "XMP20", "r0", "d"),
+                          ("XMP15", "XMP17", "r0", "d"),
+                          ("XMP18", "XMP16", "r0", "s")],
                  "centre": []},
-    ("p", "B"): {"side": [], "centre": [("XMP9", "d"), ("XMB4", "d")]},
-    ("p", "C"): {"side": [("XMP1",  "XMP2",  "r0", "d"),
-                          ("XMP5",  "XMP6",  "r0", "d"),
-                          ("XMP3",  "XMP4",  "r0", "s")],
-                 "centre": [("XMB1", "d")]},
+    ("p", "B"): {"side": [("XMP5",  "XMP6",  "r0", "d")],
+                 "centre": [("XMP10", "XMP9")]},
+    ("p", "C"): {"side": [("XMP3",  "XMP4",  "r0", "s")],
+                 "centre": []},
 }
 
 # Rows A and C face the axis, row B faces away from it
 OUTWARD = {"A": False, "B": True, "C": False}
 
 # Nets routed as mirror images about the slice's centre line
-MATCHED = [("fp", "fn"), ("rp", "rn"), ("rp1", "rn1"), ("fp1", "fn1"), ("cp", "cn"), ("cp1", "cn1"),
-           ("sp", "sn"), ("sp1", "sn1")]
+MATCHED = [("fp", "fn"), ("rp", "rn"), ("rp1", "rn1"), ("fp1", "fn1"), ("sp", "sn"), ("sp1", "sn1")]
 
 # Levels from the bottom of the slice to the back end, as the columns see them
 LEVELS = (["p:rail_C", "p:J_C", "p:row_C", "p:C2", "p:row_B", "p:J_B", "p:rail_A", "p:J_A", "p:row_A",
@@ -187,8 +184,8 @@ class Columns:
 # ----------------------------------------------------------------------------
 
 class InputRegion:
-    """Both preamplifiers, the tail bias and the second stages, between the slice's bottom
-    vdd rail and the vss rail under the back end."""
+    """Both preamplifiers, their second stages and the swing limits, between the slice's
+    bottom vdd rail and the vss rail under the back end."""
 
     def __init__(self, drawing, netlist):
         check_input_devices(netlist)
@@ -198,7 +195,7 @@ class InputRegion:
         self.pairs = {}
         for (half, row), content in ROWS.items():
             self.rows[(half, row)] = self.make_row(half, row, content)
-        placed = {d.name for members in self.rows.values() for d in members}
+        placed = {name for members in self.rows.values() for d in members for name in d.names}
         placed |= {name for pair in PAIRS.values() for name in pair}
         self.names = placed
 
@@ -208,14 +205,16 @@ class InputRegion:
         nets = self.netlist[name]
         if nets["type"] != HALVES[half]["type"]:
             raise ValueError(f"{name} is a {nets['type']} in the {HALVES[half]['type']} half")
-        if nets["ng"] != "1":
-            return Fingers(self.drawing, name, nets, x, HALVES[half]["rail"], gates_up(half, row))
-        return Device(self.drawing, name, nets, x, orient, up, row, gates_up(half, row))
+        device = Device(self.drawing, name, nets, x, orient, up, row, gates_up(half, row))
+        device.names = {name}
+        return device
 
-    def width_of(self, name):
-        nets = self.netlist[name]
-        cell = self.drawing.pcell(nets["type"], {"w": nets["w"], "l": nets["l"], "ng": nets["ng"]})
-        return cell.bbox_per_layer(self.drawing.layer("Activ.drawing")).width() * self.drawing.layout.dbu
+    def series(self, lower, upper, x, half, row):
+        for name in (lower, upper):
+            if self.netlist[name]["type"] != HALVES[half]["type"]:
+                raise ValueError(f"{name} is a {self.netlist[name]['type']} in the {HALVES[half]['type']} half")
+        return Stack(self.drawing, lower, upper, self.netlist, x, HALVES[half]["rail"], gates_up(half, row),
+                     DEVICE_GAP)
 
     def make_row(self, half, row, content):
         members = []
@@ -227,14 +226,16 @@ class InputRegion:
             members += [first, second]
             x += first.active_width + DEVICE_GAP
         side_end = x - DEVICE_GAP
-        widths = [self.width_of(name) for name, _ in content["centre"]]
-        total = sum(widths) + DEVICE_GAP * (len(widths) - 1)
-        x = round((SLICE_WIDTH - total) / 2, 2)
-        if widths and x < side_end + DEVICE_GAP - 1e-6:
-            raise ValueError(f"row {half}{row}: the centre group overlaps the side devices")
-        for (name, up), width in zip(content["centre"], widths):
-            members.append(self.device(name, x, "r0", up, half, row))
-            x += width + DEVICE_GAP
+        # the upper device of a stack sits on the centre line, so that its
+        # drain meets the pair's source in a straight column
+        for lower, upper in content["centre"]:
+            scratch = self.series(lower, upper, 0.0, half, row)
+            x = round(SLICE_WIDTH / 2 - scratch.upper.x - scratch.upper.active_width / 2, 2)
+            if x < side_end + DEVICE_GAP - 1e-6:
+                raise ValueError(f"row {half}{row}: the centre stack overlaps the side devices")
+            members.append(self.series(lower, upper, x, half, row))
+        if len(content["centre"]) > 1:
+            raise ValueError(f"row {half}{row}: one stack a row")
         return members
 
     # pins -------------------------------------------------------------------
@@ -313,18 +314,15 @@ class InputRegion:
                 add(Presence(net, key, "track", COLUMN_RANGE, channel=key, hint=sum(xs) / len(xs)))
         for (half, row), members in self.rows.items():
             for device in members:
-                if isinstance(device, Fingers):
+                if isinstance(device, Stack):
                     for net, metal, x0, x1, _ in device.landings():
                         add(Presence(net, f"{half}:row_{row}", f"m{metal}", (x0, x1)))
         for half in HALVES:
             first, second = (self.netlist[name] for name in PAIRS[half])
             geometry = self.pairs[half]["geometry"]
             lo, hi = self.pairs[half]["array"]
-            for net in (first["s"], first["d"]):
-                xs = [x for x, _ in geometry[net]]
-                grow = max(0.2, (0.7 - (max(xs) - min(xs))) / 2)
-                add(Presence(net, f"{half}:pair", "m2", (min(xs) - grow + 0.15, max(xs) + grow - 0.15)))
-            add(Presence(second["d"], f"{half}:pair", "m2", (lo + 0.15, hi - 0.15)))
+            for net in (first["s"], first["d"], second["d"]):
+                add(Presence(net, f"{half}:pair", "m2", (lo - PAIR_REACH + 0.15, hi + PAIR_REACH - 0.15)))
             xs = [x for x, _ in geometry[first["g"]]]
             add(Presence(first["g"], f"{half}:pair", "m1", (min(xs) + 0.2, max(xs) - 0.2)))
         add(Presence("inp", "inp", "m2", (0.0, SLICE_WIDTH)))
@@ -355,9 +353,11 @@ class InputRegion:
         partner = {a: b for a, b in MATCHED}
         partner.update({b: a for a, b in MATCHED})
 
+        # The stubs' own columns are blocked already, so their top ends do not count as narrow
         def priority(net):
             chain = chains[net]
-            return (min(p.x_range[1] - p.x_range[0] for p in chain), -(chain[-1].level - chain[0].level), net)
+            widths = [p.x_range[1] - p.x_range[0] for p in chain if p.kind != "top"] or [0.0]
+            return (min(widths), -(chain[-1].level - chain[0].level), net)
 
         done = set()
         for net in sorted((n for n in chains if len(chains[n]) > 1), key=priority):
@@ -465,7 +465,7 @@ class InputRegion:
             depth = abs(near - base) + 0.1
             rail = HALVES[half]["rail"]
             for device in members:
-                if isinstance(device, Fingers):
+                if isinstance(device, Stack):
                     device.place(base, depth)
                     continue
                 device.place(base)
@@ -506,11 +506,13 @@ class InputRegion:
         self.pairs[half]["base"] = base
         reach = place_pair_common_centroid(drawing, first, second, self.pair_left(half), base,
                                            HALVES[half]["rail"], sign > 0)
-        # the inner drain line is drawn across the array, so that both drains
-        # can be taken off at mirrored columns
+        # The source and drain lines reach past the array on both sides, so that
+        # both drains can be taken off at mirrored columns clear of the others.
         lo, hi = self.pairs[half]["array"]
-        (_, y), = reach[second["d"]][:1]
-        drawing.rect("Metal2.drawing", box(lo - 0.1, y - TRACK_WIDTH / 2, hi + 0.1, y + TRACK_WIDTH / 2), second["d"])
+        for net in (first["s"], first["d"], second["d"]):
+            y = reach[net][0][1]
+            drawing.rect("Metal2.drawing", box(lo - PAIR_REACH, y - TRACK_WIDTH / 2, hi + PAIR_REACH,
+                                               y + TRACK_WIDTH / 2), net)
         # near-side gates drop straight onto their input line
         net = second["g"]
         line_y = lines[net].center().y
@@ -534,7 +536,7 @@ class InputRegion:
             points = self.pairs[half]["reach"][presence.net]
             return points[0][1]
         for device in self.rows[(half, kind[-1])]:
-            if isinstance(device, Fingers):
+            if isinstance(device, Stack):
                 for net, _, _, _, y in device.landings():
                     if net == presence.net:
                         return y
