@@ -112,7 +112,9 @@ class Columns:
         self.columns.append((net, x, low, high))
 
     def free(self, net, x, low, high):
-        return all(other == net or high < o_low or o_high < low or abs(x - o_x) >= COLUMN_PITCH - 1e-6
+        """Two columns meeting at one level are on the same x or a pitch apart, even of one net."""
+        return all(high < o_low or o_high < low or abs(x - o_x) >= COLUMN_PITCH - 1e-6
+                   or (other == net and abs(x - o_x) < 1e-6)
                    for other, o_x, o_low, o_high in self.columns)
 
     def candidates(self, x_range, targets):
