@@ -95,6 +95,9 @@ CROSSINGS = {"outn": 14.0, "outp": 16.0}
 # Full-width Metal2 lines of channel 1 that abut from slice to slice
 THROUGH_LINES = ["clk", "clkb"]
 
+# Internal nets labelled for the kit's LVS
+NAMED_NETS = ["nand1", "nand2", "nor1", "nor2"]
+
 METALS = {1: "Metal1", 2: "Metal2", 3: "Metal3"}
 CUTS = {1: "Via1", 2: "Via2"}
 
@@ -187,6 +190,14 @@ class Drawing:
         centre = shape.center()
         for purpose in ("pin", "text"):
             self.top.shapes(self.layer(f"{metal}.{purpose}")).insert(db.DText(text, centre.x, centre.y))
+
+    def name_net(self, net, metal="Metal2"):
+        """Text label, no pin, on the first drawn piece of an internal net."""
+        pieces = self.wiring.get((f"{metal}.drawing", net))
+        if pieces is None or pieces.is_empty():
+            raise RuntimeError(f"{net}: nothing drawn on {metal} to label")
+        centre = next(iter(pieces.each())).bbox().to_dtype(self.layout.dbu).center()
+        self.top.shapes(self.layer(f"{metal}.text")).insert(db.DText(net, centre.x, centre.y))
 
     def shorts(self):
         """Pairs of nets whose own wiring touches on one metal."""
@@ -700,6 +711,11 @@ def build(out_path, netlist_path=NETLIST):
             drawing.rect("Metal2.drawing", box(left, middle - 0.3, right, middle + 0.3), net)
             for offset in (-0.25, 0.25):
                 drawing.via(net, (left + right) / 2 + offset, middle, 1, 3)
+
+    # The split stacks of the swing limits are symmetric, so the kit's LVS
+    # pairs their middle nodes at random unless the nodes carry their names.
+    for net in NAMED_NETS:
+        drawing.name_net(net)
 
     # ports
     drawing.label("Metal1", "vss", rail_a)
