@@ -25,7 +25,8 @@ def device(kind, w, l, ng, d="dn", g="gn", s="sn"):
 @pytest.mark.parametrize("kind, rail, gates_up", [("nmos", "vss", True), ("pmos", "vdd", False)])
 def test_fingers_take_gates_to_the_channel_side(kind, rail, gates_up):
     drawing = slice_layout.Drawing()
-    tail = input_stage.Fingers(drawing, "X1", device(kind, "36u", "2u", 9, d="t", g="b", s=rail), 2.0, rail, gates_up)
+    tail = input_stage.Fingers(drawing, "X1", device(kind, "16u", "0.13u", 4, d="t", g="b", s=rail), 2.0, rail,
+                               gates_up)
     tail.place(10.0, 1.0)
     (net, x0, x1, y), = tail.pins()
     assert net == "b" and x1 - x0 == pytest.approx(slice_layout.LINE)
@@ -34,15 +35,42 @@ def test_fingers_take_gates_to_the_channel_side(kind, rail, gates_up):
     assert away * (y - 10.0) > 4.0
     (drain, metal, lo, hi, line_y), = tail.landings()
     assert (drain, metal) == ("t", 2) and line_y == pytest.approx(10.0 + away * 2.0)
-    assert hi - lo > 15.0
+    assert hi - lo > 1.0
     assert ("Metal1.drawing", rail) in drawing.wiring
     assert not drawing.shorts()
 
 
-def test_fingers_need_the_source_on_the_rail():
+def test_fingers_need_the_source_on_the_rail_or_a_line():
     drawing = slice_layout.Drawing()
-    with pytest.raises(ValueError, match="rail"):
-        input_stage.Fingers(drawing, "X1", device("nmos", "8u", "2u", 4, s="tn"), 2.0, "vss", True)
+    with pytest.raises(ValueError, match="source"):
+        input_stage.Fingers(drawing, "X1", device("nmos", "8u", "0.13u", 4, s="tn"), 2.0, "vss", True)
+    input_stage.Fingers(drawing, "X1", device("nmos", "8u", "0.13u", 4, s="tn"), 2.0, "vss", True,
+                        {"tn": 0.3, "dn": 0.7})
+
+
+@pytest.mark.parametrize("lower, upper, rail, gates_up", [("XMN4", "XMN3", "vss", True),
+                                                          ("XMP10", "XMP9", "vdd", False)])
+def test_stack_joins_its_middle_node(lower, upper, rail, gates_up):
+    netlist = slice_layout.read_netlist()
+    drawing = slice_layout.Drawing()
+    stack = input_stage.Stack(drawing, lower, upper, netlist, 5.0, rail, gates_up, 0.65)
+    stack.place(10.0, 1.0)
+    middle = netlist[lower]["d"]
+    assert stack.names == {lower, upper}
+    assert {net for net, *_ in stack.pins()} == {netlist[lower]["g"], netlist[upper]["g"]}
+    assert [net for net, *_ in stack.landings()] == [netlist[upper]["d"]]
+    # one Metal2 piece carries the middle node over both arrays
+    pieces = list(drawing.wiring[("Metal2.drawing", middle)].merged().each())
+    assert len(pieces) == 1
+    assert pieces[0].bbox().width() * drawing.layout.dbu > stack.active_width - 1.0
+    assert not drawing.shorts()
+
+
+def test_stack_refuses_devices_not_in_series():
+    netlist = slice_layout.read_netlist()
+    drawing = slice_layout.Drawing()
+    with pytest.raises(ValueError, match="series"):
+        input_stage.Stack(drawing, "XMN3", "XMN4", netlist, 5.0, "vss", True, 0.65)
 
 
 def test_pair_width_is_the_drawn_width():
@@ -71,9 +99,9 @@ def test_land_pads_each_level():
 # ----------------------------------------------------------------------------
 
 def test_input_devices_keep_off_the_clocks():
-    devices = {"XMN1": device("nmos", "4u", "1.2u", 2, d="cp", g="inp", s="tn")}
+    devices = {"XMN1": device("nmos", "20u", "0.25u", 4, d="fp", g="inp", s="tn")}
     input_stage.check_input_devices(devices)
-    devices["XMN5"] = device("nmos", "4u", "1.2u", 2, d="clk", g="inp", s="clk")
+    devices["XMN5"] = device("nmos", "20u", "0.25u", 4, d="clk", g="inp", s="clk")
     with pytest.raises(ValueError, match="XMN5"):
         input_stage.check_input_devices(devices)
 

@@ -13,6 +13,8 @@ sys.path.insert(0, str(ROOT / "layout"))
 import lovaq_comparator as slice_layout  # noqa: E402
 import preamplifiers  # noqa: E402
 
+LEVEL_NAMES = preamplifiers.LEVELS
+
 
 def test_tracks_follow_vertical_constraints():
     pins = [
@@ -72,8 +74,24 @@ def region_names():
     names = [name for pair in preamplifiers.PAIRS.values() for name in pair]
     for content in preamplifiers.ROWS.values():
         names += [name for line in content["side"] for name in line[:2]]
-        names += [name for name, _ in content["centre"]]
+        names += [name for stack in content["centre"] for name in stack]
     return names
+
+
+def test_pairs_follow_the_netlist():
+    netlist = slice_layout.read_netlist()
+    expected = {"n": ({"XMN1", "XMN2"}, "nmos", "4"), "p": ({"XMP7", "XMP8"}, "pmos", "2")}
+    for half, (names, kind, fingers) in expected.items():
+        assert set(preamplifiers.PAIRS[half]) == names
+        for name in names:
+            assert (netlist[name]["type"], netlist[name]["ng"]) == (kind, fingers)
+
+
+def test_named_nets_are_internal_nets_of_the_netlist():
+    netlist = slice_layout.read_netlist()
+    nets = {net for nets in netlist.values() for net in (nets["d"], nets["g"], nets["s"])}
+    ports = {"inp", "inn", "clk", "clkb", "q", "qb", "vdd", "vss"}
+    assert set(slice_layout.NAMED_NETS) <= nets - ports
 
 
 def test_every_device_is_placed_once():
@@ -92,8 +110,10 @@ def test_region_rows_hold_their_half_and_mirror_alike():
             first, second = netlist[name], netlist[partner]
             assert first["type"] == second["type"] == kind
             assert (first["w"], first["l"], first["ng"]) == (second["w"], second["l"], second["ng"])
-        for name, _ in content["centre"]:
-            assert netlist[name]["type"] == kind
+        for lower, upper in content["centre"]:
+            assert netlist[lower]["type"] == netlist[upper]["type"] == kind
+            assert netlist[lower]["s"] == preamplifiers.HALVES[half]["rail"]
+            assert netlist[lower]["d"] == netlist[upper]["s"]
         other = preamplifiers.ROWS[("p" if half == "n" else "n", row)]
         assert len(other["side"]) == len(content["side"]) and len(other["centre"]) == len(content["centre"])
     for half, (first, second) in preamplifiers.PAIRS.items():
@@ -121,8 +141,7 @@ def test_stub_columns_are_mirrored(region):
         assert stubs[first] + stubs[second] == pytest.approx(slice_layout.SLICE_WIDTH)
 
 
-@pytest.mark.parametrize("first, second", [("fp", "fn"), ("rp", "rn"), ("rp1", "rn1"), ("fp1", "fn1"),
-                                           ("cp", "cn"), ("cp1", "cn1")])
+@pytest.mark.parametrize("first, second", [("fp", "fn"), ("rp", "rn"), ("rp1", "rn1"), ("fp1", "fn1")])
 def test_matched_nets_are_routed_as_mirror_images(region, first, second):
     planned, _ = region
     columns = {net: sorted((lower.level, upper.level, x) for n, x, lower, upper in planned.router.segments
@@ -135,6 +154,21 @@ def test_matched_nets_are_routed_as_mirror_images(region, first, second):
     for channel in planned.channels.values():
         if channel and first in channel.tracks:
             assert channel.tracks[first] == channel.tracks[second]
+
+
+def test_dummies_sit_on_the_rails(region):
+    planned, _ = region
+    for half, content in planned.pairs.items():
+        assert {net for net, _, _ in content["dummies"]} == {preamplifiers.HALVES[half]["rail"]}
+        assert len(content["dummies"]) == 2
+
+
+def test_tails_reach_the_pair_sources(region):
+    planned, _ = region
+    for net, half in (("tn", "n"), ("tp", "p")):
+        ends = {(LEVEL_NAMES[lower.level], LEVEL_NAMES[upper.level])
+                for name, _, lower, upper in planned.router.segments if name == net}
+        assert any(f"{half}:pair" in pair and f"{half}:row_B" in pair for pair in ends)
 
 
 def test_columns_keep_apart(region):
@@ -160,6 +194,7 @@ def test_common_centroid_pair(first, second, gates_up):
     # same centroid for both devices
     assert sum(gates_a) / fingers == pytest.approx(sum(gates_b) / fingers)
     assert len(reach["vss"]) == 2
+    assert not {"clk", "clkb"} & set(reach)
     assert len(reach[a["s"]]) == fingers
     assert len(reach[a["d"]]) == fingers // 2 + 1
     assert len(reach[b["d"]]) == fingers // 2
