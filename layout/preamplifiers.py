@@ -12,10 +12,10 @@ from lovaq_comparator import (LINE, RAIL, RAIL_GAP, SLICE_WIDTH, TRACK_WIDTH, VI
 # Floorplan (um)
 # ----------------------------------------------------------------------------
 # Heights are counted outwards from the axis between the input lines, up for
-# the nMOS half and down for the pMOS half. The pMOS half is the mirror image
-# of the nMOS half in one n-well: pair, channel C1, row A, rail, row B,
-# channel C2, row C, rail. Every mirrored element takes the larger height of
-# the two halves, so the halves stay mirror images in y too.
+# the nMOS half and down for the pMOS half. Both halves hold the same stack
+# of elements, the pMOS half in one n-well: pair, channel C1, row A, rail,
+# row B, channel C2, row C, rail. Every mirrored element takes the larger
+# height of the two halves, so the halves stay mirror images in y.
 
 PAIR_GAP      = 1.4     # axis to the pair's near active edge
 LINE_OFFSET   = 0.4     # inn above and inp below the axis
@@ -351,11 +351,11 @@ class InputRegion:
         for net, x in blocks:
             router.block(net, x, LEVEL["top"], LEVEL["top"])
         chains = {net: router.chain(presences, rails.get(net)) for net, presences in found.items()}
-        # the narrowest pieces first, then the longest chains
         partner = {a: b for a, b in MATCHED}
         partner.update({b: a for a, b in MATCHED})
 
-        # The stubs' own columns are blocked already, so their top ends do not count as narrow
+        # The narrowest pieces go first, then the longest chains. The stubs'
+        # own columns are blocked already, so their top ends do not count.
         def priority(net):
             chain = chains[net]
             widths = [p.x_range[1] - p.x_range[0] for p in chain if p.kind != "top"] or [0.0]
