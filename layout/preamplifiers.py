@@ -47,23 +47,23 @@ PAIRS = {"n": ("XMN1", "XMN2"), "p": ("XMP7", "XMP8")}
 ROWS = {
     ("n", "A"): {"side": [("XMN7",  "XMN8",  "r0", "d"),
                           ("XMN9",  "XMN10", "r0", "d"),
-                          ("XMN15", "XMN16", "r0", "d"),
-                          ("XMN17", "XMN19", "r0", "s"),
-                          ("XMN20", "XMN18", "r0", "d")],
+                          ("XMN15", "XMN16", "r0", "d")],
                  "centre": []},
-    ("n", "B"): {"side": [("XMN13", "XMN14", "r0", "d")],
+    ("n", "B"): {"side": [("XMN13", "XMN14", "r0", "d"),
+                          ("XMN11", "XMN12", "r0", "s")],
                  "centre": [("XMN4", "XMN3")]},
-    ("n", "C"): {"side": [("XMN11", "XMN12", "r0", "s")],
+    ("n", "C"): {"side": [("XMN17", "XMN19", "r0", "s"),
+                          ("XMN20", "XMN18", "r0", "d")],
                  "centre": []},
     ("p", "A"): {"side": [("XMP1",  "XMP2",  "r0", "d"),
                           ("XMP13", "XMP14", "r0", "d"),
-                          ("XMP19", "XMP20", "r0", "d"),
-                          ("XMP15", "XMP17", "r0", "d"),
-                          ("XMP18", "XMP16", "r0", "s")],
+                          ("XMP19", "XMP20", "r0", "d")],
                  "centre": []},
-    ("p", "B"): {"side": [("XMP5",  "XMP6",  "r0", "d")],
+    ("p", "B"): {"side": [("XMP5",  "XMP6",  "r0", "d"),
+                          ("XMP3",  "XMP4",  "r0", "s")],
                  "centre": [("XMP10", "XMP9")]},
-    ("p", "C"): {"side": [("XMP3",  "XMP4",  "r0", "s")],
+    ("p", "C"): {"side": [("XMP15", "XMP17", "r0", "d"),
+                          ("XMP18", "XMP16", "r0", "s")],
                  "centre": []},
 }
 
@@ -150,13 +150,16 @@ class Columns:
 
     def route(self, net, chain, mirror=None):
         """Routes one chain; with mirror = (net, chain), the partner takes the mirrored columns."""
+        # a chain that ends on a stub follows the stub's column where it can
+        stubs = [p.x_range[0] for p in chain if p.kind == "top" and p.x_range[0] == p.x_range[1]]
         previous = None
         for index, (lower, upper) in enumerate(zip(chain, chain[1:])):
             low, high = lower.level, upper.level
-            spots = self.candidates(self.segment_range(lower, upper), self.targets(lower, upper, previous))
-            if previous is not None and previous in spots:
-                spots.remove(previous)
-                spots.insert(0, previous)
+            lo, hi = self.segment_range(lower, upper)
+            spots = self.candidates((lo, hi), self.targets(lower, upper, previous))
+            for x in reversed([previous] + stubs[:1]):
+                if x is not None and lo - 1e-6 <= x <= hi + 1e-6:
+                    spots = [x] + [spot for spot in spots if spot != x]
             for x in spots:
                 if not self.free(net, x, low, high):
                     continue
