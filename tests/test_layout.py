@@ -211,3 +211,17 @@ def test_input_nets_share_tracks_in_channel_1(region):
                                    preamplifiers.MATCHED)
     for first, second in zip(slice_layout.INPUT_STUBS[0::2], slice_layout.INPUT_STUBS[1::2]):
         assert channel.tracks[first] == channel.tracks[second]
+
+
+def test_lvs_schematic_holds_every_device_as_an_m_element():
+    import lvs_netlist
+
+    netlist = slice_layout.read_netlist()
+    text = lvs_netlist.schematic(Path(slice_layout.NETLIST).read_text())
+    lines = text.splitlines()
+    assert lines[0].split()[:2] == [".subckt", "lovaq_comparator"] and lines[-1] == ".ends lovaq_comparator"
+    devices = [line.split()[0] for line in lines[1:-1]]
+    assert sorted(devices) == sorted("M" + name[1:] for name in netlist)
+    assert not [line for line in lines if "cparasitic" in line]
+    with pytest.raises(ValueError, match="subcircuit"):
+        lvs_netlist.schematic("* empty\n")
