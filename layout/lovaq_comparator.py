@@ -4,6 +4,7 @@
 # $PYTHON_EXE layout/lovaq_comparator.py OUT.gds, or
 # klayout -zz -r layout/lovaq_comparator.py -rd out=OUT.gds
 
+import math
 import os
 import sys
 
@@ -24,19 +25,18 @@ CELL = "lovaq_comparator"
 SLICE_WIDTH = 30.0
 RAIL        = 0.8      # Metal1 rail over its tie strip
 RAIL_GAP    = 0.85     # rail edge to the row's active edge
-INPUT_SPACE = 20.0     # free height for the preamplifiers
 TRACK_PITCH = 0.5
 TRACK_WIDTH = 0.22
 TRACK_GAP   = 0.6      # between two tracks' pin spans on one line
 MIN_TRACK   = 0.7      # shortest Metal2 track, for M2.d (0.144 um2)
 CHANNEL_GAP = 0.9      # tallest device edge to the first or last track
-INN_INSET   = 1.8      # inn stops short of the sides, since each slice has its own tap
 VSS_STRAP   = (0.4, 1.2)
 
 # ----------------------------------------------------------------------------
 # Construction values (kit rule in brackets)
 # ----------------------------------------------------------------------------
 
+GRID     = 0.005
 CONT     = 0.16
 VIA      = 0.19
 VIA_END  = 0.05        # Via1 and Via2 end enclosure (V1.c1, Vn.c1)
@@ -86,14 +86,17 @@ ROWS = {
 # Series nodes joined on Metal1 on the rail side of a row
 JUMPERS = {"n1": ["xn", "xp", "ep", "en"], "n2": ["nq", "nqb"]}
 
-# Nets that leave channel 1 downwards on Metal3 for the preamplifiers
-INPUT_STUBS = ["fp1", "rp1", "rp", "rn", "rn1", "fn1"]
+# Nets that leave channel 1 downwards on Metal3 for the preamplifiers, in mirrored pairs
+INPUT_STUBS = ["fp1", "fn1", "rp1", "rn1", "rp", "rn"]
 
 # Nets carried on Metal3 from channel 1 to channel 2, at these columns
 CROSSINGS = {"outn": 14.0, "outp": 16.0}
 
 # Full-width Metal2 lines of channel 1 that abut from slice to slice
 THROUGH_LINES = ["clk", "clkb"]
+
+# Internal nets labelled for the kit's LVS
+NAMED_NETS = ["nand1", "nand2", "nor1", "nor2"]
 
 METALS = {1: "Metal1", 2: "Metal2", 3: "Metal3"}
 CUTS = {1: "Via1", 2: "Via2"}
@@ -188,6 +191,14 @@ class Drawing:
         for purpose in ("pin", "text"):
             self.top.shapes(self.layer(f"{metal}.{purpose}")).insert(db.DText(text, centre.x, centre.y))
 
+    def name_net(self, net, metal="Metal2"):
+        """Text label, no pin, on the first drawn piece of an internal net."""
+        pieces = self.wiring.get((f"{metal}.drawing", net))
+        if pieces is None or pieces.is_empty():
+            raise RuntimeError(f"{net}: nothing drawn on {metal} to label")
+        centre = next(iter(pieces.each())).bbox().to_dtype(self.layout.dbu).center()
+        self.top.shapes(self.layer(f"{metal}.text")).insert(db.DText(net, centre.x, centre.y))
+
     def shorts(self):
         """Pairs of nets whose own wiring touches on one metal."""
         found = []
@@ -211,7 +222,7 @@ class Device:
     the row's rail, with the active area from 0 to w.
     """
 
-    def __init__(self, drawing, name, nets, x, orient, up, row):
+    def __init__(self, drawing, name, nets, x, orient, up, row, gates_up=None):
         if nets["ng"] != "1":
             raise ValueError(f"{name}: only single-finger devices are placed by Device")
         self.drawing = drawing
@@ -231,7 +242,8 @@ class Device:
         self.finger = (poly.left * dbu, poly.right * dbu)
         self.strip = {"s": strips[0], "d": strips[-1]}
         self.gate_end = self.w + PAD_LIFT + POLY_ENC - VIA_END
-        self.frame(0.0, ROWS[row]["gates_up"])
+        self.gates_up = ROWS[row]["gates_up"] if gates_up is None else gates_up
+        self.frame(0.0, self.gates_up)
 
     def frame(self, base, gates_up):
         """Puts the active edge that faces the rail at y = base."""
@@ -242,7 +254,7 @@ class Device:
         self.trans = db.DTrans(rotation, flip, dx, base)
 
     def place(self, base):
-        self.frame(base, ROWS[self.row]["gates_up"])
+        self.frame(base, self.gates_up)
         self.drawing.top.insert(db.DCellInstArray(self.cell.cell_index(), self.trans))
 
     def to_global(self, x, y):
@@ -288,6 +300,16 @@ class Device:
             b = self.to_global(x1, y)
             pins.append((net, min(a[0], b[0]), max(a[0], b[0]), a[1]))
         return pins
+
+    def down_pin(self):
+        """The strip that is neither taken up nor on a rail, as a pin on the rail side, or None."""
+        terminal = {"d": "s", "s": "d"}.get(self.up)
+        if terminal is None:
+            return None
+        middle = self.centre(terminal)
+        a = self.to_global(middle - LINE / 2, 0.3)
+        b = self.to_global(middle + LINE / 2, 0.3)
+        return (self.nets[terminal], min(a[0], b[0]), max(a[0], b[0]), a[1])
 
     def rail_side(self, terminal, depth):
         """Strip continued on Metal1 past the rail-side edge, to local y = depth."""
@@ -415,12 +437,13 @@ def place_pair_common_centroid(drawing, nets_a, nets_b, x, base, dummy_net, gate
 # Channel router
 # ----------------------------------------------------------------------------
 
-def assign_tracks(pins, landings, through):
+def assign_tracks(pins, landings, through, matched=()):
     """Left-edge track assignment with vertical constraints.
 
     pins are (net, x0, x1, y, side) with side 'low' or 'high', landings map a
-    net to its Metal3 columns, and through nets span the slice. Returns the
-    track index of each net, counted from the low side, and its span.
+    net to its Metal3 columns, and through nets span the slice. The two nets
+    of a matched pair are then put on one track where the constraints allow.
+    Returns the track index of each net, counted from the low side, and its span.
     """
     spans = {}
     for net, x0, x1, _, _ in pins:
@@ -457,16 +480,44 @@ def assign_tracks(pins, landings, through):
                 tracks[net] = index
                 end = spans[net][1]
         index += 1
+
+    def fits(pair, track, placed):
+        return all(lower in pair or placed[lower] < track for net in pair for lower in below[net]) and all(
+            upper in pair or placed[upper] > track for upper in spans for net in pair if net in below[upper]) and all(
+            other in pair or placed[other] != track or spans[other][1] + TRACK_GAP < spans[net][0]
+            or spans[net][1] + TRACK_GAP < spans[other][0] for other in placed for net in pair)
+
+    # a matched pair takes a track of its own when it shares none
+    for pair in matched:
+        if not set(pair) <= set(tracks) or tracks[pair[0]] == tracks[pair[1]]:
+            continue
+        a, b = (spans[net] for net in pair)
+        if not (a[1] + TRACK_GAP < b[0] or b[1] + TRACK_GAP < a[0]):
+            continue
+        nearest = sorted(set(tracks.values()), key=lambda t: min(abs(t - tracks[net]) for net in pair))
+        chosen = next((t for t in nearest if fits(pair, t, tracks)), None)
+        if chosen is None:
+            for gap in sorted(range(max(tracks.values()) + 2), key=lambda t: min(abs(t - tracks[net]) for net in pair)):
+                shifted = {net: track + (track >= gap) for net, track in tracks.items()}
+                if fits(pair, gap, shifted):
+                    tracks, chosen = shifted, gap
+                    break
+        if chosen is not None:
+            for net in pair:
+                tracks[net] = chosen
     return tracks, spans
 
 
 class Channel:
     """Metal2 tracks between two rows, reached by Metal1 drops and Metal3 columns."""
 
-    def __init__(self, pins, landings, through=()):
+    def __init__(self, pins, landings, through=(), matched=()):
         self.landings = landings
         self.through = list(through)
-        self.tracks, self.spans = assign_tracks(pins, landings, self.through)
+        self.tracks, self.spans = assign_tracks(pins, landings, self.through, matched)
+        # tracks emptied by matching are closed up
+        used = sorted(set(self.tracks.values()))
+        self.tracks = {net: used.index(track) for net, track in self.tracks.items()}
         self.height = max(self.tracks.values()) * TRACK_PITCH
         self.y0 = None
 
@@ -477,6 +528,7 @@ class Channel:
         for net in self.tracks:
             lo, hi = (0.0, SLICE_WIDTH) if net in self.through else (self.spans[net][0] - 0.06,
                                                                        self.spans[net][1] + 0.06)
+            lo, hi = math.floor(lo / GRID + 1e-6) * GRID, math.ceil(hi / GRID - 1e-6) * GRID
             drawing.rect("Metal2.drawing", box(lo, self.y(net) - TRACK_WIDTH / 2, hi, self.y(net) + TRACK_WIDTH / 2),
                          net)
         for net, x0, x1, y, side in pins:
@@ -492,7 +544,7 @@ class Channel:
 # Rails and ties
 # ----------------------------------------------------------------------------
 
-def draw_rail(drawing, y0, net, well):
+def draw_rail(drawing, y0, net, well, tie=0.4):
     """Metal1 rail across the slice over a tie strip: ptap outside the well, ntap inside."""
     # The tie's active area stops short of the sides, so that the implant
     # (ptap) or the well (ntap) encloses it in a lone slice too.
@@ -501,7 +553,7 @@ def draw_rail(drawing, y0, net, well):
     rail = box(0.0, y0, SLICE_WIDTH, y1)
     drawing.rect("Metal1.drawing", rail, net)
     inset = 0.3 if well else 0.15
-    drawing.rect("Activ.drawing", box(inset, middle - 0.2, SLICE_WIDTH - inset, middle + 0.2))
+    drawing.rect("Activ.drawing", box(inset, middle - tie / 2, SLICE_WIDTH - inset, middle + tie / 2))
     if not well:
         drawing.rect("pSD.drawing", box(0.0, middle - 0.3, SLICE_WIDTH, middle + 0.3))
     pitch = CONT + 0.24
@@ -543,16 +595,18 @@ def channel_pins(rows, low_row, high_row):
 
 
 def stub_columns(pins, taken):
-    """A Metal3 column for each input net, over one of its pins and clear of the other columns."""
+    """Metal3 columns for the input nets, over their pins, mirrored pair by pair and clear of the other columns."""
     columns = {}
-    for net in INPUT_STUBS:
-        for candidate in sorted((p[1] + p[2]) / 2 for p in pins if p[0] == net):
-            if all(abs(candidate - other) > 1.0 for other in taken):
-                columns[net] = candidate
-                taken.append(candidate)
+    for first, second in zip(INPUT_STUBS[0::2], INPUT_STUBS[1::2]):
+        own = {net: sorted(round((p[1] + p[2]) / 2, 3) for p in pins if p[0] == net) for net in (first, second)}
+        for candidate in own[first]:
+            mirror = round(SLICE_WIDTH - candidate, 3)
+            if mirror in own[second] and all(abs(x - other) > 1.0 for x in (candidate, mirror) for other in taken):
+                columns[first], columns[second] = candidate, mirror
+                taken += [candidate, mirror]
                 break
         else:
-            raise RuntimeError(f"no Metal3 column for {net}")
+            raise RuntimeError(f"no mirrored Metal3 columns for {first} and {second}")
     return columns
 
 
@@ -577,26 +631,36 @@ def draw_rail_side(drawing, rows):
             drawing.rect("Metal1.drawing", box(min(xs) - 0.08, y0, max(xs) + 0.08, y1), net)
 
 
-def build(out_path):
-    netlist = read_netlist()
+def build(out_path, netlist_path=NETLIST):
+    """Draws the slice and returns its height."""
+    import preamplifiers
+
+    netlist = read_netlist(netlist_path)
     drawing = Drawing()
     devices = make_devices(drawing, netlist)
     rows = {row: [d for d in devices.values() if d.row == row] for row in ROWS}
     height = {row: max(d.w for d in members) for row, members in rows.items()}
 
-    # channels first, since their track counts set the rows' heights
+    # every device of the netlist is placed exactly once
+    region = preamplifiers.InputRegion(drawing, netlist)
+    missing = set(netlist) - set(devices) - region.names
+    twice = set(devices) & region.names
+    if missing or twice:
+        raise ValueError(f"devices not placed: {sorted(missing)}, placed twice: {sorted(twice)}")
+
+    # columns and channels first, since their track counts set the rows' heights
     strap_x = (VSS_STRAP[0] + VSS_STRAP[1]) / 2
     stubs = stub_columns(channel_pins(rows, "n1", "p1"), [strap_x] + list(CROSSINGS.values()))
+    clocks = region.plan(stubs, list(CROSSINGS.items()))
     landings_1 = {net: [column] for net, column in stubs.items()}
-    for net, column in CROSSINGS.items():
+    for net, column in list(CROSSINGS.items()) + list(clocks.items()):
         landings_1.setdefault(net, []).append(column)
-    channel_1 = Channel(channel_pins(rows, "n1", "p1"), landings_1, THROUGH_LINES)
+    channel_1 = Channel(channel_pins(rows, "n1", "p1"), landings_1, THROUGH_LINES, preamplifiers.MATCHED)
     channel_2 = Channel(channel_pins(rows, "p2", "n2"), {net: [column] for net, column in CROSSINGS.items()})
 
-    # rows and rails from the bottom
-    rail_bottom = draw_rail(drawing, 0.0, "vss", well=False)
-    input_low, input_high = RAIL, RAIL + INPUT_SPACE
-    rail_a = draw_rail(drawing, input_high + 0.2, "vss", well=False)
+    # input region, then the back end's rows and rails from its vss rail up
+    rails, input_high = region.draw()
+    rail_a = rails["n:rail_C"]
     base = {"n1": rail_a.top + RAIL_GAP}
     channel_1.y0 = base["n1"] + height["n1"] + CHANNEL_GAP
     base["p1"] = channel_1.y0 + channel_1.height + CHANNEL_GAP + height["p1"]
@@ -628,32 +692,36 @@ def build(out_path):
     channel_1.draw(drawing, channel_pins(rows, "n1", "p1"))
     channel_2.draw(drawing, channel_pins(rows, "p2", "n2"))
 
-    # Metal3 columns
-    for net, column in stubs.items():
+    # Metal3 columns from the region's top into channel 1, and between the channels
+    for net, column in list(stubs.items()) + list(clocks.items()):
         drawing.wire(net, 3, [(column, input_high), (column, channel_1.y(net) + 0.04)], TRACK_WIDTH)
     for net, column in CROSSINGS.items():
         drawing.wire(net, 3, [(column, channel_1.y(net) - 0.04), (column, channel_2.y(net) + 0.04)], TRACK_WIDTH)
 
-    # vss rails joined at the left side
-    drawing.rect("Metal3.drawing", box(VSS_STRAP[0], RAIL / 2 - 0.3, VSS_STRAP[1], rail_c_y + RAIL / 2 + 0.3), "vss")
-    for rail in (rail_bottom, rail_a, rail_c):
-        middle = rail.center().y
-        drawing.rect("Metal2.drawing", box(VSS_STRAP[0], middle - 0.3, VSS_STRAP[1], middle + 0.3), "vss")
-        for offset in (-0.25, 0.25):
-            drawing.via("vss", strap_x + offset, middle, 1, 3)
+    # vss rails joined at the left side, vdd rails at the right
+    straps = [("vss", VSS_STRAP, [rails["n:rail_A"], rail_a, rail_c]),
+              ("vdd", (SLICE_WIDTH - VSS_STRAP[1], SLICE_WIDTH - VSS_STRAP[0]),
+               [rails["p:rail_C"], rails["p:rail_A"], rail_b])]
+    for net, (left, right), strapped in straps:
+        low = min(rail.center().y for rail in strapped) - 0.3
+        high = max(rail.center().y for rail in strapped) + 0.3
+        drawing.rect("Metal3.drawing", box(left, low, right, high), net)
+        for rail in strapped:
+            middle = rail.center().y
+            drawing.rect("Metal2.drawing", box(left, middle - 0.3, right, middle + 0.3), net)
+            for offset in (-0.25, 0.25):
+                drawing.via(net, (left + right) / 2 + offset, middle, 1, 3)
 
-    # input lines: inp abuts from slice to slice, inn is the slice's own tap
-    middle = (input_low + input_high) / 2
-    inp_line = box(0.0, middle - 0.55, SLICE_WIDTH, middle - 0.25)
-    inn_line = box(INN_INSET, middle + 0.25, SLICE_WIDTH - INN_INSET, middle + 0.55)
-    drawing.rect("Metal2.drawing", inp_line, "inp")
-    drawing.rect("Metal2.drawing", inn_line, "inn")
+    # The split stacks of the swing limits are symmetric, so the kit's LVS
+    # pairs their middle nodes at random unless the nodes carry their names.
+    for net in NAMED_NETS:
+        drawing.name_net(net)
 
     # ports
     drawing.label("Metal1", "vss", rail_a)
     drawing.label("Metal1", "vdd", rail_b)
-    drawing.label("Metal2", "inp", inp_line)
-    drawing.label("Metal2", "inn", inn_line)
+    drawing.label("Metal2", "inp", region.lines["inp"])
+    drawing.label("Metal2", "inn", region.lines["inn"])
     for net in THROUGH_LINES:
         drawing.label("Metal2", net, box(0.0, channel_1.y(net) - TRACK_WIDTH / 2,
                                          SLICE_WIDTH, channel_1.y(net) + TRACK_WIDTH / 2))
