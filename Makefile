@@ -10,6 +10,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 ENCODER := build/rtl/lovaq_encoder.vvp
 SLICE   := build/gds/lovaq_comparator.gds
+DRAWN   := build/slice/lovaq_comparator.spice
 PICTURE := doc/lovaq_comparator_layout.png
 
 .PHONY: all rtl gds rules plot test check ramp crossings ramp-mismatch pending clean
@@ -37,6 +38,12 @@ $(SLICE): layout/lovaq_comparator.py layout/preamplifiers.py layout/input_stage.
 	mkdir -p $(dir $@)
 	$(LAYOUT_PYTHON) layout/lovaq_comparator.py $@
 
+# The drawn slice is compared with its netlist less the estimated wire loads,
+# which the converter's configuration still simulates
+$(DRAWN): spice/lovaq_comparator.spice
+	mkdir -p $(dir $@)
+	grep -v '^XC' $< > $@
+
 # Own check of LU.b and the wide-metal spacing rules
 rules: $(SLICE)
 	$(LAYOUT_PYTHON) layout/rules.py $(SLICE)
@@ -51,7 +58,7 @@ plot: $(SLICE)
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
-check: test
+check: test $(SLICE) $(DRAWN)
 	@status=0; for config in $(CONFIGS); do \
 	    $(SIGNOFF) run $$config -j $(JOBS) || status=1; \
 	done; \
