@@ -84,7 +84,45 @@ Other figures of the same run, printed but not judged: the decision time at a la
 
 Not run yet: the comparator benches at all 15 taps, the corners outside CI (ff at 85 C and 1.08 V, typical transistors with slow or fast passives), any layout, extraction, DRC or LVS, the encoder's own bench and flow, the model and the yield bench. The offset figure rests on 20 samples, so its margin of 0.5 mV against the 4 mV limit is within the spread of the estimate; the yield bench will judge it.
 
-## 3. Building and testing
+## 3. Slice layout
+
+layout/lovaq_comparator.py draws the slice with the kit's SG13_dev PCells through klayout.db (`make gds`, into build/gds). The slice is 30.0 um wide, so 15 slices abut in a row at that pitch, and 76.6 um tall. The latch, buffers and SR latch sit at the top. Below them the nMOS preamplifier lies above the input lines and the pMOS preamplifier below them, in one n-well, as its mirror image. The input pairs are common-centroid arrays (ABBA for each two fingers) with a shorted dummy at each end on a rail. Every port is labelled on Metal in the top cell. doc/lovaq_comparator_layout.png, written by layout/plot_layout.py, shows it.
+
+![Slice layout](doc/lovaq_comparator_layout.png)
+
+The checks of the drawn slice are listed in the following table, with the run that made each result.
+
+| Check | Command | Result |
+|---|---|---|
+| Kit DRC (main deck), in signoff | `signoff run signoff/slice.toml` | 0 errors |
+| Kit DRC, maximal and antenna decks, and a row of 15 slices | the kit's run_drc.py, `--mp=1 --no_density` | 0 violations |
+| LVS (Magic and netgen), in signoff | `signoff run signoff/slice.toml` | match, against the netlist less its wire estimates |
+| Kit KLayout LVS | `python3 layout/lvs_netlist.py` | netlists match |
+| Own LU.b and wide-metal spacing check | `make rules` | clean |
+| Decision time of the extracted slice | `signoff run signoff/slice.toml` | open, see below |
+
+Simulated from its extraction, the drawn slice does not yet make an alternating decision at 1 mV in 10 of the 12 corner and threshold runs, and takes 1.75 ns at ss_cold and 0.6 V where it does. The pairs and their wiring are not yet exact mirror images, which adds a systematic offset above 1 mV, and the wiring on fp, rp, rp1 and the latch outputs is 11 to 19 fF against the 2 to 3 fF estimated. Until the extracted slice meets the decision-time row, signoff/lovaq.toml simulates the schematic slice with its wire estimates, and both items stand on the open list. Density fill is not drawn, so the kit's density rules are not run on a lone slice.
+
+## 4. Runs outside CI
+
+### 4.1 Crossings
+
+`make crossings` runs each block's shortest bench at the corners where the specification's ranges cross: fast transistors at 85 C and 1.08 V with fast passives (ff_hot_low), and typical transistors with slow (tt_slow_passives) and with fast passives (tt_fast_passives). It also runs the decision bench at all 15 thresholds at ss_cold and ff_cold. The run of 2026-12-25 on the schematic (build/signoff/crossings and build/signoff/decision_taps) gave the figures below, and exited with status 1 because the kickback row fails there too.
+
+| Bench | ff_hot_low | tt_slow_passives | tt_fast_passives |
+|---|---|---|---|
+| decision time, worst threshold | 0.741 ns | 0.750 ns | 0.736 ns |
+| kickback, worst threshold | 195 mV | 184 mV | 184 mV |
+| ladder tap error / residue | 4.99 mV / 4.4 % | 4.33 mV / 10.7 % | 4.93 mV / 4.5 % |
+| clock edge / crossing skew | 53.5 ps / 4.3 ps | 52.0 ps / 0.8 ps | 50.5 ps / 1.1 ps |
+
+Every row holds at the crossings except kickback, which is open at every corner. At the 15 thresholds the decision time is 0.42 to 0.48 ns at ff_cold and 1.12 to 1.44 ns at ss_cold. The slowest threshold at ss_cold is 0.4875 V (1.44 ns), where both input pairs conduct weakly, not one of the three thresholds that the rows name, so its margin of 0.06 ns to the limit is the smallest in the design.
+
+### 4.2 Mismatch on the whole converter
+
+`make ramp-mismatch` runs the full-scale ramp at ss_cold with three fixed mismatch seeds. RAMP_MISMATCH_RESULT
+
+## 5. Building and testing
 
 The project needs the tools of its machine image: ngspice 45 with d_cosim, Icarus Verilog 13, Yosys, OpenSTA (`sta`), GNU make, Python 3 with NumPy and pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. signoff runs every bench at the corners of the specification and judges each figure against the locked limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items, signoff/pending, which `make check` prints.
 
@@ -100,7 +138,7 @@ The main job, the whole converter on a full-scale ramp at the typical corner, ru
 
 and prints missing_codes, nonmonotonic_steps, sparkles, power_mw and the input error against each tap at the sampling edges.
 
-## 4. Run time
+## 6. Run time
 
 The whole `signoff run` of 2026-12-25 took 2562 s (43 min) on 8 cores with `-j 8`, one ngspice thread a run. The time of each run, from the run folder's files, against the budget of the architecture's section on budgets:
 
@@ -117,6 +155,6 @@ The decision bench and the ramp are over their budgets, by about a factor of two
 
 .ci/run on a clean clone with an empty HOME took 2375 s (40 min) on the same machine on 2026-12-25, of which `signoff run` took 2372 s; it ended SIGNOFF OPEN, with the same failures as the run above, all on the open list, and exit status 0. That is inside the 120-minute limit and over the 30-minute aim.
 
-## 5. Open items
+## 7. Open items
 
 Everything not met or not built yet stands in signoff/pending with its reason. The main ones are the kickback row, which the first cut of the slice misses by a wide margin, the real-number model with the yield and model-agreement rows, the encoder's own bench and OpenROAD flow, and the drawn and extracted slice.
