@@ -120,7 +120,20 @@ Every row holds at the crossings except kickback, which is open at every corner.
 
 ### 4.2 Mismatch on the whole converter
 
-`make ramp-mismatch` runs the full-scale ramp at ss_cold with three fixed mismatch seeds. RAMP_MISMATCH_RESULT
+`make ramp-mismatch` runs the full-scale ramp at ss_cold with three fixed mismatch seeds (samples 1 to 3 of signoff's seeds). In the run of 2026-12-25 on the schematic (build/signoff/ramp_mismatch, exit status 0) every sample converted with no missing code, no non-monotonic step and no sparkle. The transition levels, read from the source voltage at the first conversion of each code at the ramp's resolution of 0.1 LSB, are listed below as the error against 0.3 V + k LSB.
+
+| Transition | Samples 1, 2, 3 (LSB) | Transition | Samples 1, 2, 3 (LSB) |
+|---|---|---|---|
+| 1 | 0.31, 0.31, 0.41 | 9 | -0.19, -0.19, -0.19 |
+| 2 | 0.21, 0.21, 0.21 | 10 | -0.19, 0.11, 0.01 |
+| 3 | 0.11, 0.31, 0.21 | 11 | 0.11, -0.09, -0.09 |
+| 4 | 0.01, 0.01, 0.11 | 12 | 0.01, 0.31, 0.21 |
+| 5 | -0.29, 0.11, -0.09 | 13 | 0.01, 0.21, 0.41 |
+| 6 | -0.09, -0.19, -0.09 | 14 | 0.21, 0.41, 0.11 |
+| 7 | -0.19, -0.19, -0.09 | 15 | 0.51, 0.51, 0.41 |
+| 8 | -0.19, -0.19, -0.29 | | |
+
+The spread between samples is at most 0.4 LSB (transitions 5 and 13). The common part, early in the middle of the range and late by up to 0.51 LSB at transition 15, comes from the ramp's resolution, the decision delay at ss_cold and the ladder's tap errors, and is the same in all three samples. The codes between transitions are 0.7 to 1.4 LSB wide in these three samples, at the ramp's resolution of 0.1 LSB. The yield row, which judges this statistically, needs the model.
 
 ## 5. Building and testing
 
