@@ -133,7 +133,7 @@ Every row holds at the crossings except kickback, which is open at every corner.
 | 7 | -0.19, -0.19, -0.09 | 15 | 0.51, 0.51, 0.41 |
 | 8 | -0.19, -0.19, -0.29 | | |
 
-The spread between samples is at most 0.4 LSB (transitions 5 and 13). The common part, early in the middle of the range and late by up to 0.51 LSB at transition 15, comes from the ramp's resolution, the decision delay at ss_cold and the ladder's tap errors, and is the same in all three samples. The codes between transitions are 0.7 to 1.4 LSB wide in these three samples, at the ramp's resolution of 0.1 LSB. The yield row, which judges this statistically, needs the model.
+The spread between samples is at most 0.4 LSB (transitions 5 and 13). The common part, early in the middle of the range and late by up to 0.51 LSB at transition 15, is the same in all three samples. Its causes (the ramp's resolution, the decision delay at ss_cold and the ladder's tap errors are candidates) were not separated in this run. The codes between transitions are 0.7 to 1.4 LSB wide in these three samples, at the ramp's resolution of 0.1 LSB. The yield row, which judges this statistically, needs the model.
 
 ## 5. Building and testing
 
