@@ -89,6 +89,9 @@ JUMPERS = {"n1": ["xn", "xp", "ep", "en"], "n2": ["nq", "nqb"]}
 # Nets that leave channel 1 downwards on Metal3 for the preamplifiers, in mirrored pairs
 INPUT_STUBS = ["fp1", "fn1", "rp1", "rn1", "rp", "rn"]
 
+# Mirrored nets of the back end, on one track a pair where their spans allow
+BACK_MATCHED = [("xn", "xp"), ("bn1", "bp1"), ("bn2", "bp2"), ("ep", "en"), ("nq", "nqb")]
+
 # Nets carried on Metal3 from channel 1 to channel 2, at these columns
 CROSSINGS = {"outn": 14.0, "outp": 16.0}
 
@@ -173,7 +176,8 @@ class Drawing:
         for (x0, y0), (x1, y1) in zip(points, points[1:]):
             if x0 != x1 and y0 != y1:
                 raise ValueError(f"{net}: wire segment on Metal{metal} is not Manhattan")
-            self.rect(f"{METALS[metal]}.drawing", box(x0 - half, y0 - half, x1 + half, y1 + half), net)
+            self.rect(f"{METALS[metal]}.drawing", box(min(x0, x1) - half, min(y0, y1) - half,
+                                                      max(x0, x1) + half, max(y0, y1) + half), net)
 
     def via(self, net, x, y, low, high, pad=0.0):
         """Via stack between Metal<low> and Metal<high> at (x, y), with square pads if pad is given."""
@@ -321,21 +325,28 @@ class Device:
 
 
 # ----------------------------------------------------------------------------
-# Common-centroid pair
+# Mirrored pair
 # ----------------------------------------------------------------------------
 
-def place_pair_common_centroid(drawing, nets_a, nets_b, x, base, dummy_net, gates_up=True):
-    """ABBA finger array of a matched pair with one shorted dummy at each end.
+PAIR_SOURCE = 0.3      # source line, fraction of the finger width from the near edge
+PAIR_DRAIN  = 0.7      # both drain lines
 
-    Each device keeps its netlist fingers (ng, even), and the pair shares its
-    source. The dummies are separate diffusions of one finger whose gate,
-    source and drain are joined to dummy_net (a rail, never a clock). Returns
-    net to the via points drawn: Metal2 lines over the array for source and
-    drains, Metal1 bars beyond the array for the gates and the dummies.
+
+def place_pair_mirrored(drawing, nets_a, nets_b, x, base, dummy_net, gates_up=True, reach_out=0.0):
+    """Finger array of a matched pair, device A in the left half and B as its mirror image
+    in the right half, with one shorted dummy at each end.
+
+    Each device keeps its netlist fingers (ng, even), so both halves start and
+    end on a source strip and the middle strip is the shared source. Every
+    gate is contacted beyond the near edge, on one Metal1 bar a device. The
+    dummies are separate diffusions of one finger whose gate, source and
+    drain are joined to dummy_net (a rail, never a clock). Returns net to the
+    via points drawn and the Metal2 line of each source or drain net as
+    (x0, x1, y); the drain lines reach reach_out beyond the array outwards.
     """
     fingers = int(nets_a["ng"])
     if fingers % 2 or nets_b["ng"] != nets_a["ng"]:
-        raise ValueError("a common-centroid pair needs the same even number of fingers a side")
+        raise ValueError("a mirrored pair needs the same even number of fingers a side")
     if nets_a["s"] != nets_b["s"] or nets_a["w"] != nets_b["w"] or nets_a["l"] != nets_b["l"]:
         raise ValueError("not a matched pair with a common source")
     w = micron(nets_a["w"]) / fingers
@@ -368,51 +379,52 @@ def place_pair_common_centroid(drawing, nets_a, nets_b, x, base, dummy_net, gate
         drawing.rect("NWell.drawing", box(x - 0.31, base - away * 0.31, right_end + 0.31, base + away * (w + 0.31)))
         drawing.rect("pSD.drawing", box(x - 0.18, base - away * 0.3, right_end + 0.18, base + away * (w + 0.3)))
 
-    # A B B A fingers: a strip between unlike fingers is the common source
-    pattern = ["a", "b", "b", "a"] * (fingers // 2)
+    # even strips are the common source, odd strips the drain of their half
     strips = strips_of(array)
-    strip_nets = []
-    for index in range(len(strips)):
-        left = pattern[index - 1] if index > 0 else None
-        right = pattern[index] if index < len(pattern) else None
-        if left and right and left != right:
-            strip_nets.append(nets_a["s"])
-        else:
-            strip_nets.append(nets_a["d"] if (left or right) == "a" else nets_b["d"])
+    strip_nets = [nets_a["s"] if index % 2 == 0 else (nets_a["d"] if index < fingers else nets_b["d"])
+                  for index in range(len(strips))]
 
-    # source and drains on Metal2 lines across the array
+    # source and drains on Metal2 lines, the drains at one height
     reach = {}
-    heights = {nets_a["s"]: 0.25 * w, nets_a["d"]: 0.5 * w, nets_b["d"]: 0.75 * w}
+    heights = {nets_a["s"]: PAIR_SOURCE * w, nets_a["d"]: PAIR_DRAIN * w, nets_b["d"]: PAIR_DRAIN * w}
     for (left, right), net in zip(strips, strip_nets):
         middle = array_x + (left + right) / 2
         y = base + away * heights[net]
         drawing.rect("Metal1.drawing", box(middle - LINE / 2, y - 0.145, middle + LINE / 2, y + 0.145), net)
         drawing.via(net, middle, y, 1, 2)
         reach.setdefault(net, []).append((middle, y))
+    lines = {}
+    centre = array_x + array_width / 2
     for net, points in reach.items():
         xs = [p[0] for p in points]
         grow = max(0.2, (MIN_TRACK - (max(xs) - min(xs))) / 2)
-        drawing.wire(net, 2, [(min(xs) - grow + TRACK_WIDTH / 2, points[0][1]),
-                              (max(xs) + grow - TRACK_WIDTH / 2, points[0][1])], TRACK_WIDTH)
+        lo, hi = min(xs) - grow, max(xs) + grow
+        if net == nets_a["d"]:
+            lo = array_x - reach_out
+        elif net == nets_b["d"]:
+            hi = array_x + array_width + reach_out
+        lines[net] = (lo, hi, points[0][1])
+        drawing.rect("Metal2.drawing", box(lo, points[0][1] - TRACK_WIDTH / 2, hi, points[0][1] + TRACK_WIDTH / 2),
+                     net)
 
-    # gates of A contacted beyond the far edge, of B beyond the near edge
-    for (left, right), owner in zip(poly_of(array), pattern):
+    # every gate contacted beyond the near edge
+    for index, (left, right) in enumerate(poly_of(array)):
         middle = array_x + (left + right) / 2
-        net = nets_a["g"] if owner == "a" else nets_b["g"]
-        step = away if owner == "a" else -away
-        edge = base + away * (w + PAD_LIFT) if owner == "a" else base - away * PAD_LIFT
-        c0 = edge + step * POLY_ENC
-        c1 = c0 + step * CONT
+        net = nets_a["g"] if index < fingers else nets_b["g"]
+        edge = base - away * PAD_LIFT
+        c0 = edge - away * POLY_ENC
+        c1 = c0 - away * CONT
         drawing.rect("GatPoly.drawing", box(middle - CONT / 2 - POLY_ENC, edge, middle + CONT / 2 + POLY_ENC,
-                                            c1 + step * POLY_ENC))
-        drawing.rect("GatPoly.drawing", box(array_x + left, base + (away * w if owner == "a" else 0.0),
-                                            array_x + right, edge))
+                                            c1 - away * POLY_ENC))
+        drawing.rect("GatPoly.drawing", box(array_x + left, base, array_x + right, edge))
         drawing.rect("Cont.drawing", box(middle - CONT / 2, c0, middle + CONT / 2, c1))
-        drawing.rect("Metal1.drawing", box(middle - 0.13, c0 - step * VIA_END, middle + 0.13, c1 + step * VIA_END), net)
+        drawing.rect("Metal1.drawing", box(middle - 0.13, c0 + away * VIA_END, middle + 0.13, c1 - away * VIA_END), net)
         reach.setdefault(net, []).append((middle, (c0 + c1) / 2))
     for net in (nets_a["g"], nets_b["g"]):
         xs = [p[0] for p in reach[net]]
         drawing.wire(net, 1, [(min(xs), reach[net][0][1]), (max(xs), reach[net][0][1])], 0.26)
+    if abs((reach[nets_a["g"]][0][0] + reach[nets_b["g"]][-1][0]) / 2 - centre) > 1e-6:
+        raise RuntimeError("the pair's gates are not mirror images")
 
     # dummies: gate, source and drain on one Metal1 plate beyond the far edge
     far = base + away * (w + PAD_LIFT)
@@ -430,7 +442,7 @@ def place_pair_common_centroid(drawing, nets_a, nets_b, x, base, dummy_net, gate
         drawing.rect("Cont.drawing", box(middle - CONT / 2, far + away * POLY_ENC,
                                          middle + CONT / 2, far + away * (POLY_ENC + CONT)))
         reach.setdefault(dummy_net, []).append((middle, far + away * 0.23))
-    return reach
+    return reach, lines
 
 
 # ----------------------------------------------------------------------------
@@ -653,10 +665,12 @@ def build(out_path, netlist_path=NETLIST):
     stubs = stub_columns(channel_pins(rows, "n1", "p1"), [strap_x] + list(CROSSINGS.values()))
     clocks = region.plan(stubs, list(CROSSINGS.items()))
     landings_1 = {net: [column] for net, column in stubs.items()}
-    for net, column in list(CROSSINGS.items()) + list(clocks.items()):
+    for net, column in list(CROSSINGS.items()) + clocks:
         landings_1.setdefault(net, []).append(column)
-    channel_1 = Channel(channel_pins(rows, "n1", "p1"), landings_1, THROUGH_LINES, preamplifiers.MATCHED)
-    channel_2 = Channel(channel_pins(rows, "p2", "n2"), {net: [column] for net, column in CROSSINGS.items()})
+    channel_1 = Channel(channel_pins(rows, "n1", "p1"), landings_1, THROUGH_LINES,
+                        preamplifiers.MATCHED + BACK_MATCHED)
+    channel_2 = Channel(channel_pins(rows, "p2", "n2"), {net: [column] for net, column in CROSSINGS.items()},
+                        matched=BACK_MATCHED)
 
     # input region, then the back end's rows and rails from its vss rail up
     rails, input_high = region.draw()
@@ -693,7 +707,7 @@ def build(out_path, netlist_path=NETLIST):
     channel_2.draw(drawing, channel_pins(rows, "p2", "n2"))
 
     # Metal3 columns from the region's top into channel 1, and between the channels
-    for net, column in list(stubs.items()) + list(clocks.items()):
+    for net, column in list(stubs.items()) + clocks:
         drawing.wire(net, 3, [(column, input_high), (column, channel_1.y(net) + 0.04)], TRACK_WIDTH)
     for net, column in CROSSINGS.items():
         drawing.wire(net, 3, [(column, channel_1.y(net) - 0.04), (column, channel_2.y(net) + 0.04)], TRACK_WIDTH)
@@ -720,8 +734,8 @@ def build(out_path, netlist_path=NETLIST):
     # ports
     drawing.label("Metal1", "vss", rail_a)
     drawing.label("Metal1", "vdd", rail_b)
-    drawing.label("Metal2", "inp", region.lines["inp"])
-    drawing.label("Metal2", "inn", region.lines["inn"])
+    drawing.label("Metal2", "inp", region.ports["inp"])
+    drawing.label("Metal2", "inn", region.ports["inn"])
     for net in THROUGH_LINES:
         drawing.label("Metal2", net, box(0.0, channel_1.y(net) - TRACK_WIDTH / 2,
                                          SLICE_WIDTH, channel_1.y(net) + TRACK_WIDTH / 2))

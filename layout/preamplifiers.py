@@ -5,8 +5,8 @@
 import math
 
 from input_stage import COLUMN_WIDTH, Stack, check_input_devices, land, pair_width
-from lovaq_comparator import (LINE, RAIL, RAIL_GAP, SLICE_WIDTH, TRACK_WIDTH, VIA, Channel, Device, Drawing, box,
-                              draw_rail, micron, place_pair_common_centroid)
+from lovaq_comparator import (LINE, RAIL, RAIL_GAP, SLICE_WIDTH, TRACK_WIDTH, VIA, VIA_END, Channel, Device, Drawing, box,
+                              draw_rail, micron, place_pair_mirrored)
 
 # ----------------------------------------------------------------------------
 # Floorplan (um)
@@ -21,6 +21,7 @@ PAIR_GAP      = 1.4     # axis to the pair's near active edge
 LINE_OFFSET   = 0.4     # inn above and inp below the axis
 LINE_HALF     = 0.15
 INN_INSET     = 1.8     # inn stops short of the sides, since each slice has its own tap
+TWIST         = 0.4     # centre line to the vias where inp and inn change places
 EDGE          = 0.4     # slice side to the first active area of a row
 DEVICE_GAP    = 0.65    # between two active areas of a row
 PAIR_REACH    = 3.0     # pair's Metal2 lines beyond its array, room for the columns
@@ -42,6 +43,7 @@ HALVES = {
 # packed from the slice's left side inwards and mirrored to the right. A
 # centre entry is a series stack (lower, upper) drawn by Stack.
 
+# left device first, so that fp and rp1 stay in the left half
 PAIRS = {"n": ("XMN1", "XMN2"), "p": ("XMP7", "XMP8")}
 
 ROWS = {
@@ -72,6 +74,9 @@ OUTWARD = {"A": False, "B": True, "C": False}
 
 # Nets routed as mirror images about the slice's centre line
 MATCHED = [("fp", "fn"), ("rp", "rn"), ("rp1", "rn1"), ("fp1", "fn1"), ("sp", "sn"), ("sp1", "sn1")]
+
+# Nets shared by both halves, routed on twin columns mirrored about the centre line
+SHARED = ["clk", "clkb", "stopn", "stopp", "vdd", "vss"]
 
 # Levels from the bottom of the slice to the back end, as the columns see them
 LEVELS = (["p:rail_C", "p:J_C", "p:row_C", "p:C2", "p:row_B", "p:J_B", "p:rail_A", "p:J_A", "p:row_A",
@@ -163,7 +168,9 @@ class Columns:
             for x in spots:
                 if not self.free(net, x, low, high):
                     continue
-                if mirror:
+                if mirror and mirror[0] == net and abs(x - SLICE_WIDTH / 2) < 1e-6:
+                    pass
+                elif mirror:
                     # the first net of a pair keeps to the left half, so that the two do not cross
                     if x > SLICE_WIDTH / 2 - COLUMN_PITCH / 2 + 1e-6:
                         continue
@@ -289,19 +296,21 @@ class InputRegion:
         first, second = PAIRS[half]
         sign = HALVES[half]["sign"]
         scratch = Drawing()
-        reach = place_pair_common_centroid(scratch, self.netlist[first], self.netlist[second], self.pair_left(half),
-                                           0.0, HALVES[half]["rail"], sign > 0)
-        return {net: [(x, y * sign) for x, y in points] for net, points in reach.items()}
+        reach, lines = place_pair_mirrored(scratch, self.netlist[first], self.netlist[second], self.pair_left(half),
+                                           0.0, HALVES[half]["rail"], sign > 0, PAIR_REACH)
+        return ({net: [(x, y * sign) for x, y in points] for net, points in reach.items()},
+                {net: (x0, x1, y * sign) for net, (x0, x1, y) in lines.items()})
 
     def plan_pairs(self):
         for half in HALVES:
-            geometry = self.pair_geometry(half)
+            geometry, lines = self.pair_geometry(half)
             first, second = (self.netlist[name] for name in PAIRS[half])
             array = [x for net in (first["s"], first["d"], second["d"]) for x, _ in geometry[net]]
             self.pairs[half] = {
                 "geometry": geometry,
                 "dummies": [(HALVES[half]["rail"], x, offset) for x, offset in geometry[HALVES[half]["rail"]]],
                 "array": (min(array), max(array)),
+                "lines": lines,
                 "height": micron(first["w"]) / int(first["ng"]),
             }
 
@@ -324,12 +333,9 @@ class InputRegion:
                         add(Presence(net, f"{half}:row_{row}", f"m{metal}", (x0, x1)))
         for half in HALVES:
             first, second = (self.netlist[name] for name in PAIRS[half])
-            geometry = self.pairs[half]["geometry"]
-            lo, hi = self.pairs[half]["array"]
             for net in (first["s"], first["d"], second["d"]):
-                add(Presence(net, f"{half}:pair", "m2", (lo - PAIR_REACH + 0.15, hi + PAIR_REACH - 0.15)))
-            xs = [x for x, _ in geometry[first["g"]]]
-            add(Presence(first["g"], f"{half}:pair", "m1", (min(xs) + 0.2, max(xs) - 0.2)))
+                x0, x1, _ = self.pairs[half]["lines"][net]
+                add(Presence(net, f"{half}:pair", "m2", (x0 + 0.15, x1 - 0.15)))
         add(Presence("inp", "inp", "m2", (0.0, SLICE_WIDTH)))
         add(Presence("inn", "inn", "m2", (INN_INSET + 0.2, SLICE_WIDTH - INN_INSET - 0.2)))
         for net, x in stubs.items():
@@ -353,6 +359,8 @@ class InputRegion:
             router.block(net, x, LEVEL["n:J_C"], LEVEL["top"])
         for net, x in blocks:
             router.block(net, x, LEVEL["top"], LEVEL["top"])
+        for x in (SLICE_WIDTH / 2 - TWIST, SLICE_WIDTH / 2 + TWIST):
+            router.block("inp", x, LEVEL["inp"], LEVEL["inn"])
         chains = {net: router.chain(presences, rails.get(net)) for net, presences in found.items()}
         partner = {a: b for a, b in MATCHED}
         partner.update({b: a for a, b in MATCHED})
@@ -370,7 +378,10 @@ class InputRegion:
                 continue
             other = partner.get(net)
             mine, theirs = chains[net], chains.get(other, [])
-            if other and [p.level for p in mine] == [p.level for p in theirs]:
+            if net in SHARED:
+                router.route(net, mine, (net, mine))
+                done.add(net)
+            elif other and [p.level for p in mine] == [p.level for p in theirs]:
                 first = net if net in dict(MATCHED) else other
                 second = other if first == net else net
                 router.route(first, chains[first], (second, chains[second]))
@@ -387,8 +398,8 @@ class InputRegion:
                     landings[end.channel].setdefault(net, []).append(x)
         self.channels = {key: (Channel(pins, landings[key], matched=MATCHED) if pins or landings[key] else None)
                          for key, pins in self.pins.items()}
-        self.clock_columns = {net: x for net, x, _, upper in router.segments
-                              if net in clocks and upper.kind == "top"}
+        self.clock_columns = sorted((net, x) for net, x, _, upper in router.segments
+                                    if net in clocks and upper.kind == "top")
         return self.clock_columns
 
     # heights ------------------------------------------------------------------
@@ -486,11 +497,7 @@ class InputRegion:
                                                 y_of(half, gate_edge) + away * 0.3))
 
         # pairs and input lines
-        lines = {"inp": box(0.0, axis - LINE_OFFSET - LINE_HALF, SLICE_WIDTH, axis - LINE_OFFSET + LINE_HALF),
-                 "inn": box(INN_INSET, axis + LINE_OFFSET - LINE_HALF, SLICE_WIDTH - INN_INSET,
-                            axis + LINE_OFFSET + LINE_HALF)}
-        for net, shape in lines.items():
-            drawing.rect("Metal2.drawing", shape, net)
+        lines = self.draw_input_lines(axis)
         for half in HALVES:
             self.draw_pair(half, y_of(half, PAIR_GAP), lines)
         drawing.rect("NWell.drawing", box(0.0, 0.0, SLICE_WIDTH, y_of("p", PAIR_GAP) + 0.31))
@@ -504,24 +511,56 @@ class InputRegion:
         self.lines = lines
         return boxes, boxes["n:rail_C"].bottom
 
+    def draw_input_lines(self, axis):
+        """inp and inn change places at the centre line, so that each runs half its length
+        beside either pair. Returns each net's line in the left and right half."""
+        drawing = self.drawing
+        middle = SLICE_WIDTH / 2
+        left, right = middle - TWIST, middle + TWIST
+        end = VIA / 2 + VIA_END
+        upper = axis + LINE_OFFSET
+        lower = axis - LINE_OFFSET
+
+        def line(x0, x1, y):
+            return box(x0, y - LINE_HALF, x1, y + LINE_HALF)
+
+        lines = {"inp": {"left": line(0.0, left + end, upper), "right": line(right - end, SLICE_WIDTH, lower)},
+                 "inn": {"left": line(INN_INSET, left + end, lower),
+                         "right": line(right - end, SLICE_WIDTH - INN_INSET, upper)}}
+        for net, halves in lines.items():
+            for shape in halves.values():
+                drawing.rect("Metal2.drawing", shape, net)
+
+        # inp meets the slice sides on the axis, so that it abuts
+        tab = INN_INSET - 0.3
+        self.ports = {"inp": box(0.0, axis - LINE_HALF, tab, upper + LINE_HALF),
+                      "inn": lines["inn"]["left"]}
+        drawing.rect("Metal2.drawing", self.ports["inp"], "inp")
+        drawing.rect("Metal2.drawing", box(SLICE_WIDTH - tab, lower - LINE_HALF, SLICE_WIDTH, axis + LINE_HALF), "inp")
+
+        # crossover, inp on Metal3 and inn on Metal1
+        drawing.via("inp", left, upper, 2, 3)
+        drawing.via("inp", right, lower, 2, 3)
+        drawing.wire("inp", 3, [(left, upper), (left, lower), (right, lower)], 2 * end)
+        drawing.via("inn", left, lower, 1, 2)
+        drawing.via("inn", right, upper, 1, 2)
+        drawing.wire("inn", 1, [(left, lower), (right, lower), (right, upper)], 2 * end)
+        return lines
+
     def draw_pair(self, half, base, lines):
         drawing = self.drawing
         first, second = (self.netlist[name] for name in PAIRS[half])
         sign = HALVES[half]["sign"]
         self.pairs[half]["base"] = base
-        reach = place_pair_common_centroid(drawing, first, second, self.pair_left(half), base,
-                                           HALVES[half]["rail"], sign > 0)
-        # The source and drain lines reach past the array on both sides, so that
-        # both drains can be taken off at mirrored columns clear of the others.
-        lo, hi = self.pairs[half]["array"]
-        for net in (first["s"], first["d"], second["d"]):
-            y = reach[net][0][1]
-            drawing.rect("Metal2.drawing", box(lo - PAIR_REACH, y - TRACK_WIDTH / 2, hi + PAIR_REACH,
-                                               y + TRACK_WIDTH / 2), net)
-        # near-side gates drop straight onto their input line
-        net = second["g"]
-        line_y = lines[net].center().y
-        for x, y in reach[net]:
+        reach, _ = place_pair_mirrored(drawing, first, second, self.pair_left(half), base, HALVES[half]["rail"],
+                                       sign > 0, PAIR_REACH)
+        # each gate bar drops on Metal1 onto the nearer line from its outer finger
+        for nets, pick, side in ((first, min, "left"), (second, max, "right")):
+            net = nets["g"]
+            x, y = pick(reach[net])
+            line_y = lines[net][side].center().y
+            if abs(line_y - base) > PAIR_GAP:
+                raise RuntimeError(f"{nets['g']} runs on the far line beside the {half} pair")
             drawing.rect("Metal1.drawing", box(x - 0.13, y, x + 0.13, line_y - sign * (VIA / 2 + 0.05)), net)
             drawing.via(net, x, line_y, 1, 2)
         self.pairs[half]["reach"] = reach
@@ -531,7 +570,7 @@ class InputRegion:
         if presence.kind == "track":
             return self.channels[presence.channel].y(presence.net)
         if level in ("inp", "inn"):
-            return lines[level].center().y
+            raise RuntimeError(f"{presence.net}: no column lands on the input lines")
         if ":rail_" in level:
             return boxes[level].center().y
         if level == "top":

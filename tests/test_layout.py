@@ -181,23 +181,27 @@ def test_columns_keep_apart(region):
 
 
 @pytest.mark.parametrize("first, second, gates_up", [("XMN1", "XMN2", True), ("XMP7", "XMP8", False)])
-def test_common_centroid_pair(first, second, gates_up):
+def test_mirrored_pair(first, second, gates_up):
     netlist = slice_layout.read_netlist()
     drawing = slice_layout.Drawing()
     a, b = netlist[first], netlist[second]
-    reach = slice_layout.place_pair_common_centroid(drawing, a, b, 2.0, 10.0, "vss", gates_up)
+    reach, lines = slice_layout.place_pair_mirrored(drawing, a, b, 2.0, 10.0, "vss", gates_up, 3.0)
     fingers = int(a["ng"])
     gates_a = sorted(x for x, _ in reach[a["g"]])
     gates_b = sorted(x for x, _ in reach[b["g"]])
     assert len(gates_a) == len(gates_b) == fingers
-    assert not set(gates_a) & set(gates_b)
-    # same centroid for both devices
-    assert sum(gates_a) / fingers == pytest.approx(sum(gates_b) / fingers)
+    centre = (gates_a[0] + gates_b[-1]) / 2
+    assert [2 * centre - x for x in reversed(gates_b)] == pytest.approx(gates_a)
+    drains_a = sorted(x for x, _ in reach[a["d"]])
+    drains_b = sorted(x for x, _ in reach[b["d"]])
+    assert len(drains_a) == len(drains_b) == fingers // 2
+    assert [2 * centre - x for x in reversed(drains_b)] == pytest.approx(drains_a)
+    assert len(reach[a["s"]]) == fingers + 1
+    assert lines[a["d"]][2] == lines[b["d"]][2]
+    assert lines[a["d"]][0] + lines[b["d"]][1] == pytest.approx(2 * centre)
+    assert lines[a["d"]][1] - lines[a["d"]][0] == pytest.approx(lines[b["d"]][1] - lines[b["d"]][0])
     assert len(reach["vss"]) == 2
     assert not {"clk", "clkb"} & set(reach)
-    assert len(reach[a["s"]]) == fingers
-    assert len(reach[a["d"]]) == fingers // 2 + 1
-    assert len(reach[b["d"]]) == fingers // 2
     assert not drawing.shorts()
 
 
