@@ -25,7 +25,10 @@ CELL = "lovaq_comparator"
 SLICE_WIDTH = 30.0
 RAIL        = 0.8      # Metal1 rail over its tie strip
 RAIL_GAP    = 0.85     # rail edge to the row's active edge
-TRACK_PITCH = 0.5
+TRACK_PITCH = 0.75
+CLOCK_GAP   = 0.5      # added between a clock track and its neighbours
+CLOCK_NETS  = ("clk", "clkb")
+TWIST       = 0.4      # centre line to the vias where a twisted pair swaps tracks
 TRACK_WIDTH = 0.22
 TRACK_GAP   = 0.6      # between two tracks' pin spans on one line
 MIN_TRACK   = 0.7      # shortest Metal2 track, for M2.d (0.144 um2)
@@ -83,6 +86,13 @@ ROWS = {
     "n2": {"type": "nmos", "rail": "vss", "gates_up": False},
 }
 
+# The gate drop of these devices steps away from the drain drop beside it,
+# which would otherwise run next to it across the whole channel.
+JOGGED = {"XMN21", "XMN22", "XMP21", "XMP22", "XMN23", "XMN24", "XMN27", "XMN29", "XMP23", "XMP24", "XMP25",
+          "XMP26", "XMN31", "XMN32", "XMP27", "XMP28", "XMN33", "XMN34", "XMP29", "XMP30", "XMP31", "XMP33",
+          "XMP32", "XMP34", "XMN35", "XMN37"}
+GATE_JOG = 0.4
+
 # Series nodes joined on Metal1 on the rail side of a row
 JUMPERS = {"n1": ["xn", "xp", "ep", "en"], "n2": ["nq", "nqb"]}
 
@@ -92,11 +102,14 @@ INPUT_STUBS = ["fp1", "fn1", "rp1", "rn1", "rp", "rn"]
 # Mirrored nets of the back end, on one track a pair where their spans allow
 BACK_MATCHED = [("xn", "xp"), ("bn1", "bp1"), ("bn2", "bp2"), ("ep", "en"), ("nq", "nqb")]
 
+# Latch outputs, which cross in channel 1 and swap tracks at the centre line
+TWISTED = [("outn", "outp")]
+
 # Nets carried on Metal3 from channel 1 to channel 2, at these columns
 CROSSINGS = {"outn": 14.0, "outp": 16.0}
 
 # Full-width Metal2 lines of channel 1 that abut from slice to slice
-THROUGH_LINES = ["clk", "clkb"]
+THROUGH_LINES = ["clk"]
 
 # Internal nets labelled for the kit's LVS
 NAMED_NETS = ["nand1", "nand2", "nor1", "nor2"]
@@ -247,6 +260,7 @@ class Device:
         self.strip = {"s": strips[0], "d": strips[-1]}
         self.gate_end = self.w + PAD_LIFT + POLY_ENC - VIA_END
         self.gates_up = ROWS[row]["gates_up"] if gates_up is None else gates_up
+        self.jog = GATE_JOG if name in JOGGED and up == "d" else 0.0
         self.frame(0.0, self.gates_up)
 
     def frame(self, base, gates_up):
@@ -291,10 +305,13 @@ class Device:
         pad0 = min(middle - CONT / 2 - POLY_ENC - 0.005, self.finger[0])
         pad1 = max(middle + CONT / 2 + POLY_ENC + 0.005, self.finger[1])
         self.local_rect("GatPoly.drawing", pad0, w + PAD_LIFT, pad1, w + PAD_LIFT + CONT + 2 * POLY_ENC)
+        if self.jog:
+            self.local_rect("Metal1.drawing", g0 - self.jog, self.gate_end, g1, self.gate_end + 0.26, self.nets["g"])
 
     def pins(self):
         """Channel pins as (net, x0, x1, y where the Metal1 drop starts), in slice coordinates."""
-        local = [(self.nets["g"], *self.gate_column(), self.gate_end)]
+        g0, g1 = self.gate_column()
+        local = [(self.nets["g"], g0 - self.jog, g1 - self.jog, self.gate_end)]
         if self.up:
             middle = self.centre(self.up)
             local.append((self.nets[self.up], middle - LINE / 2, middle + LINE / 2, self.w - 0.3))
@@ -523,33 +540,69 @@ def assign_tracks(pins, landings, through, matched=()):
 class Channel:
     """Metal2 tracks between two rows, reached by Metal1 drops and Metal3 columns."""
 
-    def __init__(self, pins, landings, through=(), matched=()):
+    def __init__(self, pins, landings, through=(), matched=(), twisted=()):
         self.landings = landings
         self.through = list(through)
         self.tracks, self.spans = assign_tracks(pins, landings, self.through, matched)
         # tracks emptied by matching are closed up
         used = sorted(set(self.tracks.values()))
         self.tracks = {net: used.index(track) for net, track in self.tracks.items()}
-        self.height = max(self.tracks.values()) * TRACK_PITCH
+
+        # a clock track keeps a wider gap to its neighbours
+        clocked = [any(net in CLOCK_NETS for net, t in self.tracks.items() if t == track)
+                   for track in range(len(used))]
+        self.offsets = [0.0]
+        for track in range(1, len(used)):
+            gap = CLOCK_GAP if clocked[track] != clocked[track - 1] else 0.0
+            self.offsets.append(self.offsets[-1] + TRACK_PITCH + gap)
+        self.height = self.offsets[-1]
         self.y0 = None
 
-    def y(self, net):
-        return self.y0 + self.tracks[net] * TRACK_PITCH
+        # the two nets of a twisted pair swap tracks at the centre line
+        self.partner = {}
+        for a, b in twisted:
+            self.partner[a], self.partner[b] = b, a
+
+    def y(self, net, x=None):
+        if net in self.partner and x is not None and x > SLICE_WIDTH / 2:
+            net = self.partner[net]
+        return self.y0 + self.offsets[self.tracks[net]]
 
     def draw(self, drawing, pins):
+        middle = SLICE_WIDTH / 2
+        end = VIA / 2 + VIA_END
         for net in self.tracks:
             lo, hi = (0.0, SLICE_WIDTH) if net in self.through else (self.spans[net][0] - 0.06,
                                                                        self.spans[net][1] + 0.06)
             lo, hi = math.floor(lo / GRID + 1e-6) * GRID, math.ceil(hi / GRID - 1e-6) * GRID
-            drawing.rect("Metal2.drawing", box(lo, self.y(net) - TRACK_WIDTH / 2, hi, self.y(net) + TRACK_WIDTH / 2),
-                         net)
+            pieces = [(lo, hi)]
+            if net in self.partner:
+                pieces = [(lo, middle - TWIST + end), (middle + TWIST - end, hi)]
+            for x0, x1 in pieces:
+                y = self.y(net, (x0 + x1) / 2)
+                drawing.rect("Metal2.drawing", box(x0, y - TRACK_WIDTH / 2, x1, y + TRACK_WIDTH / 2), net)
         for net, x0, x1, y, side in pins:
             reach = VIA / 2 + VIA_END if side == "low" else -VIA / 2 - VIA_END
-            drawing.rect("Metal1.drawing", box(x0, y, x1, self.y(net) + reach), net)
-            drawing.via(net, (x0 + x1) / 2, self.y(net), 1, 2)
+            track_y = self.y(net, (x0 + x1) / 2)
+            drawing.rect("Metal1.drawing", box(x0, y, x1, track_y + reach), net)
+            drawing.via(net, (x0 + x1) / 2, track_y, 1, 2)
         for net, columns in self.landings.items():
             for column in columns:
-                drawing.via(net, column, self.y(net), 2, 3)
+                drawing.via(net, column, self.y(net, column), 2, 3)
+
+        # crossovers, the net that rises to the right on Metal3, the other on Metal1
+        for net in sorted(self.partner):
+            left_y, right_y = self.y(net, 0.0), self.y(net, SLICE_WIDTH)
+            if right_y < left_y:
+                continue
+            other = self.partner[net]
+            left, right = middle - TWIST, middle + TWIST
+            drawing.via(net, left, left_y, 2, 3)
+            drawing.via(net, right, right_y, 2, 3)
+            drawing.wire(net, 3, [(left, left_y), (left, right_y), (right, right_y)], 2 * end)
+            drawing.via(other, left, right_y, 1, 2)
+            drawing.via(other, right, left_y, 1, 2)
+            drawing.wire(other, 1, [(left, right_y), (right, right_y), (right, left_y)], 2 * end)
 
 
 # ----------------------------------------------------------------------------
@@ -668,7 +721,7 @@ def build(out_path, netlist_path=NETLIST):
     for net, column in list(CROSSINGS.items()) + clocks:
         landings_1.setdefault(net, []).append(column)
     channel_1 = Channel(channel_pins(rows, "n1", "p1"), landings_1, THROUGH_LINES,
-                        preamplifiers.MATCHED + BACK_MATCHED)
+                        preamplifiers.MATCHED + BACK_MATCHED, TWISTED)
     channel_2 = Channel(channel_pins(rows, "p2", "n2"), {net: [column] for net, column in CROSSINGS.items()},
                         matched=BACK_MATCHED)
 
@@ -708,9 +761,10 @@ def build(out_path, netlist_path=NETLIST):
 
     # Metal3 columns from the region's top into channel 1, and between the channels
     for net, column in list(stubs.items()) + clocks:
-        drawing.wire(net, 3, [(column, input_high), (column, channel_1.y(net) + 0.04)], TRACK_WIDTH)
+        drawing.wire(net, 3, [(column, input_high), (column, channel_1.y(net, column) + 0.04)], TRACK_WIDTH)
     for net, column in CROSSINGS.items():
-        drawing.wire(net, 3, [(column, channel_1.y(net) - 0.04), (column, channel_2.y(net) + 0.04)], TRACK_WIDTH)
+        drawing.wire(net, 3, [(column, channel_1.y(net, column) - 0.04), (column, channel_2.y(net, column) + 0.04)],
+                     TRACK_WIDTH)
 
     # vss rails joined at the left side, vdd rails at the right
     straps = [("vss", VSS_STRAP, [rails["n:rail_A"], rail_a, rail_c]),
@@ -736,6 +790,7 @@ def build(out_path, netlist_path=NETLIST):
     drawing.label("Metal1", "vdd", rail_b)
     drawing.label("Metal2", "inp", region.ports["inp"])
     drawing.label("Metal2", "inn", region.ports["inn"])
+    drawing.label("Metal2", "clkb", region.ports["clkb"])
     for net in THROUGH_LINES:
         drawing.label("Metal2", net, box(0.0, channel_1.y(net) - TRACK_WIDTH / 2,
                                          SLICE_WIDTH, channel_1.y(net) + TRACK_WIDTH / 2))

@@ -28,6 +28,7 @@ PAIR_REACH    = 3.0     # pair's Metal2 lines beyond its array, room for the col
 ROW_CLEAR     = 1.0     # device's far edge to the first track of its channel
 SIDE_CLEAR    = 0.5     # rail-side edge or rail to a rail-side track
 COLUMN_PITCH  = 0.6     # Metal3 columns of two nets
+CLOCK_PITCH   = 1.2     # a clock column and the column of another net
 COLUMN_RANGE  = (1.6, SLICE_WIDTH - 1.6)
 COLUMN_STEP   = 0.05
 
@@ -75,6 +76,11 @@ OUTWARD = {"A": False, "B": True, "C": False}
 # Nets routed as mirror images about the slice's centre line
 MATCHED = [("fp", "fn"), ("rp", "rn"), ("rp1", "rn1"), ("fp1", "fn1"), ("sp", "sn"), ("sp1", "sn1")]
 
+# clkb crosses the slice in channel C1 of the nMOS half and never enters the back end
+THROUGH = {"n:C1": ["clkb"]}
+
+CLOCKS = ("clk", "clkb")
+
 # Nets shared by both halves, routed on twin columns mirrored about the centre line
 SHARED = ["clk", "clkb", "stopn", "stopp", "vdd", "vss"]
 
@@ -118,9 +124,16 @@ class Columns:
 
     def free(self, net, x, low, high):
         """Two columns meeting at one level are on the same x or a pitch apart, even of one net."""
-        return all(high < o_low or o_high < low or abs(x - o_x) >= COLUMN_PITCH - 1e-6
+        return all(high < o_low or o_high < low or abs(x - o_x) >= self.pitch(net, other) - 1e-6
                    or (other == net and abs(x - o_x) < 1e-6)
                    for other, o_x, o_low, o_high in self.columns)
+
+    @staticmethod
+    def pitch(net, other):
+        """Clock columns keep a wider pitch to the columns of other nets, to cut the kick on them."""
+        if net != other and (net in CLOCKS) != (other in CLOCKS):
+            return CLOCK_PITCH
+        return COLUMN_PITCH
 
     def candidates(self, x_range, targets):
         lo = max(x_range[0], COLUMN_RANGE[0])
@@ -348,7 +361,7 @@ class InputRegion:
                          Presence("vdd", "p:rail_C", "m1", (0.0, SLICE_WIDTH))]}
         return found, rails
 
-    def plan(self, stubs, blocks, clocks=("clk", "clkb")):
+    def plan(self, stubs, blocks, clocks=("clk",)):
         """Pins, Metal3 columns and channels. stubs maps a net to the column that the back end
         brings down to the region's top, blocks are other Metal3 columns there as (net, x)."""
         self.plan_pairs()
@@ -396,7 +409,8 @@ class InputRegion:
             for end in (lower, upper):
                 if end.kind == "track":
                     landings[end.channel].setdefault(net, []).append(x)
-        self.channels = {key: (Channel(pins, landings[key], matched=MATCHED) if pins or landings[key] else None)
+        self.channels = {key: (Channel(pins, landings[key], THROUGH.get(key, ()), matched=MATCHED)
+                               if pins or landings[key] else None)
                          for key, pins in self.pins.items()}
         self.clock_columns = sorted((net, x) for net, x, _, upper in router.segments
                                     if net in clocks and upper.kind == "top")
@@ -509,6 +523,8 @@ class InputRegion:
                 channel.draw(drawing, pins[key])
         self.draw_columns(lines, boxes)
         self.lines = lines
+        self.ports["clkb"] = box(0.0, self.channels["n:C1"].y("clkb") - TRACK_WIDTH / 2, SLICE_WIDTH,
+                                 self.channels["n:C1"].y("clkb") + TRACK_WIDTH / 2)
         return boxes, boxes["n:rail_C"].bottom
 
     def draw_input_lines(self, axis):
