@@ -86,11 +86,8 @@ ROWS = {
     "n2": {"type": "nmos", "rail": "vss", "gates_up": False},
 }
 
-# The gate drop of these devices steps away from the drain drop beside it,
-# which would otherwise run next to it across the whole channel.
-JOGGED = {"XMN21", "XMN22", "XMP21", "XMP22", "XMN23", "XMN24", "XMN27", "XMN29", "XMP23", "XMP24", "XMP25",
-          "XMP26", "XMN31", "XMN32", "XMP27", "XMP28", "XMN33", "XMN34", "XMP29", "XMP30", "XMP31", "XMP33",
-          "XMP32", "XMP34", "XMN35", "XMN37"}
+# The gate drop of a device that takes its drain up steps away from the
+# drain drop, which would otherwise run next to it across the whole channel.
 GATE_JOG = 0.4
 
 # Series nodes joined on Metal1 on the rail side of a row
@@ -260,7 +257,7 @@ class Device:
         self.strip = {"s": strips[0], "d": strips[-1]}
         self.gate_end = self.w + PAD_LIFT + POLY_ENC - VIA_END
         self.gates_up = ROWS[row]["gates_up"] if gates_up is None else gates_up
-        self.jog = GATE_JOG if name in JOGGED and up == "d" else 0.0
+        self.jog = GATE_JOG if up == "d" else 0.0
         self.frame(0.0, self.gates_up)
 
     def frame(self, base, gates_up):
@@ -770,9 +767,11 @@ def build(out_path, netlist_path=NETLIST):
     straps = [("vss", VSS_STRAP, [rails["n:rail_A"], rail_a, rail_c]),
               ("vdd", (SLICE_WIDTH - VSS_STRAP[1], SLICE_WIDTH - VSS_STRAP[0]),
                [rails["p:rail_C"], rails["p:rail_A"], rail_b])]
+    # both straps run the full height, so that the two halves of the slice see alike
+    every = [rail for _, _, strapped in straps for rail in strapped]
+    low = min(rail.center().y for rail in every) - 0.3
+    high = max(rail.center().y for rail in every) + 0.3
     for net, (left, right), strapped in straps:
-        low = min(rail.center().y for rail in strapped) - 0.3
-        high = max(rail.center().y for rail in strapped) + 0.3
         drawing.rect("Metal3.drawing", box(left, low, right, high), net)
         for rail in strapped:
             middle = rail.center().y

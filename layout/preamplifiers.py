@@ -130,8 +130,9 @@ class Columns:
 
     @staticmethod
     def pitch(net, other):
-        """Clock columns keep a wider pitch to the columns of other nets, to cut the kick on them."""
-        if net != other and (net in CLOCKS) != (other in CLOCKS):
+        """Clock columns keep a wider pitch to the columns of other nets, to cut the kick on them,
+        and so do all columns to the Metal3 crossover of inp."""
+        if net != other and ((net in CLOCKS) != (other in CLOCKS) or "inp" in (net, other)):
             return CLOCK_PITCH
         return COLUMN_PITCH
 
