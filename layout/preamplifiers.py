@@ -24,11 +24,11 @@ INN_INSET     = 1.8     # inn stops short of the sides, since each slice has its
 TWIST         = 0.4     # centre line to the vias where inp and inn change places
 EDGE          = 0.4     # slice side to the first active area of a row
 DEVICE_GAP    = 0.65    # between two active areas of a row
-PAIR_REACH    = 3.0     # pair's Metal2 lines beyond its array, room for the columns
+PAIR_REACH    = 1.8     # pair's Metal2 lines beyond its array, room for the columns
 ROW_CLEAR     = 1.0     # device's far edge to the first track of its channel
 SIDE_CLEAR    = 0.5     # rail-side edge or rail to a rail-side track
-COLUMN_PITCH  = 0.6     # Metal3 columns of two nets
-CLOCK_PITCH   = 1.2     # a clock column and the column of another net
+COLUMN_PITCH  = 1.0     # Metal3 columns of two nets
+CLOCK_PITCH   = 1.3     # a clock column and the column of another net
 COLUMN_RANGE  = (1.6, SLICE_WIDTH - 1.6)
 COLUMN_STEP   = 0.05
 
