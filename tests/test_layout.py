@@ -229,3 +229,65 @@ def test_lvs_schematic_holds_every_device_as_an_m_element():
     assert not [line for line in lines if "cparasitic" in line]
     with pytest.raises(ValueError, match="subcircuit"):
         lvs_netlist.schematic("* empty\n")
+
+
+def test_shared_nets_take_mirrored_columns(region):
+    planned, _ = region
+    for net in preamplifiers.SHARED:
+        columns = sorted((lower.level, upper.level, x) for name, x, lower, upper in planned.router.segments
+                         if name == net)
+        for low, high, x in columns:
+            mirror = slice_layout.SLICE_WIDTH - x
+            assert any(abs(other - mirror) < 1e-6 for l, h, other in columns if (l, h) == (low, high))
+
+
+def test_clock_columns_keep_the_wide_pitch(region):
+    planned, _ = region
+    columns = planned.router.columns
+    for index, (net, x, low, high) in enumerate(columns):
+        for other, other_x, other_low, other_high in columns[index + 1:]:
+            if net != other and (net in preamplifiers.CLOCKS) != (other in preamplifiers.CLOCKS) \
+                    and low <= other_high and other_low <= high:
+                assert abs(x - other_x) >= preamplifiers.CLOCK_PITCH - 1e-6
+
+
+def test_twisted_pair_swaps_tracks_at_the_centre():
+    pins = [("a", 2.0, 2.21, 0.0, "low"), ("a", 25.0, 25.21, 9.0, "high"),
+            ("b", 5.0, 5.21, 9.0, "high"), ("b", 28.0, 28.21, 0.0, "low")]
+    channel = slice_layout.Channel(pins, {}, twisted=[("a", "b")])
+    channel.y0 = 0.0
+    assert channel.y("a", 1.0) == channel.y("b", 29.0)
+    assert channel.y("b", 1.0) == channel.y("a", 29.0)
+    assert channel.y("a", 1.0) != channel.y("b", 1.0)
+    drawing = slice_layout.Drawing()
+    channel.draw(drawing, pins)
+    assert not drawing.shorts()
+
+
+def test_clock_tracks_keep_a_gap():
+    pins = [("clk", 1.0, 1.21, 0.0, "low"), ("a", 1.5, 1.71, 9.0, "high"), ("clk", 20.0, 20.21, 0.0, "low")]
+    channel = slice_layout.Channel(pins, {}, ["clk"])
+    channel.y0 = 0.0
+    assert abs(channel.y("a") - channel.y("clk")) >= slice_layout.TRACK_PITCH + slice_layout.CLOCK_GAP - 1e-6
+
+
+def test_gate_drop_steps_away_from_the_drain():
+    netlist = slice_layout.read_netlist()
+    drawing = slice_layout.Drawing()
+    for orient in ("r0", "m90"):
+        device = slice_layout.Device(drawing, "XMN21", netlist["XMN21"], 5.0, orient, "d", "n1")
+        gate, drain = device.pins()
+        assert abs((gate[1] + gate[2]) / 2 - (drain[1] + drain[2]) / 2) >= 0.6
+
+
+def test_input_lines_change_places_at_the_centre():
+    netlist = slice_layout.read_netlist()
+    drawing = slice_layout.Drawing()
+    region = preamplifiers.InputRegion(drawing, netlist)
+    lines = region.draw_input_lines(20.0)
+    assert lines["inp"]["left"].center().y == lines["inn"]["right"].center().y
+    assert lines["inn"]["left"].center().y == lines["inp"]["right"].center().y
+    assert lines["inp"]["left"].center().y > lines["inn"]["left"].center().y
+    assert region.ports["inp"].left == 0.0
+    assert lines["inn"]["left"].left > 0.0 and lines["inn"]["right"].right < slice_layout.SLICE_WIDTH
+    assert not drawing.shorts()
