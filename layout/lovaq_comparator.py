@@ -99,8 +99,9 @@ INPUT_STUBS = ["fp1", "fn1", "rp1", "rn1", "rp", "rn"]
 # Mirrored nets of the back end, on one track a pair where their spans allow
 BACK_MATCHED = [("xn", "xp"), ("bn1", "bp1"), ("bn2", "bp2"), ("ep", "en"), ("nq", "nqb")]
 
-# Latch outputs, which cross in channel 1 and swap tracks at the centre line
+# Latch outputs in channel 1 and SR outputs in channel 2, which cross and swap tracks at the centre line
 TWISTED = [("outn", "outp")]
+TWISTED_2 = [("q", "qb")]
 
 # Nets carried on Metal3 from channel 1 to channel 2, at these columns
 CROSSINGS = {"outn": 14.0, "outp": 16.0}
@@ -720,7 +721,7 @@ def build(out_path, netlist_path=NETLIST):
     channel_1 = Channel(channel_pins(rows, "n1", "p1"), landings_1, THROUGH_LINES,
                         preamplifiers.MATCHED + BACK_MATCHED, TWISTED)
     channel_2 = Channel(channel_pins(rows, "p2", "n2"), {net: [column] for net, column in CROSSINGS.items()},
-                        matched=BACK_MATCHED)
+                        matched=BACK_MATCHED, twisted=TWISTED_2)
 
     # input region, then the back end's rows and rails from its vss rail up
     rails, input_high = region.draw()
@@ -794,8 +795,10 @@ def build(out_path, netlist_path=NETLIST):
         drawing.label("Metal2", net, box(0.0, channel_1.y(net) - TRACK_WIDTH / 2,
                                          SLICE_WIDTH, channel_1.y(net) + TRACK_WIDTH / 2))
     for net in ("q", "qb"):
-        lo, hi = channel_2.spans[net]
-        drawing.label("Metal2", net, box(lo, channel_2.y(net) - TRACK_WIDTH / 2, hi, channel_2.y(net) + TRACK_WIDTH / 2))
+        lo = channel_2.spans[net][0]
+        hi = SLICE_WIDTH / 2 - TWIST
+        y = channel_2.y(net, lo)
+        drawing.label("Metal2", net, box(lo, y - TRACK_WIDTH / 2, hi, y + TRACK_WIDTH / 2))
     drawing.rect("prBoundary.drawing", box(0.0, 0.0, SLICE_WIDTH, slice_height))
 
     shorts = drawing.shorts()

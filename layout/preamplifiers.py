@@ -76,6 +76,10 @@ OUTWARD = {"A": False, "B": True, "C": False}
 # Nets routed as mirror images about the slice's centre line
 MATCHED = [("fp", "fn"), ("rp", "rn"), ("rp1", "rn1"), ("fp1", "fn1"), ("sp", "sn"), ("sp1", "sn1")]
 
+# Middle nodes of the nMOS split stacks, which swap tracks at the centre line, and their channel
+TWISTED = [("nand1", "nand2")]
+TWISTED_IN = ["n:C2"]
+
 # clkb crosses the slice in channel C1 of the nMOS half and never enters the back end
 THROUGH = {"n:C1": ["clkb"]}
 
@@ -256,7 +260,8 @@ class InputRegion:
         # drain meets the pair's source in a straight column
         for lower, upper in content["centre"]:
             scratch = self.series(lower, upper, 0.0, half, row)
-            x = round(SLICE_WIDTH / 2 - scratch.upper.x - scratch.upper.active_width / 2, 2)
+            drains = scratch.upper.strips_of(scratch.upper.nets["d"])
+            x = round(SLICE_WIDTH / 2 - sum(drains) / len(drains), 2)
             if x < side_end + DEVICE_GAP - 1e-6:
                 raise ValueError(f"row {half}{row}: the centre stack overlaps the side devices")
             members.append(self.series(lower, upper, x, half, row))
@@ -375,6 +380,8 @@ class InputRegion:
             router.block(net, x, LEVEL["top"], LEVEL["top"])
         for x in (SLICE_WIDTH / 2 - TWIST, SLICE_WIDTH / 2 + TWIST):
             router.block("inp", x, LEVEL["inp"], LEVEL["inn"])
+            for key in TWISTED_IN:
+                router.block("inp", x, LEVEL[key], LEVEL[key])
         chains = {net: router.chain(presences, rails.get(net)) for net, presences in found.items()}
         partner = {a: b for a, b in MATCHED}
         partner.update({b: a for a, b in MATCHED})
@@ -410,7 +417,8 @@ class InputRegion:
             for end in (lower, upper):
                 if end.kind == "track":
                     landings[end.channel].setdefault(net, []).append(x)
-        self.channels = {key: (Channel(pins, landings[key], THROUGH.get(key, ()), matched=MATCHED)
+        self.channels = {key: (Channel(pins, landings[key], THROUGH.get(key, ()), matched=MATCHED,
+                                       twisted=[pair for pair in TWISTED if any(pin[0] == pair[0] for pin in pins)])
                                if pins or landings[key] else None)
                          for key, pins in self.pins.items()}
         self.clock_columns = sorted((net, x) for net, x, _, upper in router.segments
