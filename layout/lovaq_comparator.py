@@ -538,7 +538,7 @@ def assign_tracks(pins, landings, through, matched=()):
 class Channel:
     """Metal2 tracks between two rows, reached by Metal1 drops and Metal3 columns."""
 
-    def __init__(self, pins, landings, through=(), matched=(), twisted=()):
+    def __init__(self, pins, landings, through=(), matched=(), twisted=(), pitch=TRACK_PITCH):
         self.landings = landings
         self.through = list(through)
         self.tracks, self.spans = assign_tracks(pins, landings, self.through, matched)
@@ -552,7 +552,7 @@ class Channel:
         self.offsets = [0.0]
         for track in range(1, len(used)):
             gap = CLOCK_GAP if clocked[track] != clocked[track - 1] else 0.0
-            self.offsets.append(self.offsets[-1] + TRACK_PITCH + gap)
+            self.offsets.append(self.offsets[-1] + pitch + gap)
         self.height = self.offsets[-1]
         self.y0 = None
 

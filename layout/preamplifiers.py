@@ -27,6 +27,7 @@ DEVICE_GAP    = 0.65    # between two active areas of a row
 PAIR_REACH    = 1.8     # pair's Metal2 lines beyond its array, room for the columns
 ROW_CLEAR     = 1.0     # device's far edge to the first track of its channel
 SIDE_CLEAR    = 0.5     # rail-side edge or rail to a rail-side track
+TRACK_PITCH   = 0.6     # channel tracks of the region
 COLUMN_PITCH  = 1.0     # Metal3 columns of two nets
 CLOCK_PITCH   = 1.3     # a clock column and the column of another net
 COLUMN_RANGE  = (1.6, SLICE_WIDTH - 1.6)
@@ -418,7 +419,8 @@ class InputRegion:
                 if end.kind == "track":
                     landings[end.channel].setdefault(net, []).append(x)
         self.channels = {key: (Channel(pins, landings[key], THROUGH.get(key, ()), matched=MATCHED,
-                                       twisted=[pair for pair in TWISTED if any(pin[0] == pair[0] for pin in pins)])
+                                       twisted=[pair for pair in TWISTED if any(pin[0] == pair[0] for pin in pins)],
+                                       pitch=TRACK_PITCH)
                                if pins or landings[key] else None)
                          for key, pins in self.pins.items()}
         self.clock_columns = sorted((net, x) for net, x, _, upper in router.segments
