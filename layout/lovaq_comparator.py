@@ -25,7 +25,10 @@ CELL = "lovaq_comparator"
 SLICE_WIDTH = 30.0
 RAIL        = 0.8      # Metal1 rail over its tie strip
 RAIL_GAP    = 0.85     # rail edge to the row's active edge
-TRACK_PITCH = 0.5
+TRACK_PITCH = 0.75
+CLOCK_GAP   = 0.5      # added between a clock track and its neighbours
+CLOCK_NETS  = ("clk", "clkb")
+TWIST       = 0.4      # centre line to the vias where a twisted pair swaps tracks
 TRACK_WIDTH = 0.22
 TRACK_GAP   = 0.6      # between two tracks' pin spans on one line
 MIN_TRACK   = 0.7      # shortest Metal2 track, for M2.d (0.144 um2)
@@ -83,17 +86,28 @@ ROWS = {
     "n2": {"type": "nmos", "rail": "vss", "gates_up": False},
 }
 
+# The gate drop of a device that takes its drain up steps away from the
+# drain drop, which would otherwise run next to it across the whole channel.
+GATE_JOG = 0.4
+
 # Series nodes joined on Metal1 on the rail side of a row
 JUMPERS = {"n1": ["xn", "xp", "ep", "en"], "n2": ["nq", "nqb"]}
 
 # Nets that leave channel 1 downwards on Metal3 for the preamplifiers, in mirrored pairs
 INPUT_STUBS = ["fp1", "fn1", "rp1", "rn1", "rp", "rn"]
 
+# Mirrored nets of the back end, on one track a pair where their spans allow
+BACK_MATCHED = [("xn", "xp"), ("bn1", "bp1"), ("bn2", "bp2"), ("ep", "en"), ("nq", "nqb")]
+
+# Latch outputs in channel 1 and SR outputs in channel 2, which cross and swap tracks at the centre line
+TWISTED = [("outn", "outp")]
+TWISTED_2 = [("q", "qb")]
+
 # Nets carried on Metal3 from channel 1 to channel 2, at these columns
 CROSSINGS = {"outn": 14.0, "outp": 16.0}
 
 # Full-width Metal2 lines of channel 1 that abut from slice to slice
-THROUGH_LINES = ["clk", "clkb"]
+THROUGH_LINES = ["clk"]
 
 # Internal nets labelled for the kit's LVS
 NAMED_NETS = ["nand1", "nand2", "nor1", "nor2"]
@@ -173,7 +187,8 @@ class Drawing:
         for (x0, y0), (x1, y1) in zip(points, points[1:]):
             if x0 != x1 and y0 != y1:
                 raise ValueError(f"{net}: wire segment on Metal{metal} is not Manhattan")
-            self.rect(f"{METALS[metal]}.drawing", box(x0 - half, y0 - half, x1 + half, y1 + half), net)
+            self.rect(f"{METALS[metal]}.drawing", box(min(x0, x1) - half, min(y0, y1) - half,
+                                                      max(x0, x1) + half, max(y0, y1) + half), net)
 
     def via(self, net, x, y, low, high, pad=0.0):
         """Via stack between Metal<low> and Metal<high> at (x, y), with square pads if pad is given."""
@@ -243,6 +258,7 @@ class Device:
         self.strip = {"s": strips[0], "d": strips[-1]}
         self.gate_end = self.w + PAD_LIFT + POLY_ENC - VIA_END
         self.gates_up = ROWS[row]["gates_up"] if gates_up is None else gates_up
+        self.jog = GATE_JOG if up == "d" else 0.0
         self.frame(0.0, self.gates_up)
 
     def frame(self, base, gates_up):
@@ -287,10 +303,13 @@ class Device:
         pad0 = min(middle - CONT / 2 - POLY_ENC - 0.005, self.finger[0])
         pad1 = max(middle + CONT / 2 + POLY_ENC + 0.005, self.finger[1])
         self.local_rect("GatPoly.drawing", pad0, w + PAD_LIFT, pad1, w + PAD_LIFT + CONT + 2 * POLY_ENC)
+        if self.jog:
+            self.local_rect("Metal1.drawing", g0 - self.jog, self.gate_end, g1, self.gate_end + 0.26, self.nets["g"])
 
     def pins(self):
         """Channel pins as (net, x0, x1, y where the Metal1 drop starts), in slice coordinates."""
-        local = [(self.nets["g"], *self.gate_column(), self.gate_end)]
+        g0, g1 = self.gate_column()
+        local = [(self.nets["g"], g0 - self.jog, g1 - self.jog, self.gate_end)]
         if self.up:
             middle = self.centre(self.up)
             local.append((self.nets[self.up], middle - LINE / 2, middle + LINE / 2, self.w - 0.3))
@@ -321,21 +340,28 @@ class Device:
 
 
 # ----------------------------------------------------------------------------
-# Common-centroid pair
+# Mirrored pair
 # ----------------------------------------------------------------------------
 
-def place_pair_common_centroid(drawing, nets_a, nets_b, x, base, dummy_net, gates_up=True):
-    """ABBA finger array of a matched pair with one shorted dummy at each end.
+PAIR_SOURCE = 0.3      # source line, fraction of the finger width from the near edge
+PAIR_DRAIN  = 0.7      # both drain lines
 
-    Each device keeps its netlist fingers (ng, even), and the pair shares its
-    source. The dummies are separate diffusions of one finger whose gate,
-    source and drain are joined to dummy_net (a rail, never a clock). Returns
-    net to the via points drawn: Metal2 lines over the array for source and
-    drains, Metal1 bars beyond the array for the gates and the dummies.
+
+def place_pair_mirrored(drawing, nets_a, nets_b, x, base, dummy_net, gates_up=True, reach_out=0.0):
+    """Finger array of a matched pair, device A in the left half and B as its mirror image
+    in the right half, with one shorted dummy at each end.
+
+    Each device keeps its netlist fingers (ng, even), so both halves start and
+    end on a source strip and the middle strip is the shared source. Every
+    gate is contacted beyond the near edge, on one Metal1 bar a device. The
+    dummies are separate diffusions of one finger whose gate, source and
+    drain are joined to dummy_net (a rail, never a clock). Returns net to the
+    via points drawn and the Metal2 line of each source or drain net as
+    (x0, x1, y); the drain lines reach reach_out beyond the array outwards.
     """
     fingers = int(nets_a["ng"])
     if fingers % 2 or nets_b["ng"] != nets_a["ng"]:
-        raise ValueError("a common-centroid pair needs the same even number of fingers a side")
+        raise ValueError("a mirrored pair needs the same even number of fingers a side")
     if nets_a["s"] != nets_b["s"] or nets_a["w"] != nets_b["w"] or nets_a["l"] != nets_b["l"]:
         raise ValueError("not a matched pair with a common source")
     w = micron(nets_a["w"]) / fingers
@@ -368,51 +394,52 @@ def place_pair_common_centroid(drawing, nets_a, nets_b, x, base, dummy_net, gate
         drawing.rect("NWell.drawing", box(x - 0.31, base - away * 0.31, right_end + 0.31, base + away * (w + 0.31)))
         drawing.rect("pSD.drawing", box(x - 0.18, base - away * 0.3, right_end + 0.18, base + away * (w + 0.3)))
 
-    # A B B A fingers: a strip between unlike fingers is the common source
-    pattern = ["a", "b", "b", "a"] * (fingers // 2)
+    # even strips are the common source, odd strips the drain of their half
     strips = strips_of(array)
-    strip_nets = []
-    for index in range(len(strips)):
-        left = pattern[index - 1] if index > 0 else None
-        right = pattern[index] if index < len(pattern) else None
-        if left and right and left != right:
-            strip_nets.append(nets_a["s"])
-        else:
-            strip_nets.append(nets_a["d"] if (left or right) == "a" else nets_b["d"])
+    strip_nets = [nets_a["s"] if index % 2 == 0 else (nets_a["d"] if index < fingers else nets_b["d"])
+                  for index in range(len(strips))]
 
-    # source and drains on Metal2 lines across the array
+    # source and drains on Metal2 lines, the drains at one height
     reach = {}
-    heights = {nets_a["s"]: 0.25 * w, nets_a["d"]: 0.5 * w, nets_b["d"]: 0.75 * w}
+    heights = {nets_a["s"]: PAIR_SOURCE * w, nets_a["d"]: PAIR_DRAIN * w, nets_b["d"]: PAIR_DRAIN * w}
     for (left, right), net in zip(strips, strip_nets):
         middle = array_x + (left + right) / 2
         y = base + away * heights[net]
         drawing.rect("Metal1.drawing", box(middle - LINE / 2, y - 0.145, middle + LINE / 2, y + 0.145), net)
         drawing.via(net, middle, y, 1, 2)
         reach.setdefault(net, []).append((middle, y))
+    lines = {}
+    centre = array_x + array_width / 2
     for net, points in reach.items():
         xs = [p[0] for p in points]
         grow = max(0.2, (MIN_TRACK - (max(xs) - min(xs))) / 2)
-        drawing.wire(net, 2, [(min(xs) - grow + TRACK_WIDTH / 2, points[0][1]),
-                              (max(xs) + grow - TRACK_WIDTH / 2, points[0][1])], TRACK_WIDTH)
+        lo, hi = min(xs) - grow, max(xs) + grow
+        if net == nets_a["d"]:
+            lo = array_x - reach_out
+        elif net == nets_b["d"]:
+            hi = array_x + array_width + reach_out
+        lines[net] = (lo, hi, points[0][1])
+        drawing.rect("Metal2.drawing", box(lo, points[0][1] - TRACK_WIDTH / 2, hi, points[0][1] + TRACK_WIDTH / 2),
+                     net)
 
-    # gates of A contacted beyond the far edge, of B beyond the near edge
-    for (left, right), owner in zip(poly_of(array), pattern):
+    # every gate contacted beyond the near edge
+    for index, (left, right) in enumerate(poly_of(array)):
         middle = array_x + (left + right) / 2
-        net = nets_a["g"] if owner == "a" else nets_b["g"]
-        step = away if owner == "a" else -away
-        edge = base + away * (w + PAD_LIFT) if owner == "a" else base - away * PAD_LIFT
-        c0 = edge + step * POLY_ENC
-        c1 = c0 + step * CONT
+        net = nets_a["g"] if index < fingers else nets_b["g"]
+        edge = base - away * PAD_LIFT
+        c0 = edge - away * POLY_ENC
+        c1 = c0 - away * CONT
         drawing.rect("GatPoly.drawing", box(middle - CONT / 2 - POLY_ENC, edge, middle + CONT / 2 + POLY_ENC,
-                                            c1 + step * POLY_ENC))
-        drawing.rect("GatPoly.drawing", box(array_x + left, base + (away * w if owner == "a" else 0.0),
-                                            array_x + right, edge))
+                                            c1 - away * POLY_ENC))
+        drawing.rect("GatPoly.drawing", box(array_x + left, base, array_x + right, edge))
         drawing.rect("Cont.drawing", box(middle - CONT / 2, c0, middle + CONT / 2, c1))
-        drawing.rect("Metal1.drawing", box(middle - 0.13, c0 - step * VIA_END, middle + 0.13, c1 + step * VIA_END), net)
+        drawing.rect("Metal1.drawing", box(middle - 0.13, c0 + away * VIA_END, middle + 0.13, c1 - away * VIA_END), net)
         reach.setdefault(net, []).append((middle, (c0 + c1) / 2))
     for net in (nets_a["g"], nets_b["g"]):
         xs = [p[0] for p in reach[net]]
         drawing.wire(net, 1, [(min(xs), reach[net][0][1]), (max(xs), reach[net][0][1])], 0.26)
+    if abs((reach[nets_a["g"]][0][0] + reach[nets_b["g"]][-1][0]) / 2 - centre) > 1e-6:
+        raise RuntimeError("the pair's gates are not mirror images")
 
     # dummies: gate, source and drain on one Metal1 plate beyond the far edge
     far = base + away * (w + PAD_LIFT)
@@ -430,7 +457,7 @@ def place_pair_common_centroid(drawing, nets_a, nets_b, x, base, dummy_net, gate
         drawing.rect("Cont.drawing", box(middle - CONT / 2, far + away * POLY_ENC,
                                          middle + CONT / 2, far + away * (POLY_ENC + CONT)))
         reach.setdefault(dummy_net, []).append((middle, far + away * 0.23))
-    return reach
+    return reach, lines
 
 
 # ----------------------------------------------------------------------------
@@ -511,33 +538,69 @@ def assign_tracks(pins, landings, through, matched=()):
 class Channel:
     """Metal2 tracks between two rows, reached by Metal1 drops and Metal3 columns."""
 
-    def __init__(self, pins, landings, through=(), matched=()):
+    def __init__(self, pins, landings, through=(), matched=(), twisted=(), pitch=TRACK_PITCH):
         self.landings = landings
         self.through = list(through)
         self.tracks, self.spans = assign_tracks(pins, landings, self.through, matched)
         # tracks emptied by matching are closed up
         used = sorted(set(self.tracks.values()))
         self.tracks = {net: used.index(track) for net, track in self.tracks.items()}
-        self.height = max(self.tracks.values()) * TRACK_PITCH
+
+        # a clock track keeps a wider gap to its neighbours
+        clocked = [any(net in CLOCK_NETS for net, t in self.tracks.items() if t == track)
+                   for track in range(len(used))]
+        self.offsets = [0.0]
+        for track in range(1, len(used)):
+            gap = CLOCK_GAP if clocked[track] != clocked[track - 1] else 0.0
+            self.offsets.append(self.offsets[-1] + pitch + gap)
+        self.height = self.offsets[-1]
         self.y0 = None
 
-    def y(self, net):
-        return self.y0 + self.tracks[net] * TRACK_PITCH
+        # the two nets of a twisted pair swap tracks at the centre line
+        self.partner = {}
+        for a, b in twisted:
+            self.partner[a], self.partner[b] = b, a
+
+    def y(self, net, x=None):
+        if net in self.partner and x is not None and x > SLICE_WIDTH / 2:
+            net = self.partner[net]
+        return self.y0 + self.offsets[self.tracks[net]]
 
     def draw(self, drawing, pins):
+        middle = SLICE_WIDTH / 2
+        end = VIA / 2 + VIA_END
         for net in self.tracks:
             lo, hi = (0.0, SLICE_WIDTH) if net in self.through else (self.spans[net][0] - 0.06,
                                                                        self.spans[net][1] + 0.06)
             lo, hi = math.floor(lo / GRID + 1e-6) * GRID, math.ceil(hi / GRID - 1e-6) * GRID
-            drawing.rect("Metal2.drawing", box(lo, self.y(net) - TRACK_WIDTH / 2, hi, self.y(net) + TRACK_WIDTH / 2),
-                         net)
+            pieces = [(lo, hi)]
+            if net in self.partner:
+                pieces = [(lo, middle - TWIST + end), (middle + TWIST - end, hi)]
+            for x0, x1 in pieces:
+                y = self.y(net, (x0 + x1) / 2)
+                drawing.rect("Metal2.drawing", box(x0, y - TRACK_WIDTH / 2, x1, y + TRACK_WIDTH / 2), net)
         for net, x0, x1, y, side in pins:
             reach = VIA / 2 + VIA_END if side == "low" else -VIA / 2 - VIA_END
-            drawing.rect("Metal1.drawing", box(x0, y, x1, self.y(net) + reach), net)
-            drawing.via(net, (x0 + x1) / 2, self.y(net), 1, 2)
+            track_y = self.y(net, (x0 + x1) / 2)
+            drawing.rect("Metal1.drawing", box(x0, y, x1, track_y + reach), net)
+            drawing.via(net, (x0 + x1) / 2, track_y, 1, 2)
         for net, columns in self.landings.items():
             for column in columns:
-                drawing.via(net, column, self.y(net), 2, 3)
+                drawing.via(net, column, self.y(net, column), 2, 3)
+
+        # crossovers, the net that rises to the right on Metal3, the other on Metal1
+        for net in sorted(self.partner):
+            left_y, right_y = self.y(net, 0.0), self.y(net, SLICE_WIDTH)
+            if right_y < left_y:
+                continue
+            other = self.partner[net]
+            left, right = middle - TWIST, middle + TWIST
+            drawing.via(net, left, left_y, 2, 3)
+            drawing.via(net, right, right_y, 2, 3)
+            drawing.wire(net, 3, [(left, left_y), (left, right_y), (right, right_y)], 2 * end)
+            drawing.via(other, left, right_y, 1, 2)
+            drawing.via(other, right, left_y, 1, 2)
+            drawing.wire(other, 1, [(left, right_y), (right, right_y), (right, left_y)], 2 * end)
 
 
 # ----------------------------------------------------------------------------
@@ -653,10 +716,12 @@ def build(out_path, netlist_path=NETLIST):
     stubs = stub_columns(channel_pins(rows, "n1", "p1"), [strap_x] + list(CROSSINGS.values()))
     clocks = region.plan(stubs, list(CROSSINGS.items()))
     landings_1 = {net: [column] for net, column in stubs.items()}
-    for net, column in list(CROSSINGS.items()) + list(clocks.items()):
+    for net, column in list(CROSSINGS.items()) + clocks:
         landings_1.setdefault(net, []).append(column)
-    channel_1 = Channel(channel_pins(rows, "n1", "p1"), landings_1, THROUGH_LINES, preamplifiers.MATCHED)
-    channel_2 = Channel(channel_pins(rows, "p2", "n2"), {net: [column] for net, column in CROSSINGS.items()})
+    channel_1 = Channel(channel_pins(rows, "n1", "p1"), landings_1, THROUGH_LINES,
+                        preamplifiers.MATCHED + BACK_MATCHED, TWISTED)
+    channel_2 = Channel(channel_pins(rows, "p2", "n2"), {net: [column] for net, column in CROSSINGS.items()},
+                        matched=BACK_MATCHED, twisted=TWISTED_2)
 
     # input region, then the back end's rows and rails from its vss rail up
     rails, input_high = region.draw()
@@ -693,18 +758,21 @@ def build(out_path, netlist_path=NETLIST):
     channel_2.draw(drawing, channel_pins(rows, "p2", "n2"))
 
     # Metal3 columns from the region's top into channel 1, and between the channels
-    for net, column in list(stubs.items()) + list(clocks.items()):
-        drawing.wire(net, 3, [(column, input_high), (column, channel_1.y(net) + 0.04)], TRACK_WIDTH)
+    for net, column in list(stubs.items()) + clocks:
+        drawing.wire(net, 3, [(column, input_high), (column, channel_1.y(net, column) + 0.04)], TRACK_WIDTH)
     for net, column in CROSSINGS.items():
-        drawing.wire(net, 3, [(column, channel_1.y(net) - 0.04), (column, channel_2.y(net) + 0.04)], TRACK_WIDTH)
+        drawing.wire(net, 3, [(column, channel_1.y(net, column) - 0.04), (column, channel_2.y(net, column) + 0.04)],
+                     TRACK_WIDTH)
 
     # vss rails joined at the left side, vdd rails at the right
     straps = [("vss", VSS_STRAP, [rails["n:rail_A"], rail_a, rail_c]),
               ("vdd", (SLICE_WIDTH - VSS_STRAP[1], SLICE_WIDTH - VSS_STRAP[0]),
                [rails["p:rail_C"], rails["p:rail_A"], rail_b])]
+    # both straps run the full height, so that the two halves of the slice see alike
+    every = [rail for _, _, strapped in straps for rail in strapped]
+    low = min(rail.center().y for rail in every) - 0.3
+    high = max(rail.center().y for rail in every) + 0.3
     for net, (left, right), strapped in straps:
-        low = min(rail.center().y for rail in strapped) - 0.3
-        high = max(rail.center().y for rail in strapped) + 0.3
         drawing.rect("Metal3.drawing", box(left, low, right, high), net)
         for rail in strapped:
             middle = rail.center().y
@@ -720,14 +788,17 @@ def build(out_path, netlist_path=NETLIST):
     # ports
     drawing.label("Metal1", "vss", rail_a)
     drawing.label("Metal1", "vdd", rail_b)
-    drawing.label("Metal2", "inp", region.lines["inp"])
-    drawing.label("Metal2", "inn", region.lines["inn"])
+    drawing.label("Metal2", "inp", region.ports["inp"])
+    drawing.label("Metal2", "inn", region.ports["inn"])
+    drawing.label("Metal2", "clkb", region.ports["clkb"])
     for net in THROUGH_LINES:
         drawing.label("Metal2", net, box(0.0, channel_1.y(net) - TRACK_WIDTH / 2,
                                          SLICE_WIDTH, channel_1.y(net) + TRACK_WIDTH / 2))
     for net in ("q", "qb"):
-        lo, hi = channel_2.spans[net]
-        drawing.label("Metal2", net, box(lo, channel_2.y(net) - TRACK_WIDTH / 2, hi, channel_2.y(net) + TRACK_WIDTH / 2))
+        lo = channel_2.spans[net][0]
+        hi = SLICE_WIDTH / 2 - TWIST
+        y = channel_2.y(net, lo)
+        drawing.label("Metal2", net, box(lo, y - TRACK_WIDTH / 2, hi, y + TRACK_WIDTH / 2))
     drawing.rect("prBoundary.drawing", box(0.0, 0.0, SLICE_WIDTH, slice_height))
 
     shorts = drawing.shorts()
