@@ -20,7 +20,8 @@ from lovaq_comparator import (LINE, RAIL, RAIL_GAP, SLICE_WIDTH, TRACK_WIDTH, VI
 PAIR_GAP      = 1.4     # axis to the pair's near active edge
 LINE_OFFSET   = 0.4     # inn above and inp below the axis
 LINE_HALF     = 0.15
-INN_INSET     = 1.8     # inn stops short of the sides, since each slice has its own tap
+INP_TAB       = 0.3     # width of the tabs where inp meets the sides on the axis
+INN_INSET     = 0.51    # inn stops short of the sides, since each slice has its own tap
 TWIST         = 0.4     # centre line to the vias where inp and inn change places
 EDGE          = 0.4     # slice side to the first active area of a row
 DEVICE_GAP    = 0.65    # between two active areas of a row
@@ -559,7 +560,7 @@ class InputRegion:
                 drawing.rect("Metal2.drawing", shape, net)
 
         # inp meets the slice sides on the axis, so that it abuts
-        tab = INN_INSET - 0.3
+        tab = INP_TAB
         self.ports = {"inp": box(0.0, axis - LINE_HALF, tab, upper + LINE_HALF),
                       "inn": lines["inn"]["left"]}
         drawing.rect("Metal2.drawing", self.ports["inp"], "inp")
