@@ -86,22 +86,25 @@ Not run yet: the comparator benches at all 15 taps, the corners outside CI (ff a
 
 ## 3. Slice layout
 
-layout/lovaq_comparator.py draws the slice with the kit's SG13_dev PCells through klayout.db (`make gds`, into build/gds). The slice is 30.0 um wide, so 15 slices abut in a row at that pitch, and 76.6 um tall. The latch, buffers and SR latch sit at the top. Below them the nMOS preamplifier lies above the input lines and the pMOS preamplifier below them, in one n-well, as its mirror image. The input pairs are common-centroid arrays (ABBA for each two fingers) with a shorted dummy at each end on a rail. Every port is labelled on Metal in the top cell. doc/lovaq_comparator_layout.png, written by layout/plot_layout.py, shows it.
+layout/lovaq_comparator.py draws the slice with the kit's SG13_dev PCells through klayout.db (`make gds`, into build/gds). The slice is 30.0 um wide, so 15 slices abut in a row at that pitch, and 82.95 um tall. The pMOS preamplifier lies below the input lines, in one n-well, and the nMOS preamplifier above them as its mirror image, with the latch, buffers and SR latch at the top. Every matched pair of devices and nets is a mirror image about the slice's centre line, and inp and inn change places at that line so that each runs half its length beside either side. Every port is labelled on metal in the top cell. doc/lovaq_comparator_layout.png, written by layout/plot_layout.py, shows it.
 
 ![Slice layout](doc/lovaq_comparator_layout.png)
 
-The checks of the drawn slice are listed in the following table, with the run that made each result.
+Each input pair is drawn as device A beside its mirror image B, between a shorted dummy at each end on its rail, with identical drain strips, drain lines and gate drops. This is symmetric about the centre line but not common-centroid, which the specification asks for. A first set of ABBA arrays gave the two devices of a pair unequal drain strips, and an A A B B B B A A array for the nMOS pair with equal strips still decided one way in three of the twelve extracted decision runs, so the mirrored pairs are kept and the common-centroid pairs stand on the open list. A process gradient along the slice adds an offset that the extraction does not show.
+
+The checks of the drawn slice are listed in the following table. The signoff results are from `signoff run signoff/slice.toml` of 2026-12-25 on the drawing of the merge 0245fd2, which ended SIGNOFF PASS; the kit's own DRC and LVS were run on the same drawing's parent c00b7ab.
 
 | Check | Command | Result |
 |---|---|---|
 | Kit DRC (main deck), in signoff | `signoff run signoff/slice.toml` | 0 errors |
-| Kit DRC, maximal and antenna decks, and a row of 15 slices | the kit's run_drc.py, `--mp=1 --no_density` | 0 violations |
+| Kit DRC, maximal deck, and a row of 15 slices | the kit's run_drc.py, `--mp=1 --no_density` | 0 violations |
 | LVS (Magic and netgen), in signoff | `signoff run signoff/slice.toml` | match, against the netlist less its wire estimates |
 | Kit KLayout LVS | `python3 layout/lvs_netlist.py` | netlists match |
 | Own LU.b and wide-metal spacing check | `make rules` | clean |
-| Decision time of the extracted slice | `signoff run signoff/slice.toml` | open, see below |
+| Decision time of the extracted slice, 4 corners by 3 thresholds | `signoff run signoff/slice.toml` | met, 0.51 to 1.48 ns, worst at ss_cold and 0.6 V |
+| Planted fault: substrate ties left out | the same run | caught by DRC and by `make rules` |
 
-Simulated from its extraction, the drawn slice does not yet make an alternating decision at 1 mV in 10 of the 12 corner and threshold runs, and takes 1.75 ns at ss_cold and 0.6 V where it does. The pairs and their wiring are not yet exact mirror images, which adds a systematic offset above 1 mV, and the wiring on fp, rp, rp1 and the latch outputs is 11 to 19 fF against the 2 to 3 fF estimated. Until the extracted slice meets the decision-time row, signoff/lovaq.toml simulates the schematic slice with its wire estimates, and both items stand on the open list. Density fill is not drawn, so the kit's density rules are not run on a lone slice.
+The extracted wiring is larger than the schematic's estimates: 8 fF on fp and fn, 9.5 fF on rp and rn, 13.5 fF on rp1 and rn1 and 11 fF on the latch outputs, against 2 to 3 fF. signoff/lovaq.toml still simulates the schematic slice with those estimates in every comparator bench and in the ramp, and this stands on the open list. As a first look, the offset and ramp benches were run with the converter's configuration pointed at the extracted slice of the drawing before the last change of the input lines (3007662), in a scratch copy: the offset sigma was 2.57 to 3.16 mV at ss_cold and 3.01 to 4.00 mV at ss_hot (3.996 mV at 0.3375 V, at the limit), and the ramp at ss_cold and at ss_hot had no missing code, non-monotonic step or sparkle. The kickback and decision benches of the converter's configuration were not run on the extracted slice. Density fill is not drawn, so the kit's density rules are not run on a lone slice.
 
 ## 4. Runs outside CI
 
