@@ -8,20 +8,21 @@
 * CLK chain, four inversions
 * ----------------------------------------------------------------------------
 * small input stages keep the load on the 200 ohm source near 10 fF
-XN1C c1  clk_in vss vss sg13_lv_nmos w=1.5u   l=0.13u ng=1
-XP1C c1  clk_in vdd vdd sg13_lv_pmos w=3.2u   l=0.13u ng=1
-* Deliberately small, so that this stage is slow enough for the CLK chain to
-* cross CLKB at mid-rail; it sets the crossing skew.
-XN2C c2  c1     vss vss sg13_lv_nmos w=2u     l=0.13u ng=1
-XP2C c2  c1     vdd vdd sg13_lv_pmos w=4.3u   l=0.13u ng=1
+XN1C c1  clk_in vss vss sg13_lv_nmos w=1.5u  l=0.13u ng=1
+XP1C c1  clk_in vdd vdd sg13_lv_pmos w=3.2u  l=0.13u ng=1
+* fanout of five
+XN2C c2  c1     vss vss sg13_lv_nmos w=6u    l=0.13u ng=2
+XP2C c2  c1     vdd vdd sg13_lv_pmos w=12.7u l=0.13u ng=3
 * predriver, fanout of four into the final stage
-XN3C c3  c2     vss vss sg13_lv_nmos w=13.3u  l=0.13u ng=3
-XP3C c3  c2     vdd vdd sg13_lv_pmos w=28.3u  l=0.13u ng=6
-* Sized for 15 slices of 15 fF and 200 fF of line, 0.42 pF, for edges of
-* 75 ps at ss_hot, with a pMOS ratio of 2.3 that evens the rising edge with
-* the falling one.
-XN4C clk c3     vss vss sg13_lv_nmos w=53u    l=0.13u ng=10
-XP4C clk c3     vdd vdd sg13_lv_pmos w=122u   l=0.13u ng=24
+XN3C c3  c2     vss vss sg13_lv_nmos w=30u   l=0.13u ng=6
+XP3C c3  c2     vdd vdd sg13_lv_pmos w=64u   l=0.13u ng=13
+* Sized first for the planned 2.3 pF a phase, with a pMOS ratio of 2.3 that
+* evens the rising edge with the falling one. The slices now load CLK with
+* 15 fF and CLKB with 38 fF each (0.42 and 0.76 pF with the line). A driver
+* of half this size met every clock row, but with it the top transition of
+* the ramp moved past full scale at ff_cold, so this size stays.
+XN4C clk c3     vss vss sg13_lv_nmos w=120u  l=0.13u ng=24
+XP4C clk c3     vdd vdd sg13_lv_pmos w=276u  l=0.13u ng=55
 
 * ----------------------------------------------------------------------------
 * CLKB chain, five inversions
@@ -29,37 +30,36 @@ XP4C clk c3     vdd vdd sg13_lv_pmos w=122u   l=0.13u ng=24
 * The extra inversion makes CLKB the complement of CLK. Each stage has a
 * fanout near three, against four to five in the CLK chain, so both chains
 * have the same delay from clk_in.
-XN1B b1   clk_in vss vss sg13_lv_nmos w=1.5u   l=0.13u ng=1
-XP1B b1   clk_in vdd vdd sg13_lv_pmos w=3.2u   l=0.13u ng=1
-XN2B b2   b1     vss vss sg13_lv_nmos w=2.8u   l=0.13u ng=1
-XP2B b2   b1     vdd vdd sg13_lv_pmos w=5.9u   l=0.13u ng=1
-XN3B b3   b2     vss vss sg13_lv_nmos w=8.3u   l=0.13u ng=1
-XP3B b3   b2     vdd vdd sg13_lv_pmos w=17.5u  l=0.13u ng=3
-XN4B b4   b3     vss vss sg13_lv_nmos w=30.4u  l=0.13u ng=6
-XP4B b4   b3     vdd vdd sg13_lv_pmos w=64.2u  l=0.13u ng=13
-* CLKB carries 38 fF a slice, 0.76 pF with the line, so its stages are
-* larger than CLK's in that ratio
-XN5B clkb b4     vss vss sg13_lv_nmos w=82.8u  l=0.13u ng=17
-XP5B clkb b4     vdd vdd sg13_lv_pmos w=190.4u l=0.13u ng=38
+XN1B b1   clk_in vss vss sg13_lv_nmos w=1.5u  l=0.13u ng=1
+XP1B b1   clk_in vdd vdd sg13_lv_pmos w=3.2u  l=0.13u ng=1
+XN2B b2   b1     vss vss sg13_lv_nmos w=4u    l=0.13u ng=1
+XP2B b2   b1     vdd vdd sg13_lv_pmos w=8.5u  l=0.13u ng=2
+XN3B b3   b2     vss vss sg13_lv_nmos w=12u   l=0.13u ng=2
+XP3B b3   b2     vdd vdd sg13_lv_pmos w=25.4u l=0.13u ng=5
+XN4B b4   b3     vss vss sg13_lv_nmos w=44u   l=0.13u ng=9
+XP4B b4   b3     vdd vdd sg13_lv_pmos w=93u   l=0.13u ng=19
+* same final stage as CLK, although CLKB's load is now 1.8 times CLK's
+XN5B clkb b4     vss vss sg13_lv_nmos w=120u  l=0.13u ng=24
+XP5B clkb b4     vdd vdd sg13_lv_pmos w=276u  l=0.13u ng=55
 
 * ----------------------------------------------------------------------------
 * Crossing keepers
 * ----------------------------------------------------------------------------
 * 2.5 % of the final stages, enough to pull the crossing towards mid-rail
 * without slowing the edges
-XNKC clkb clk  vss vss sg13_lv_nmos w=2.1u   l=0.13u ng=1
-XPKC clkb clk  vdd vdd sg13_lv_pmos w=4.4u   l=0.13u ng=1
-XNKB clk  clkb vss vss sg13_lv_nmos w=1.2u   l=0.13u ng=1
-XPKB clk  clkb vdd vdd sg13_lv_pmos w=2.5u   l=0.13u ng=1
+XNKC clkb clk  vss vss sg13_lv_nmos w=3u    l=0.13u ng=1
+XPKC clkb clk  vdd vdd sg13_lv_pmos w=6.4u  l=0.13u ng=1
+XNKB clk  clkb vss vss sg13_lv_nmos w=3u    l=0.13u ng=1
+XPKB clk  clkb vdd vdd sg13_lv_pmos w=6.4u  l=0.13u ng=1
 
 * ----------------------------------------------------------------------------
 * Logic clock
 * ----------------------------------------------------------------------------
 * in phase with CLK, for four flip-flop clock pins and their wire
-XN1L l1        c2 vss vss sg13_lv_nmos w=1u     l=0.13u ng=1
-XP1L l1        c2 vdd vdd sg13_lv_pmos w=2.1u   l=0.13u ng=1
-XN2L clk_logic l1 vss vss sg13_lv_nmos w=4u     l=0.13u ng=1
-XP2L clk_logic l1 vdd vdd sg13_lv_pmos w=8.5u   l=0.13u ng=2
+XN1L l1        c2 vss vss sg13_lv_nmos w=1u    l=0.13u ng=1
+XP1L l1        c2 vdd vdd sg13_lv_pmos w=2.1u  l=0.13u ng=1
+XN2L clk_logic l1 vss vss sg13_lv_nmos w=4u    l=0.13u ng=1
+XP2L clk_logic l1 vdd vdd sg13_lv_pmos w=8.5u  l=0.13u ng=2
 
 * ----------------------------------------------------------------------------
 * Internal wire loads

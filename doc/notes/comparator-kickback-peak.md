@@ -33,7 +33,8 @@ timing, and raised the peak from 183 to 318 mV at 0.8625 V and tt.
 The dummies were removed (no device has a source or drain on a clock phase
 beside an input). The slice is otherwise the first cut. Measured with
 `signoff sim signoff/lovaq.toml kickback --corner C --at vcm=V` on the
-schematic, 2026-12-25, clock driver resized for the lighter clock load:
+schematic, 2026-12-25, with the clock driver at half its first size (it was
+put back to its first size afterwards, see the note on the top transition):
 
 | Corner | 0.3375 V | 0.6 V | 0.8625 V |
 |---|---|---|---|
