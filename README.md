@@ -38,51 +38,41 @@ q is high when inp is above inn. Slice k compares vin with tap k, so code n mean
 
 ## 2. Results
 
-All figures below come from the schematic (SPICE netlists, no layout drawn or extracted yet) and from one run, `signoff run signoff/lovaq.toml -j 8` of 2026-12-25 (run folder build/signoff/full2, SIGNOFF OPEN). The worst value over the corners and thresholds that the row names is given, with where it falls. Corners: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C), ff_cold (1.32 V, -40 C).
+The figures below come from .ci/run on a clean clone of commit 1ba65ff, run on 2026-12-25 with an empty HOME (`signoff run` of signoff/lovaq.toml and signoff/slice.toml, exit status 0). signoff/lovaq.toml ended SIGNOFF OPEN, with only items of the open list failing, and signoff/slice.toml SIGNOFF PASS. The converter's rows are judged on the schematic slice with its estimated wire loads. The drawn and extracted slice is judged on its own in section 3. The worst value over the corners and thresholds that a row names is given, with where it falls. Corners: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C), ff_cold (1.32 V, -40 C).
 
-Rows of the specification:
+The rows of the specification are listed in the following table.
 
-| Row | Limit | Worst value | Where | Status |
-|---|---|---|---|---|
-| decision_time | at most 1.5 ns | 1.150 ns | ss_hot, 0.8625 V | met |
-| decision_time_stretch | at most 0.8 ns, tt | 0.705 ns | tt, 0.6 V | met (stretch) |
-| offset_sigma (20 samples) | at most 4 mV | 3.51 mV | ss_hot, 0.8625 V | met |
-| kickback | at most 20 mV | 362 mV | ff_cold, 0.8625 V | unmet, pending |
-| kickback_stretch | at most 10 mV, tt | 318 mV | tt, 0.8625 V | missed (stretch) |
-| ramp_missing_codes_tt, ramp_missing_codes | 0 | 0 | every corner | met |
-| ramp_nonmonotonic_tt, ramp_nonmonotonic | 0 | 0 | every corner | met |
-| ramp_sparkles_tt, ramp_sparkles | 0 | 0 | every corner | met |
-| power (tt) | at most 5 mW | 3.451 mW | tt | met |
-| model_levels | at most 0.2 LSB | no figure | | pending: the model is not built |
-| yield, encoder_bench, encoder_reset, flow rows | | no figure | | pending: not built |
+| Row | Limit | Worst value | Where | Source | Status |
+|---|---|---|---|---|---|
+| decision_time | at most 1.5 ns | 1.250 ns | ss_cold, 0.6 V | schematic | met |
+| decision_time (drawn slice) | at most 1.5 ns | 1.483 ns | ss_cold, 0.6 V | extracted | met |
+| decision_time_stretch | at most 0.8 ns, tt | 0.741 ns | tt, 0.6 V | schematic | met (stretch) |
+| offset_sigma (20 samples) | at most 4 mV | 3.80 mV | ss_hot, 0.3375 V | schematic | met |
+| kickback | at most 20 mV | 206.8 mV | ff_cold, 0.3375 V | schematic | unmet, open |
+| kickback_stretch | at most 10 mV, tt | 182.8 mV | tt, 0.8625 V | schematic | missed (stretch) |
+| ramp_missing_codes_tt, ramp_missing_codes | 0 | 0 | every corner | schematic | met |
+| ramp_nonmonotonic_tt, ramp_nonmonotonic | 0 | 0 | every corner | schematic | met |
+| ramp_sparkles_tt, ramp_sparkles | 0 | 0 | every corner | schematic | met |
+| power (tt) | at most 5 mW | 3.103 mW | tt | schematic | met |
+| model_levels, yield, encoder_bench, encoder_reset, flow rows | | no figure | | | open: not built |
 
-power is the analog supply's average over the ramp (3.306 mW) plus the encoder's power from its synthesised netlist (0.145 mW: Yosys on sg13g2_stdcell, OpenSTA at the typical library, 1.2 V, 250 MHz and an input activity of 0.5, without wires). The routed figure replaces the latter once the encoder's flow exists. The budget is as follows.
+The kickback peak is almost all common mode: the differential kick over the same runs is 4.8 to 10.0 mV. The note on the kickback peak lists the input stages tried against it. The ramp's top transition lies 1.0 LSB late at ff_cold, at the edge of full scale, with 0.31 to 0.51 LSB at the other corners; the note on the top transition describes it.
 
-| Part | Value, tt |
-|---|---|
-| Clock driver with 15 slices' clock load (clock_driver bench) | 1.82 mW |
-| Slices, ladder feed and the rest of the analog supply (difference) | 1.48 mW |
-| Analog supply in the ramp | 3.31 mW |
-| Encoder and output register, synthesised netlist | 0.14 mW |
-| power_mw against the 5 mW limit | 3.45 mW |
+power is the analog supply's average over the ramp (2.958 mW) plus the encoder's power from its synthesised netlist (0.145 mW: Yosys on sg13g2_stdcell, OpenSTA at the typical library, 1.2 V, 250 MHz and an input activity of 0.5, without wires). The clock driver draws 1.42 mW of it (clock_driver bench). At the other corners power_mw reads 2.22 mW (ss_cold), 2.37 mW (ss_hot) and 3.99 mW (ff_cold, with the typical encoder figure); the row is judged at typical only.
 
-At the other corners power_mw reads 2.49 mW (ss_cold), 2.65 mW (ss_hot) and 4.41 mW (ff_cold, where the encoder figure is still the typical one); the row is judged at typical only.
-
-The project's own rows, for the targets of the architecture's sections on the ladder and the clock driver:
+The project's own rows, for the targets of the architecture's sections on the ladder and the clock driver, are listed in the following table.
 
 | Row | Limit | Worst value | Where |
 |---|---|---|---|
 | ladder_tap_error | at most 5 mV | 4.85 mV | ff_cold |
-| ladder_tau (tt) | at most 1.0 ns | 0.959 ns | tt (1.046 ns at ss_cold, printed only) |
-| ladder_residue | at most 15 % | 12.4 % | ss_cold |
-| clock_edge | at most 80 ps | 74.3 ps | ss_hot |
-| clock_crossing_skew | at most 15 ps | 4.84 ps | ss_cold |
-| clock_slice_skew | at most 10 ps | 0.19 ps | ff_cold |
-| clock_power (tt) | at most 2.2 mW | 1.82 mW | tt |
+| ladder_tau (tt) | at most 1.0 ns | 0.741 ns | tt |
+| ladder_residue | at most 15 % | 11.0 % | ss_cold |
+| clock_edge | at most 80 ps | 55.3 ps | ss_hot |
+| clock_crossing_skew | at most 15 ps | 9.83 ps | ss_hot |
+| clock_slice_skew | at most 10 ps | 0.15 ps | ff_cold |
+| clock_power (tt) | at most 2.2 mW | 1.42 mW | tt |
 
-Other figures of the same run, printed but not judged: the decision time at a large overdrive is 0.265 ns at its fastest (ff_cold, 0.3375 V); the transitions of the ramp, read from the source voltage at the first conversion of each code in the table the bench writes, lie between 5.3 mV early and 17.1 mV late at tt and up to 24.8 mV (0.66 LSB) late at the slow corners, at the ramp's resolution of 3.75 mV; the input against its tap, 0.1 ns before each sampling edge, is within 8.7 mV at every corner.
-
-Not run yet: the comparator benches at all 15 taps, the corners outside CI (ff at 85 C and 1.08 V, typical transistors with slow or fast passives), any layout, extraction, DRC or LVS, the encoder's own bench and flow, the model and the yield bench. The offset figure rests on 20 samples, so its margin of 0.5 mV against the 4 mV limit is within the spread of the estimate; the yield bench will judge it.
+Other figures of the same run, printed but not judged: the decision time at a large overdrive is 0.296 ns at its fastest, and the input against its tap, 0.1 ns before each sampling edge, is within 20.0 mV at every corner (ss_cold).
 
 ## 3. Slice layout
 
@@ -110,7 +100,7 @@ The extracted wiring is larger than the schematic's estimates: 8 fF on fp and fn
 
 ### 4.1 Crossings
 
-`make crossings` runs each block's shortest bench at the corners where the specification's ranges cross: fast transistors at 85 C and 1.08 V with fast passives (ff_hot_low), and typical transistors with slow (tt_slow_passives) and with fast passives (tt_fast_passives). It also runs the decision bench at all 15 thresholds at ss_cold and ff_cold. The run of 2026-12-25 on the schematic (build/signoff/crossings and build/signoff/decision_taps) gave the figures below, and exited with status 1 because the kickback row fails there too.
+`make crossings` runs each block's shortest bench at the corners where the specification's ranges cross: fast transistors at 85 C and 1.08 V with fast passives (ff_hot_low), and typical transistors with slow (tt_slow_passives) and with fast passives (tt_fast_passives). It also runs the decision bench at all 15 thresholds at ss_cold and ff_cold. The run of 2026-12-25 on the schematic (build/signoff/crossings and build/signoff/decision_taps) gave the figures below, and exited with status 1 because the kickback row fails there too. These runs, and the mismatch run below, were made with the clock driver at half its present size (see the note on the top transition), and were not repeated with the present driver.
 
 | Bench | ff_hot_low | tt_slow_passives | tt_fast_passives |
 |---|---|---|---|
@@ -156,21 +146,20 @@ and prints missing_codes, nonmonotonic_steps, sparkles, power_mw and the input e
 
 ## 6. Run time
 
-The whole `signoff run` of 2026-12-25 took 2562 s (43 min) on 8 cores with `-j 8`, one ngspice thread a run. The time of each run, from the run folder's files, against the budget of the architecture's section on budgets:
+.ci/run of commit 1ba65ff took 1574 s (26 min) on 8 cores, one ngspice thread a run, inside the 90-minute aim for the whole run and over the specification's 30-minute aim. The time of each run, read from the first and last files of its run folder, is listed against the budget of the architecture's section on budgets in the following table.
 
 | Bench | Runs | Time a run | Budget a run |
 |---|---|---|---|
-| decision | 4 corners by 3 thresholds | 2.7 to 3.3 min | 1.5 min |
-| kickback | 4 by 3 | 1.3 to 1.6 min | 1.5 min |
-| offset | 2 by 3 by 20 samples | 0.35 to 0.6 min | 0.4 min |
-| adc_ramp (without the model) | 4 | 17 min (ss_hot) to 30 min (ss_cold) | 14 min |
-| ladder | 4 | 0.2 min | none set |
-| clock_driver | 4 | 2.4 to 3.0 min | none set |
+| decision | 4 corners by 3 thresholds | 0.15 to 0.27 min | 1.5 min |
+| kickback | 4 by 3 | 0.07 to 0.10 min | 1.5 min |
+| offset | 2 by 3 by 20 samples | 0.30 to 0.62 min | 0.4 min |
+| adc_ramp (without the model) | 4 | 18.4 to 25.7 min | 14 min |
+| ladder | 4 | 0.20 to 0.28 min | none set |
+| clock_driver | 4 | 2.1 to 2.7 min | none set |
+| signoff/slice.toml (DRC, LVS, extraction, 12 decision runs, 2 faults) | 1 | under 1 min | none set |
 
-The decision bench and the ramp are over their budgets, by about a factor of two; the ramp's time is its 163 conversions of the whole converter with the encoder in d_cosim.
-
-.ci/run on a clean clone with an empty HOME took 2375 s (40 min) on the same machine on 2026-12-25, of which `signoff run` took 2372 s; it ended SIGNOFF OPEN, with the same failures as the run above, all on the open list, and exit status 0. That is inside the 120-minute limit and over the 30-minute aim.
+The comparator benches drive the clock driver into a lumped load equal to the clock pins of 14 idle slices, which took the decision bench from about 3 min to under 0.3 min a run. The ramp, 163 conversions of the whole converter with the encoder in d_cosim, is over its budget and sets the run's length.
 
 ## 7. Open items
 
-Everything not met or not built yet stands in signoff/pending with its reason. The main ones are the kickback row, which the first cut of the slice misses by a wide margin, the real-number model with the yield and model-agreement rows, the encoder's own bench and OpenROAD flow, and the drawn and extracted slice.
+Everything not met or not built yet stands in signoff/pending with its reason. The main ones are the kickback row, the converter's benches on the extracted slice, common-centroid input pairs, the real-number model with the yield and model-agreement rows, and the encoder's own bench and OpenROAD flow.
