@@ -184,8 +184,8 @@ findings are listed below with the state of the slice that is built out.
        +302 mV within 50 ps of the CLK edge. Without them the peak is
        183 mV. R1's fix was wrong.
      - The dummies are removed, so no device of the slice has its source or
-       drain on a clock phase beside an input. The peak is then 53 to 203 mV
-       over the corners and thresholds.
+       drain on a clock phase beside an input. The peak is then 53 to 207 mV
+       over the corners and thresholds (CI run of commit 1ba65ff).
      - kickback row, unmet and open; the note on the kickback peak
    * - K2
      - blocking
