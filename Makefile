@@ -10,7 +10,6 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 ENCODER := build/rtl/lovaq_encoder.vvp
 SLICE   := build/gds/lovaq_comparator.gds
-DRAWN   := build/slice/lovaq_comparator.spice
 PICTURE := doc/lovaq_comparator_layout.png
 
 .PHONY: all rtl gds rules plot test check ramp crossings ramp-mismatch pending clean
@@ -38,12 +37,6 @@ $(SLICE): layout/lovaq_comparator.py layout/preamplifiers.py layout/input_stage.
 	mkdir -p $(dir $@)
 	$(LAYOUT_PYTHON) layout/lovaq_comparator.py $@
 
-# The drawn slice is compared with its netlist less the estimated wire loads,
-# which the converter's configuration still simulates
-$(DRAWN): spice/lovaq_comparator.spice
-	mkdir -p $(dir $@)
-	grep -v '^XC' $< > $@
-
 # Own check of LU.b and the wide-metal spacing rules
 rules: $(SLICE)
 	$(LAYOUT_PYTHON) layout/rules.py $(SLICE)
@@ -58,7 +51,7 @@ plot: $(SLICE)
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
-check: test $(SLICE) $(DRAWN)
+check: test $(SLICE)
 	@status=0; for config in $(CONFIGS); do \
 	    $(SIGNOFF) run $$config -j $(JOBS) || status=1; \
 	done; \

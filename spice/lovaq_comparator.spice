@@ -143,22 +143,4 @@ XMP34 qb    q     vdd   vdd sg13_lv_pmos  w=1.5u  l=0.13u ng=1
 XMN37 qb    bp2   nqb   vss sg13_lv_nmos  w=2u    l=0.13u ng=1
 XMN38 nqb   q     vss   vss sg13_lv_nmos  w=2u    l=0.13u ng=1
 
-* ----------------------------------------------------------------------------
-* Estimated wire loads
-* ----------------------------------------------------------------------------
-XC1   fp    vss cparasitic c=2f
-XC2   fn    vss cparasitic c=2f
-XC3   rp    vss cparasitic c=3f
-XC4   rn    vss cparasitic c=3f
-XC5   rp1   vss cparasitic c=3f
-XC6   rn1   vss cparasitic c=3f
-XC7   fp1   vss cparasitic c=2f
-XC8   fn1   vss cparasitic c=2f
-XC9   tn    vss cparasitic c=2f
-XC10  tp    vss cparasitic c=2f
-XC11  outp  vss cparasitic c=2f
-XC12  outn  vss cparasitic c=2f
-XC13  stopn vss cparasitic c=1f
-XC14  stopp vss cparasitic c=1f
-
 .ends lovaq_comparator
