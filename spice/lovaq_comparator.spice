@@ -85,20 +85,24 @@ XMN20 nand2 fp1   vss   vss sg13_lv_nmos  w=0.5u  l=0.13u ng=1
 * Latch
 * ----------------------------------------------------------------------------
 * Cross-coupled inverters. The wide pMOS raise the trip point away from the
-* region where every device is barely on at 1.08 V and -40 C, and the nMOS
-* are long for matching.
+* region where every device is barely on at 1.08 V and -40 C. The nMOS are
+* long for matching and wider than the pMOS, which lowers the latch's own
+* offset against the small gain of the pMOS path at the lowest threshold.
 XMP21 outn  outp  vdd   vdd sg13_lv_pmos  w=2u    l=0.13u ng=1
 XMP22 outp  outn  vdd   vdd sg13_lv_pmos  w=2u    l=0.13u ng=1
-XMN21 outn  outp  xn    vss sg13_lv_nmos  w=2u    l=0.26u ng=1
-XMN22 outp  outn  xp    vss sg13_lv_nmos  w=2u    l=0.26u ng=1
+XMN21 outn  outp  xn    vss sg13_lv_nmos  w=3u    l=0.26u ng=1
+XMN22 outp  outn  xp    vss sg13_lv_nmos  w=3u    l=0.26u ng=1
 
 * input pair from the nMOS path, long for matching
 XMN23 xn    rp    vss   vss sg13_lv_nmos  w=4u    l=0.2u  ng=1
 XMN24 xp    rn    vss   vss sg13_lv_nmos  w=4u    l=0.2u  ng=1
 
-* input pair from the pMOS path, the only one near the lowest threshold
-XMN25 xn    rp1   vss   vss sg13_lv_nmos  w=4u    l=0.2u  ng=1
-XMN26 xp    rn1   vss   vss sg13_lv_nmos  w=4u    l=0.2u  ng=1
+* input pair from the pMOS path, the only one near the lowest threshold.
+* Twice as wide as the nMOS path's, because the pMOS preamplifier's gain
+* there is only about 3, and a stronger pair lets its difference outweigh
+* the latch's mismatch.
+XMN25 xn    rp1   vss   vss sg13_lv_nmos  w=8u    l=0.2u  ng=1
+XMN26 xp    rn1   vss   vss sg13_lv_nmos  w=8u    l=0.2u  ng=1
 
 * Extra paths, on while rp1 has risen and fp1 has not yet fallen. Narrow,
 * because they pull both outputs and at 1.08 V only speed the common mode.
