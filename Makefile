@@ -64,7 +64,7 @@ pending:
 
 # Main job: the whole converter on a full-scale ramp at typical. Its figures
 # are printed here and judged only by signoff run.
-ramp: rtl
+ramp: rtl $(SLICE)
 	$(SIGNOFF) sim signoff/lovaq.toml ramp --corner tt -j 2
 	@echo "Not built yet, so not part of this job: the real-number model (level_error_lsb)."
 	@echo "The rows of the ramp are judged by signoff run; see signoff/pending for what is open."
@@ -77,7 +77,7 @@ TAPS := 0.3375,0.375,0.4125,0.45,0.4875,0.525,0.5625,0.6,0.6375,0.675,0.7125,0.7
 
 # Each block's shortest benches at the crossings of the ranges, then the
 # decision bench at all 15 taps at the slow and fast corners
-crossings: rtl
+crossings: rtl $(SLICE)
 	@status=0; \
 	$(SIGNOFF) sim benches/crossings.toml decision kickback ladder clock_driver \
 	    --corner ff_hot_low,tt_slow_passives,tt_fast_passives -j $(JOBS) \
@@ -87,7 +87,7 @@ crossings: rtl
 	exit $$status
 
 # The whole converter at ss_cold with three fixed mismatch draws
-ramp-mismatch: rtl
+ramp-mismatch: rtl $(SLICE)
 	$(SIGNOFF) sim signoff/lovaq.toml ramp --corner ss_cold --samples 3 -j 3 \
 	    --out build/signoff/ramp_mismatch
 

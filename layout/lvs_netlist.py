@@ -29,10 +29,9 @@ MISMATCH = "Netlists don't match"
 # ----------------------------------------------------------------------------
 
 def schematic(text, cell=CELL):
-    """The slice subcircuit with every XM line as an M element and the wire loads left out.
+    """The slice subcircuit with every XM line as an M element.
 
-    The kit's LVS reader takes MOS devices only as M elements, and the
-    cparasitic instances are wire estimates with no drawn counterpart.
+    The kit's LVS reader takes MOS devices only as M elements.
     """
     lines = []
     inside = False
@@ -49,7 +48,7 @@ def schematic(text, cell=CELL):
             break
         elif inside and fields[0].upper().startswith("XM"):
             lines.append("M" + fields[0][1:] + " " + " ".join(fields[1:]))
-        elif inside and not fields[0].upper().startswith("XC"):
+        elif inside:
             raise ValueError(f"unexpected line in {cell}: {line}")
     if not inside or not lines[-1].startswith(".ends"):
         raise ValueError(f"no complete subcircuit {cell}")

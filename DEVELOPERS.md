@@ -22,7 +22,7 @@ The sources are arranged by kind, as listed in the following table.
 
 `make gds` draws the comparator slice into build/gds/lovaq_comparator.gds, `make rules` runs the project's own LU.b and wide-metal spacing check on it, and `make plot` renews doc/lovaq_comparator_layout.png. The scripts run under $PYTHON_EXE when it is set, since that interpreter carries the klayout module.
 
-signoff/slice.toml holds the drawn slice to DRC, LVS, extraction and the decision-time row (`signoff run signoff/slice.toml`, under a minute). Its LVS compares the layout with build/slice/lovaq_comparator.spice, the slice's netlist less the estimated wire loads, which `make check` writes. `signoff extract signoff/slice.toml lovaq_comparator` writes the extracted netlist to build/extracted in seconds, and `signoff sim signoff/slice.toml decision --corner ss_cold --at vcm=0.6` simulates it. `python3 layout/lvs_netlist.py` runs the kit's own KLayout LVS and fails unless its log says that the netlists match.
+signoff/slice.toml holds the drawn slice to DRC, LVS, extraction and the decision-time row (`signoff run signoff/slice.toml`, under a minute). Its LVS compares the layout with spice/lovaq_comparator.spice. signoff/lovaq.toml gives the comparator cell the same layout, so that every comparator bench and the ramp simulate the extracted slice (`--schematic` simulates the netlist instead). `signoff extract signoff/slice.toml lovaq_comparator` writes the extracted netlist to build/extracted in seconds, and `signoff sim signoff/slice.toml decision --corner ss_cold --at vcm=0.6` simulates it. `python3 layout/lvs_netlist.py` runs the kit's own KLayout LVS and fails unless its log says that the netlists match.
 
 While a block is being designed, run one bench at one corner:
 
