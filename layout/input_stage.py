@@ -182,7 +182,7 @@ def finger_width(drawing, nets):
 
 
 def pair_width(drawing, nets):
-    """Width of a mirrored pair with its dummies, as place_pair_mirrored draws it."""
+    """Width of a pair with its dummies, as place_pair_common_centroid draws it."""
     fingers = int(nets["ng"])
     w = micron(nets["w"]) / fingers
     array = {"type": nets["type"], "w": f"{w * 2 * fingers:.3f}u", "l": nets["l"], "ng": str(2 * fingers)}

@@ -340,28 +340,41 @@ class Device:
 
 
 # ----------------------------------------------------------------------------
-# Mirrored pair
+# Common-centroid pair
 # ----------------------------------------------------------------------------
+# Line heights over the array, from its far edge (um)
+PAIR_SOURCE = 0.45     # common source, nearest the channel
+PAIR_HIGH   = 1.05     # drain line next to the source line
+PAIR_LOW    = 1.65     # drain line nearer the gates
+PAIR_SWAP   = 0.5      # centre line to the Via2 of the drain that crosses on Metal3
+PAIR_EXIT   = 0.6      # array edge to the inner end of a drain's exit piece
+DUMMY_SPACE = 0.6      # dummy to array
 
-PAIR_SOURCE = 0.3      # source line, fraction of the finger width from the near edge
-PAIR_DRAIN  = 0.7      # both drain lines
+
+def centroid_order(fingers):
+    """Device of every finger of the array, 'a' or 'b', in the order A..A B..B B..B A..A."""
+    quarter = fingers // 2
+    return ["a"] * quarter + ["b"] * fingers + ["a"] * quarter
 
 
-def place_pair_mirrored(drawing, nets_a, nets_b, x, base, dummy_net, gates_up=True, reach_out=0.0):
-    """Finger array of a matched pair, device A in the left half and B as its mirror image
-    in the right half, with one shorted dummy at each end.
+def place_pair_common_centroid(drawing, nets_a, nets_b, x, base, dummy_net, gates_up=True, reach_out=0.0):
+    """Finger array of a matched pair in the order A A B B B B A A, with one shorted dummy
+    at each end.
 
-    Each device keeps its netlist fingers (ng, even), so both halves start and
-    end on a source strip and the middle strip is the shared source. Every
-    gate is contacted beyond the near edge, on one Metal1 bar a device. The
-    dummies are separate diffusions of one finger whose gate, source and
-    drain are joined to dummy_net (a rail, never a clock). Returns net to the
-    via points drawn and the Metal2 line of each source or drain net as
-    (x0, x1, y); the drain lines reach reach_out beyond the array outwards.
+    The strips run S dA S dB S dB S dA S, so each drain strip is shared by two
+    fingers of its own device and both devices have their centroid on the
+    array's centre. The source line lies nearest the far edge, the two drain
+    lines below it change heights at the centre, and each drain leaves the
+    array on the upper height, A to the left and B to the right. The dummies
+    are separate diffusions of one finger whose gate, source and drain are
+    joined to dummy_net (a rail, never a clock). Returns net to the via
+    points, the source line and each drain's exit piece as (x0, x1, y), and
+    the gate centres of the array from left to right with the y of the gate
+    bars.
     """
     fingers = int(nets_a["ng"])
-    if fingers % 2 or nets_b["ng"] != nets_a["ng"]:
-        raise ValueError("a mirrored pair needs the same even number of fingers a side")
+    if fingers % 4 or nets_b["ng"] != nets_a["ng"]:
+        raise ValueError("a common-centroid pair needs the same number of fingers a side, a multiple of four")
     if nets_a["s"] != nets_b["s"] or nets_a["w"] != nets_b["w"] or nets_a["l"] != nets_b["l"]:
         raise ValueError("not a matched pair with a common source")
     w = micron(nets_a["w"]) / fingers
@@ -380,11 +393,12 @@ def place_pair_mirrored(drawing, nets_a, nets_b, x, base, dummy_net, gates_up=Tr
                        for s in cell.shapes(drawing.layer("GatPoly.drawing")).each()})
 
     # array between the two dummies
-    spacing = 0.6
     dummy_width = dummy.bbox_per_layer(drawing.layer("Activ.drawing")).width() * dbu
     array_width = array.bbox_per_layer(drawing.layer("Activ.drawing")).width() * dbu
-    array_x = x + dummy_width + spacing
-    dummy_xs = (x, array_x + array_width + spacing)
+    array_x = x + dummy_width + DUMMY_SPACE
+    array_end = array_x + array_width
+    centre = array_x + array_width / 2
+    dummy_xs = (x, array_end + DUMMY_SPACE)
     away = 1 if gates_up else -1
     drawing.top.insert(db.DCellInstArray(array.cell_index(), db.DTrans(0, not gates_up, array_x, base)))
     for left in dummy_xs:
@@ -394,52 +408,70 @@ def place_pair_mirrored(drawing, nets_a, nets_b, x, base, dummy_net, gates_up=Tr
         drawing.rect("NWell.drawing", box(x - 0.31, base - away * 0.31, right_end + 0.31, base + away * (w + 0.31)))
         drawing.rect("pSD.drawing", box(x - 0.18, base - away * 0.3, right_end + 0.18, base + away * (w + 0.3)))
 
-    # even strips are the common source, odd strips the drain of their half
+    # even strips are the common source, an odd strip the drain of both its fingers
+    order = centroid_order(fingers)
+    nets = {"a": nets_a, "b": nets_b}
+    source, drain_a, drain_b = nets_a["s"], nets_a["d"], nets_b["d"]
     strips = strips_of(array)
-    strip_nets = [nets_a["s"] if index % 2 == 0 else (nets_a["d"] if index < fingers else nets_b["d"])
-                  for index in range(len(strips))]
-
-    # source and drains on Metal2 lines, the drains at one height
+    strip_nets = [source if index % 2 == 0 else nets[order[index]]["d"] for index in range(len(strips))]
+    high = base + away * (w - PAIR_HIGH)
+    low = base + away * (w - PAIR_LOW)
+    source_y = base + away * (w - PAIR_SOURCE)
     reach = {}
-    heights = {nets_a["s"]: PAIR_SOURCE * w, nets_a["d"]: PAIR_DRAIN * w, nets_b["d"]: PAIR_DRAIN * w}
     for (left, right), net in zip(strips, strip_nets):
         middle = array_x + (left + right) / 2
-        y = base + away * heights[net]
+        if net == source:
+            y = source_y
+        else:
+            y = high if (net == drain_a) == (middle < centre) else low
         drawing.rect("Metal1.drawing", box(middle - LINE / 2, y - 0.145, middle + LINE / 2, y + 0.145), net)
         drawing.via(net, middle, y, 1, 2)
         reach.setdefault(net, []).append((middle, y))
-    lines = {}
-    centre = array_x + array_width / 2
-    for net, points in reach.items():
-        xs = [p[0] for p in points]
-        grow = max(0.2, (MIN_TRACK - (max(xs) - min(xs))) / 2)
-        lo, hi = min(xs) - grow, max(xs) + grow
-        if net == nets_a["d"]:
-            lo = array_x - reach_out
-        elif net == nets_b["d"]:
-            hi = array_x + array_width + reach_out
-        lines[net] = (lo, hi, points[0][1])
-        drawing.rect("Metal2.drawing", box(lo, points[0][1] - TRACK_WIDTH / 2, hi, points[0][1] + TRACK_WIDTH / 2),
-                     net)
 
-    # every gate contacted beyond the near edge
+    # source line over the array
+    half = TRACK_WIDTH / 2
+    xs = [p[0] for p in reach[source]]
+    lines = {source: (min(xs) - 0.2, max(xs) + 0.2, source_y)}
+    drawing.rect("Metal2.drawing", box(min(xs) - 0.2, source_y - half, max(xs) + 0.2, source_y + half), source)
+
+    # B rises from the lower to the upper line on a Metal2 step at the
+    # centre, and A falls on a Metal3 bridge over it. The bridge on A gave
+    # the smaller extracted offset of the two ways round, in both pairs.
+    inner = (min(xs) - 0.2, max(xs) + 0.2)
+    outer = (array_x - reach_out, array_end + reach_out)
+    swap = PAIR_SWAP
+    pad = VIA / 2 + VIA_END
+    drawing.rect("Metal2.drawing", box(outer[0], high - half, centre - swap + pad, high + half), drain_a)
+    drawing.rect("Metal2.drawing", box(centre + swap - pad, low - half, inner[1], low + half), drain_a)
+    drawing.via(drain_a, centre - swap, high, 2, 3)
+    drawing.via(drain_a, centre + swap, low, 2, 3)
+    drawing.wire(drain_a, 3, [(centre - swap, high), (centre + swap, high), (centre + swap, low)], 2 * pad)
+    drawing.rect("Metal2.drawing", box(inner[0], low - half, centre + half, low + half), drain_b)
+    drawing.rect("Metal2.drawing", box(centre - half, low, centre + half, high), drain_b)
+    drawing.rect("Metal2.drawing", box(centre - half, high - half, outer[1], high + half), drain_b)
+    lines[drain_a] = (outer[0], array_x - PAIR_EXIT, high)
+    lines[drain_b] = (array_end + PAIR_EXIT, outer[1], high)
+
+    # every gate contacted beyond the near edge, one bar a device and half
+    gates = []
+    bars = {}
+    edge = base - away * PAD_LIFT
+    c0 = edge - away * POLY_ENC
+    c1 = c0 - away * CONT
+    bar_y = (c0 + c1) / 2
     for index, (left, right) in enumerate(poly_of(array)):
         middle = array_x + (left + right) / 2
-        net = nets_a["g"] if index < fingers else nets_b["g"]
-        edge = base - away * PAD_LIFT
-        c0 = edge - away * POLY_ENC
-        c1 = c0 - away * CONT
+        net = nets[order[index]]["g"]
         drawing.rect("GatPoly.drawing", box(middle - CONT / 2 - POLY_ENC, edge, middle + CONT / 2 + POLY_ENC,
                                             c1 - away * POLY_ENC))
         drawing.rect("GatPoly.drawing", box(array_x + left, base, array_x + right, edge))
         drawing.rect("Cont.drawing", box(middle - CONT / 2, c0, middle + CONT / 2, c1))
         drawing.rect("Metal1.drawing", box(middle - 0.13, c0 + away * VIA_END, middle + 0.13, c1 - away * VIA_END), net)
-        reach.setdefault(net, []).append((middle, (c0 + c1) / 2))
-    for net in (nets_a["g"], nets_b["g"]):
-        xs = [p[0] for p in reach[net]]
-        drawing.wire(net, 1, [(min(xs), reach[net][0][1]), (max(xs), reach[net][0][1])], 0.26)
-    if abs((reach[nets_a["g"]][0][0] + reach[nets_b["g"]][-1][0]) / 2 - centre) > 1e-6:
-        raise RuntimeError("the pair's gates are not mirror images")
+        reach.setdefault(net, []).append((middle, bar_y))
+        gates.append(middle)
+        bars.setdefault((order[index], middle < centre), []).append(middle)
+    for (device, _), points in bars.items():
+        drawing.wire(nets[device]["g"], 1, [(min(points), bar_y), (max(points), bar_y)], 0.26)
 
     # dummies: gate, source and drain on one Metal1 plate beyond the far edge
     far = base + away * (w + PAD_LIFT)
@@ -457,7 +489,7 @@ def place_pair_mirrored(drawing, nets_a, nets_b, x, base, dummy_net, gates_up=Tr
         drawing.rect("Cont.drawing", box(middle - CONT / 2, far + away * POLY_ENC,
                                          middle + CONT / 2, far + away * (POLY_ENC + CONT)))
         reach.setdefault(dummy_net, []).append((middle, far + away * 0.23))
-    return reach, lines
+    return reach, lines, (gates, bar_y)
 
 
 # ----------------------------------------------------------------------------

@@ -6,7 +6,7 @@ import math
 
 from input_stage import COLUMN_WIDTH, Stack, check_input_devices, land, pair_width
 from lovaq_comparator import (LINE, RAIL, RAIL_GAP, SLICE_WIDTH, TRACK_WIDTH, VIA, VIA_END, Channel, Device, Drawing, box,
-                              draw_rail, micron, place_pair_mirrored)
+                              draw_rail, micron, place_pair_common_centroid)
 
 # ----------------------------------------------------------------------------
 # Floorplan (um)
@@ -48,6 +48,11 @@ HALVES = {
 
 # left device first, so that fp and rp1 stay in the left half
 PAIRS = {"n": ("XMN1", "XMN2"), "p": ("XMP7", "XMP8")}
+
+# Finger of each gate drop in a pair's left half, device A first, mirrored
+# in the right half. None puts the drop on the via where its net's line
+# meets the input crossover, which keeps it clear of the other pair's drops.
+DROPS = {"n": (0, None), "p": (0, 2)}
 
 ROWS = {
     ("n", "A"): {"side": [("XMN7",  "XMN8",  "r0", "d"),
@@ -317,10 +322,26 @@ class InputRegion:
         first, second = PAIRS[half]
         sign = HALVES[half]["sign"]
         scratch = Drawing()
-        reach, lines = place_pair_mirrored(scratch, self.netlist[first], self.netlist[second], self.pair_left(half),
-                                           0.0, HALVES[half]["rail"], sign > 0, PAIR_REACH)
+        reach, lines, _ = place_pair_common_centroid(scratch, self.netlist[first], self.netlist[second],
+                                                     self.pair_left(half), 0.0, HALVES[half]["rail"], sign > 0,
+                                                     PAIR_REACH)
         return ({net: [(x, y * sign) for x, y in points] for net, points in reach.items()},
                 {net: (x0, x1, y * sign) for net, (x0, x1, y) in lines.items()})
+
+    def drop_points(self, half, gates):
+        """Gate drops of a pair as (net, side, x of the drop, x of the finger below its bar)."""
+        centre = (gates[0] + gates[-1]) / 2
+        drops = []
+        for name, finger in zip(PAIRS[half], DROPS[half]):
+            for side, sign in (("left", -1), ("right", 1)):
+                if finger is None:
+                    x = centre + sign * TWIST
+                    own = min(gates, key=lambda g: abs(g - x))
+                else:
+                    own = gates[finger] if side == "left" else 2 * centre - gates[finger]
+                    x = own
+                drops.append((self.netlist[name]["g"], side, x, own))
+        return drops
 
     def plan_pairs(self):
         for half in HALVES:
@@ -384,6 +405,11 @@ class InputRegion:
             router.block("inp", x, LEVEL["inp"], LEVEL["inn"])
             for key in TWISTED_IN:
                 router.block("inp", x, LEVEL[key], LEVEL[key])
+
+        # the drain bridge of each pair lies beside the tail's own column
+        for half in HALVES:
+            tail = self.netlist[PAIRS[half][0]]["s"]
+            router.block(tail, SLICE_WIDTH / 2, LEVEL[f"{half}:pair"], LEVEL[f"{half}:pair"])
         chains = {net: router.chain(presences, rails.get(net)) for net, presences in found.items()}
         partner = {a: b for a, b in MATCHED}
         partner.update({b: a for a, b in MATCHED})
@@ -580,16 +606,15 @@ class InputRegion:
         first, second = (self.netlist[name] for name in PAIRS[half])
         sign = HALVES[half]["sign"]
         self.pairs[half]["base"] = base
-        reach, _ = place_pair_mirrored(drawing, first, second, self.pair_left(half), base, HALVES[half]["rail"],
-                                       sign > 0, PAIR_REACH)
-        # each gate bar drops on Metal1 onto the nearer line from its outer finger
-        for nets, pick, side in ((first, min, "left"), (second, max, "right")):
-            net = nets["g"]
-            x, y = pick(reach[net])
+        reach, _, (gates, bar_y) = place_pair_common_centroid(drawing, first, second, self.pair_left(half), base,
+                                                              HALVES[half]["rail"], sign > 0, PAIR_REACH)
+        # every gate bar drops on Metal1 onto its net's line in its half,
+        # the near line on one side and across the other net on the far side
+        for net, side, x, own in self.drop_points(half, gates):
+            if abs(x - own) > 0.2:
+                raise RuntimeError(f"{net}: the gate drop at x = {x:.3f} misses its bar")
             line_y = lines[net][side].center().y
-            if abs(line_y - base) > PAIR_GAP:
-                raise RuntimeError(f"{nets['g']} runs on the far line beside the {half} pair")
-            drawing.rect("Metal1.drawing", box(x - 0.13, y, x + 0.13, line_y - sign * (VIA / 2 + 0.05)), net)
+            drawing.rect("Metal1.drawing", box(x - 0.13, bar_y, x + 0.13, line_y - sign * (VIA / 2 + 0.05)), net)
             drawing.via(net, x, line_y, 1, 2)
         self.pairs[half]["reach"] = reach
 
@@ -605,8 +630,7 @@ class InputRegion:
             return boxes["n:rail_C"].bottom
         half, kind = level.split(":")
         if kind == "pair":
-            points = self.pairs[half]["reach"][presence.net]
-            return points[0][1]
+            return self.pairs[half]["base"] + HALVES[half]["sign"] * self.pairs[half]["lines"][presence.net][2]
         for device in self.rows[(half, kind[-1])]:
             if isinstance(device, Stack):
                 for net, _, _, _, y in device.landings():

@@ -34,9 +34,10 @@ XMN8  rn    clkb  vss   vss sg13_lv_nmos  w=0.5u  l=0.13u ng=1
 * ----------------------------------------------------------------------------
 * pMOS preamplifier
 * ----------------------------------------------------------------------------
-* 4 um2 a device, and wide for speed at the lowest threshold
-XMP7  rp1   inn   tp    vdd sg13_lv_pmos  w=8u    l=0.5u  ng=2
-XMP8  rn1   inp   tp    vdd sg13_lv_pmos  w=8u    l=0.5u  ng=2
+* 4 um2 a device, and wide for speed at the lowest threshold. Four fingers
+* a device, so that the pair is drawn common-centroid (A A B B B B A A).
+XMP7  rp1   inn   tp    vdd sg13_lv_pmos  w=8u    l=0.5u  ng=4
+XMP8  rn1   inp   tp    vdd sg13_lv_pmos  w=8u    l=0.5u  ng=4
 * tail, wide so that the pair alone sets the current at 0.3375 V
 XMP9  tp    stopp tq    vdd sg13_lv_pmos  w=16u   l=0.13u ng=4
 XMP10 tq    clkb  vdd   vdd sg13_lv_pmos  w=16u   l=0.13u ng=4

@@ -76,7 +76,7 @@ def test_stack_refuses_devices_not_in_series():
 def test_pair_width_is_the_drawn_width():
     drawing = slice_layout.Drawing()
     netlist = slice_layout.read_netlist()
-    slice_layout.place_pair_mirrored(drawing, netlist["XMN1"], netlist["XMN2"], 3.0, 5.0, "vss")
+    slice_layout.place_pair_common_centroid(drawing, netlist["XMN1"], netlist["XMN2"], 3.0, 5.0, "vss")
     active = drawing.top.dbbox_per_layer(drawing.layer("Activ.drawing"))
     assert active.width() == pytest.approx(input_stage.pair_width(drawing, netlist["XMN1"]))
 

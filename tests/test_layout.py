@@ -80,7 +80,7 @@ def region_names():
 
 def test_pairs_follow_the_netlist():
     netlist = slice_layout.read_netlist()
-    expected = {"n": ({"XMN1", "XMN2"}, "nmos", "4"), "p": ({"XMP7", "XMP8"}, "pmos", "2")}
+    expected = {"n": ({"XMN1", "XMN2"}, "nmos", "4"), "p": ({"XMP7", "XMP8"}, "pmos", "4")}
     for half, (names, kind, fingers) in expected.items():
         assert set(preamplifiers.PAIRS[half]) == names
         for name in names:
@@ -180,29 +180,56 @@ def test_columns_keep_apart(region):
                 assert abs(x - other_x) >= preamplifiers.COLUMN_PITCH - 1e-6
 
 
-@pytest.mark.parametrize("first, second, gates_up", [("XMN1", "XMN2", True), ("XMP7", "XMP8", False)])
-def test_mirrored_pair(first, second, gates_up):
+@pytest.mark.parametrize("first, second, rail, gates_up", [("XMN1", "XMN2", "vss", True),
+                                                          ("XMP7", "XMP8", "vdd", False)])
+def test_common_centroid_pair(first, second, rail, gates_up):
     netlist = slice_layout.read_netlist()
     drawing = slice_layout.Drawing()
     a, b = netlist[first], netlist[second]
-    reach, lines = slice_layout.place_pair_mirrored(drawing, a, b, 2.0, 10.0, "vss", gates_up, 3.0)
+    reach, lines, (gates, _) = slice_layout.place_pair_common_centroid(drawing, a, b, 2.0, 10.0, rail, gates_up, 1.8)
     fingers = int(a["ng"])
-    gates_a = sorted(x for x, _ in reach[a["g"]])
-    gates_b = sorted(x for x, _ in reach[b["g"]])
-    assert len(gates_a) == len(gates_b) == fingers
-    centre = (gates_a[0] + gates_b[-1]) / 2
-    assert [2 * centre - x for x in reversed(gates_b)] == pytest.approx(gates_a)
-    drains_a = sorted(x for x, _ in reach[a["d"]])
-    drains_b = sorted(x for x, _ in reach[b["d"]])
-    assert len(drains_a) == len(drains_b) == fingers // 2
-    assert [2 * centre - x for x in reversed(drains_b)] == pytest.approx(drains_a)
-    assert len(reach[a["s"]]) == fingers + 1
+
+    # finger order A A B B B B A A, both gate centroids on the array's centre
+    owner = {x: "a" for x, _ in reach[a["g"]]}
+    owner.update({x: "b" for x, _ in reach[b["g"]]})
+    order = [owner[x] for x in sorted(owner)]
+    assert order == ["a"] * (fingers // 2) + ["b"] * fingers + ["a"] * (fingers // 2)
+    assert sorted(owner) == pytest.approx(gates)
+    centre = (gates[0] + gates[-1]) / 2
+    for name in ("a", "b"):
+        xs = [x for x in owner if owner[x] == name]
+        assert len(xs) == fingers and sum(xs) / fingers == pytest.approx(centre)
+
+    # strips S dA S dB S dB S dA S, each drain strip between two fingers of its own device
+    strips = sorted([(x, "s") for x, _ in reach[a["s"]]] + [(x, "a") for x, _ in reach[a["d"]]]
+                    + [(x, "b") for x, _ in reach[b["d"]]])
+    assert [name for _, name in strips] == ["s", "a", "s", "b", "s", "b", "s", "a", "s"]
+    for index, (_, name) in enumerate(strips):
+        if name != "s":
+            assert order[index - 1] == order[index] == name
+
+    # equal drain-strip centroids, and each drain line half its length at either height
+    drains = {name: reach[nets["d"]] for name, nets in (("a", a), ("b", b))}
+    for points in drains.values():
+        assert len(points) == fingers // 2
+        assert sum(x for x, _ in points) / len(points) == pytest.approx(centre)
+    heights = {name: sorted(y for _, y in points) for name, points in drains.items()}
+    assert heights["a"] == heights["b"] and heights["a"][0] != heights["a"][-1]
+
+    # exits at one height, mirrored about the centre
     assert lines[a["d"]][2] == lines[b["d"]][2]
     assert lines[a["d"]][0] + lines[b["d"]][1] == pytest.approx(2 * centre)
-    assert lines[a["d"]][1] - lines[a["d"]][0] == pytest.approx(lines[b["d"]][1] - lines[b["d"]][0])
-    assert len(reach["vss"]) == 2
+    assert lines[a["d"]][1] + lines[b["d"]][0] == pytest.approx(2 * centre)
+    assert len(reach[rail]) == 2
     assert not {"clk", "clkb"} & set(reach)
     assert not drawing.shorts()
+
+
+def test_common_centroid_pair_refuses_two_fingers():
+    netlist = slice_layout.read_netlist()
+    with pytest.raises(ValueError, match="multiple of four"):
+        slice_layout.place_pair_common_centroid(slice_layout.Drawing(), dict(netlist["XMN1"], ng="2"),
+                                                dict(netlist["XMN2"], ng="2"), 2.0, 10.0, "vss")
 
 
 def test_input_nets_share_tracks_in_channel_1(region):
