@@ -6,7 +6,7 @@ import math
 
 from input_stage import COLUMN_WIDTH, Stack, check_input_devices, land, pair_width
 from lovaq_comparator import (LINE, RAIL, RAIL_GAP, SLICE_WIDTH, TRACK_WIDTH, VIA, VIA_END, Channel, Device, Drawing, box,
-                              draw_rail, micron, place_pair_common_centroid)
+                              centroid_order, draw_rail, micron, place_pair_common_centroid)
 
 # ----------------------------------------------------------------------------
 # Floorplan (um)
@@ -49,10 +49,12 @@ HALVES = {
 # left device first, so that fp and rp1 stay in the left half
 PAIRS = {"n": ("XMN1", "XMN2"), "p": ("XMP7", "XMP8")}
 
-# Finger of each gate drop in a pair's left half, device A first, mirrored
-# in the right half. None puts the drop on the via where its net's line
-# meets the input crossover, which keeps it clear of the other pair's drops.
-DROPS = {"n": (0, None), "p": (0, 2)}
+# Gate drops as offsets from the array's centre (um), left and right half,
+# device A first. The nMOS B drops share the vias where inn meets the input
+# crossover. The nMOS A drops are not mirror images: the left one lies on an
+# extension of its bar, and of the placements tried this pair of drops gave
+# the smallest extracted offset.
+DROPS = {"n": ((-2.55, 1.9), (-TWIST, TWIST)), "p": ((-3.08, 3.08), (-1.32, 1.32))}
 
 ROWS = {
     ("n", "A"): {"side": [("XMN7",  "XMN8",  "r0", "d"),
@@ -329,18 +331,15 @@ class InputRegion:
                 {net: (x0, x1, y * sign) for net, (x0, x1, y) in lines.items()})
 
     def drop_points(self, half, gates):
-        """Gate drops of a pair as (net, side, x of the drop, x of the finger below its bar)."""
+        """Gate drops of a pair as (net, side, x of the drop, x of the nearest point of its bar)."""
         centre = (gates[0] + gates[-1]) / 2
+        order = centroid_order(len(gates) // 2)
         drops = []
-        for name, finger in zip(PAIRS[half], DROPS[half]):
-            for side, sign in (("left", -1), ("right", 1)):
-                if finger is None:
-                    x = centre + sign * TWIST
-                    own = min(gates, key=lambda g: abs(g - x))
-                else:
-                    own = gates[finger] if side == "left" else 2 * centre - gates[finger]
-                    x = own
-                drops.append((self.netlist[name]["g"], side, x, own))
+        for name, device, offsets in zip(PAIRS[half], "ab", DROPS[half]):
+            for side, offset in zip(("left", "right"), offsets):
+                x = centre + offset
+                bar = [g for g, owner in zip(gates, order) if owner == device and (g < centre) == (side == "left")]
+                drops.append((self.netlist[name]["g"], side, x, min(max(x, min(bar)), max(bar))))
         return drops
 
     def plan_pairs(self):
@@ -611,8 +610,10 @@ class InputRegion:
         # every gate bar drops on Metal1 onto its net's line in its half,
         # the near line on one side and across the other net on the far side
         for net, side, x, own in self.drop_points(half, gates):
-            if abs(x - own) > 0.2:
-                raise RuntimeError(f"{net}: the gate drop at x = {x:.3f} misses its bar")
+            if abs(x - own) > 0.4:
+                raise RuntimeError(f"{net}: the gate drop at x = {x:.3f} lies too far from its bar")
+            if x != own:
+                drawing.wire(net, 1, [(min(x, own), bar_y), (max(x, own), bar_y)], 0.26)
             line_y = lines[net][side].center().y
             drawing.rect("Metal1.drawing", box(x - 0.13, bar_y, x + 0.13, line_y - sign * (VIA / 2 + 0.05)), net)
             drawing.via(net, x, line_y, 1, 2)

@@ -82,14 +82,14 @@ layout/lovaq_comparator.py draws the slice with the kit's SG13_dev PCells throug
 
 Each input pair is drawn common-centroid, as one array of eight fingers in the order A A B B B B A A between a shorted dummy at each end on its rail (vss for the nMOS pair, vdd for the pMOS pair). Every drain strip is shared by two fingers of its own device, so both devices have equal drain strips and their centroids on the array's centre, and a linear process gradient along the slice adds no offset. The pMOS pair has four fingers a device for this, at the same width and length. The common source runs on the Metal2 line nearest the array's far edge. The two drain lines below it change heights at the centre, one on a Metal2 step and the other on a Metal3 bridge over it, so that each drain runs half the array's length at either height, and both leave the array at the upper height, A to the left and B to the right. A column of another net that crosses an array sees the same device at its own x and at its mirror image, so these arrays are not mirror images of themselves as the rest of the slice is.
 
-With mismatch off, the systematic offset of the extracted slice is listed in the following table (`signoff sim signoff/lovaq.toml offset --samples 0`, bisection to 0.1 mV). With the mirrored pairs it was -1.55 to -0.05 mV, worst at ff_cold and 0.3375 V. The bridge takes drain A in both pairs, since the bridge on drain B gave offsets down to -2.55 mV at ff_cold and 0.3375 V.
+With mismatch off, the systematic offset of the extracted slice is listed in the following table (`signoff sim signoff/lovaq.toml offset --samples 0`, bisection to 0.1 mV). With the mirrored pairs it was -1.55 to -0.05 mV, worst at ff_cold and 0.3375 V. The bridge takes drain A in both pairs, since the bridge on drain B gave offsets down to -2.55 mV at ff_cold and 0.3375 V. Eight of the twelve points are within 0.3 mV. Part of the rest comes from couplings that are not mirror images, such as those of stopn and stopp, whose twin Metal3 columns cross both arrays and so see the same device on both sides.
 
 | Corner | 0.3375 V (mV) | 0.6 V (mV) | 0.8625 V (mV) |
 |---|---|---|---|
-| tt | 0.55 | -0.15 | -0.45 |
-| ss_cold | 0.25 | -0.15 | -0.35 |
-| ss_hot | 0.25 | -0.15 | -0.35 |
-| ff_cold | -0.45 | -0.05 | -0.95 |
+| tt | 0.75 | 0.05 | -0.25 |
+| ss_cold | 0.45 | -0.05 | -0.15 |
+| ss_hot | 0.45 | -0.05 | -0.15 |
+| ff_cold | -0.05 | -0.05 | -0.75 |
 
 The checks of the drawn slice are listed in the following table. The signoff results are from `signoff run signoff/slice.toml` of 2026-12-25 on the drawing of the merge 0245fd2, which ended SIGNOFF PASS; the kit's own DRC and LVS were run on the same drawing's parent c00b7ab.
 
