@@ -38,104 +38,121 @@ q is high when inp is above inn. Slice k compares vin with tap k, so code n mean
 
 ## 2. Results
 
-The figures below come from .ci/run on a clean clone of commit 1ba65ff, run on 2026-12-25 with an empty HOME (`signoff run` of signoff/lovaq.toml and signoff/slice.toml, exit status 0). signoff/lovaq.toml ended SIGNOFF OPEN, with only items of the open list failing, and signoff/slice.toml SIGNOFF PASS. The converter's rows are judged on the schematic slice with its estimated wire loads. The drawn and extracted slice is judged on its own in section 3. The worst value over the corners and thresholds that a row names is given, with where it falls. Corners: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C), ff_cold (1.32 V, -40 C).
+The figures below come from `signoff sim` runs of 2026-12-25 on commit f772c1a, one bench at a time over the four corners of the specification (decision and kickback at the three thresholds, offset with its 20 fixed-seed samples at ss_cold and ss_hot, adc_ramp, ladder and clock_driver). Every comparator bench and the ramp simulate the extracted slice (capacitance only, from Magic), since signoff/lovaq.toml gives the comparator cell its layout. The worst value over the corners and thresholds that a row names is given, with where it falls. Corners: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C), ff_cold (1.32 V, -40 C).
 
 The rows of the specification are listed in the following table.
 
 | Row | Limit | Worst value | Where | Source | Status |
 |---|---|---|---|---|---|
-| decision_time | at most 1.5 ns | 1.250 ns | ss_cold, 0.6 V | schematic | met |
-| decision_time (drawn slice) | at most 1.5 ns | 1.483 ns | ss_cold, 0.6 V | extracted | met |
-| decision_time_stretch | at most 0.8 ns, tt | 0.741 ns | tt, 0.6 V | schematic | met (stretch) |
-| offset_sigma (20 samples) | at most 4 mV | 3.80 mV | ss_hot, 0.3375 V | schematic | met |
-| kickback | at most 20 mV | 206.8 mV | ff_cold, 0.3375 V | schematic | unmet, open |
-| kickback_stretch | at most 10 mV, tt | 182.8 mV | tt, 0.8625 V | schematic | missed (stretch) |
-| ramp_missing_codes_tt, ramp_missing_codes | 0 | 0 | every corner | schematic | met |
-| ramp_nonmonotonic_tt, ramp_nonmonotonic | 0 | 0 | every corner | schematic | met |
-| ramp_sparkles_tt, ramp_sparkles | 0 | 0 | every corner | schematic | met |
-| power (tt) | at most 5 mW | 3.103 mW | tt | schematic | met |
+| decision_time | at most 1.5 ns | 1.481 ns | ss_cold, 0.6 V | extracted | met |
+| decision_time (signoff/slice.toml) | at most 1.5 ns | 1.474 ns | ss_cold, 0.6 V | extracted | met |
+| decision_time_stretch | at most 0.8 ns, tt | 0.878 ns | tt, 0.6 V | extracted | missed (stretch) |
+| offset_sigma (20 samples) | at most 4 mV | 3.81 mV | ss_hot, 0.3375 V | extracted | met |
+| kickback | at most 20 mV | 209.5 mV | tt, 0.8625 V | extracted | unmet, open |
+| kickback_stretch | at most 10 mV, tt | 209.5 mV | tt, 0.8625 V | extracted | missed (stretch) |
+| ramp_missing_codes_tt, ramp_missing_codes | 0 | 0 | every corner | extracted | met |
+| ramp_nonmonotonic_tt, ramp_nonmonotonic | 0 | 0 | every corner | extracted | met |
+| ramp_sparkles_tt, ramp_sparkles | 0 | 0 | every corner | extracted | met |
+| power (tt) | at most 5 mW | 3.939 mW | tt | extracted | met |
 | model_levels, yield, encoder_bench, encoder_reset, flow rows | | no figure | | | open: not built |
 
-The kickback peak is almost all common mode: the differential kick over the same runs is 4.8 to 10.0 mV. The note on the kickback peak lists the input stages tried against it. The ramp's top transition lies 1.0 LSB late at ff_cold, at the edge of full scale, with 0.31 to 0.51 LSB at the other corners; the note on the top transition describes it.
+The offset sigma is 2.36 to 3.81 mV over the six points, and the decision time 0.476 to 1.481 ns over the twelve. The kickback peak is almost all common mode: the differential kick over the same runs is 4.1 to 9.3 mV. The note on the kickback peak lists the input stages tried against it. Between the named thresholds the decision time at ss_cold exceeds the limit (section 4.1).
 
-power is the analog supply's average over the ramp (2.958 mW) plus the encoder's power from its synthesised netlist (0.145 mW: Yosys on sg13g2_stdcell, OpenSTA at the typical library, 1.2 V, 250 MHz and an input activity of 0.5, without wires). The clock driver draws 1.42 mW of it (clock_driver bench). At the other corners power_mw reads 2.22 mW (ss_cold), 2.37 mW (ss_hot) and 3.99 mW (ff_cold, with the typical encoder figure); the row is judged at typical only.
+The transition levels of the ramp, as the error against 0.3 V + k LSB at the ramp's resolution of 0.1 LSB, are listed in the following table.
+
+| Corner | Transitions 1 to 5 (LSB) | 6 to 10 (LSB) | 11 to 15 (LSB) |
+|---|---|---|---|
+| tt | 0.21, 0.11, 0.01, 0.01, -0.09 | 0.01, 0.01, 0.11, 0.11, 0.21 | 0.21, 0.11, 0.21, 0.31, 0.31 |
+| ss_cold | 0.51, 0.41, 0.21, 0.11, -0.09 | -0.09, -0.09, -0.09, -0.09, -0.09 | 0.01, 0.11, 0.21, 0.31, 0.41 |
+| ss_hot | 0.31, 0.21, 0.11, 0.01, 0.01 | 0.01, 0.01, -0.09, 0.01, 0.01 | 0.01, 0.11, 0.11, 0.21, 0.31 |
+| ff_cold | 0.11, 0.01, -0.09, -0.09, -0.19 | -0.19, -0.09, 0.01, 0.11, 0.21 | 0.31, 0.51, 0.61, 0.61, 0.71 |
+
+The top transition lies 0.71 LSB late at ff_cold, against 1.0 LSB on the schematic with the estimated wire loads. The note on the top transition describes it.
+
+power is the analog supply's average over the ramp (3.795 mW) plus the encoder's power from its synthesised netlist (0.145 mW: Yosys on sg13g2_stdcell, OpenSTA at the typical library, 1.2 V, 250 MHz and an input activity of 0.5, without wires). The clock driver draws 1.60 mW of it (clock_driver bench). At the other corners power_mw reads 2.75 mW (ss_cold), 2.96 mW (ss_hot) and 5.11 mW (ff_cold at 1.32 V, with the typical encoder figure); the row is judged at typical only.
 
 The project's own rows, for the targets of the architecture's sections on the ladder and the clock driver, are listed in the following table.
 
 | Row | Limit | Worst value | Where |
 |---|---|---|---|
 | ladder_tap_error | at most 5 mV | 4.85 mV | ff_cold |
-| ladder_tau (tt) | at most 1.0 ns | 0.741 ns | tt |
-| ladder_residue | at most 15 % | 11.0 % | ss_cold |
-| clock_edge | at most 80 ps | 55.3 ps | ss_hot |
-| clock_crossing_skew | at most 15 ps | 9.83 ps | ss_hot |
-| clock_slice_skew | at most 10 ps | 0.15 ps | ff_cold |
-| clock_power (tt) | at most 2.2 mW | 1.42 mW | tt |
+| ladder_tau (tt) | at most 1.0 ns | 0.762 ns | tt |
+| ladder_residue | at most 15 % | 11.2 % | ss_cold |
+| clock_edge | at most 80 ps | 65.7 ps | ss_hot |
+| clock_crossing_skew | at most 15 ps | 5.18 ps | ss_hot |
+| clock_slice_skew | at most 10 ps | 0.17 ps | ff_cold |
+| clock_power (tt) | at most 2.2 mW | 1.60 mW | tt |
 
-Other figures of the same run, printed but not judged: the decision time at a large overdrive is 0.296 ns at its fastest, and the input against its tap, 0.1 ns before each sampling edge, is within 20.0 mV at every corner (ss_cold).
+Other figures of the same runs, printed but not judged: the decision time at a large overdrive is 0.341 ns at its fastest (ff_cold, 0.3375 V), and near each slice's transition the input minus its tap departs from its ideal value by at most 8.5 mV at the sampling edges (ff_cold, tap 15) and 7.7 mV a tenth of a period before them (ss_cold, tap 6).
 
 ## 3. Slice layout
 
-layout/lovaq_comparator.py draws the slice with the kit's SG13_dev PCells through klayout.db (`make gds`, into build/gds). The slice is 30.0 um wide, so 15 slices abut in a row at that pitch, and 82.95 um tall. The pMOS preamplifier lies below the input lines, in one n-well, and the nMOS preamplifier above them as its mirror image, with the latch, buffers and SR latch at the top. Every matched pair of devices and nets outside the two input pairs is a mirror image about the slice's centre line, and inp and inn change places at that line so that each runs half its length beside either side. Every port is labelled on metal in the top cell. doc/lovaq_comparator_layout.png, written by layout/plot_layout.py, shows it.
+layout/lovaq_comparator.py draws the slice with the kit's SG13_dev PCells through klayout.db (`make gds`, into build/gds). The slice is 30.0 um wide, so 15 slices abut in a row at that pitch, and 86.95 um tall. The pMOS preamplifier lies below the input lines, in one n-well, and the nMOS preamplifier above them as its mirror image, with the latch, buffers and SR latch at the top. Every matched pair of devices and nets outside the two input pairs is a mirror image about the slice's centre line, and inp and inn change places at that line so that each runs half its length beside either side. Every port is labelled on metal in the top cell. doc/lovaq_comparator_layout.png, written by layout/plot_layout.py, shows it.
 
 ![Slice layout](doc/lovaq_comparator_layout.png)
 
 Each input pair is drawn common-centroid, as one array of eight fingers in the order A A B B B B A A between a shorted dummy at each end on its rail (vss for the nMOS pair, vdd for the pMOS pair). Every drain strip is shared by two fingers of its own device, so both devices have equal drain strips and their centroids on the array's centre, and a linear process gradient along the slice adds no offset. The pMOS pair has four fingers a device for this, at the same width and length. The common source runs on the Metal2 line nearest the array's far edge. The two drain lines below it change heights at the centre, one on a Metal2 step and the other on a Metal3 bridge over it, so that each drain runs half the array's length at either height, and both leave the array at the upper height, A to the left and B to the right. A column of another net that crosses an array sees the same device at its own x and at its mirror image, so these arrays are not mirror images of themselves as the rest of the slice is.
 
-With mismatch off, the systematic offset of the extracted slice is listed in the following table (`signoff sim signoff/lovaq.toml offset --samples 0`, bisection to 0.1 mV). With the mirrored pairs it was -1.55 to -0.05 mV, worst at ff_cold and 0.3375 V. The bridge takes drain A in both pairs, since the bridge on drain B gave offsets down to -2.55 mV at ff_cold and 0.3375 V. Eight of the twelve points are within 0.3 mV. Part of the rest comes from couplings that are not mirror images, such as those of stopn and stopp, whose twin Metal3 columns cross both arrays and so see the same device on both sides.
+With mismatch off, the systematic offset of the extracted slice is listed in the following table (`signoff sim signoff/lovaq.toml offset --samples 0 --at vcm=0.3375,0.6,0.8625`, bisection to 0.1 mV, commit f772c1a). The bridge takes drain A in both pairs, since the bridge on drain B gave offsets down to -2.55 mV at ff_cold and 0.3375 V in a trial drawing. Part of what remains comes from couplings that are not mirror images, such as those of stopn and stopp, whose twin Metal3 columns cross both arrays and so see the same device on both sides.
 
 | Corner | 0.3375 V (mV) | 0.6 V (mV) | 0.8625 V (mV) |
 |---|---|---|---|
-| tt | 0.75 | 0.05 | -0.25 |
-| ss_cold | 0.45 | -0.05 | -0.15 |
-| ss_hot | 0.45 | -0.05 | -0.15 |
-| ff_cold | -0.05 | -0.05 | -0.75 |
+| tt | 0.65 | -0.05 | -0.25 |
+| ss_cold | 0.35 | -0.05 | -0.15 |
+| ss_hot | 0.35 | -0.05 | -0.15 |
+| ff_cold | 1.55 | 0.35 | 0.05 |
 
-The checks of the drawn slice are listed in the following table. The signoff results are from `signoff run signoff/slice.toml` of 2026-12-25 on the drawing of the merge 0245fd2, which ended SIGNOFF PASS; the kit's own DRC and LVS were run on the same drawing's parent c00b7ab.
+The checks of the drawn slice are listed in the following table. The signoff results are from `signoff run signoff/slice.toml` of 2026-12-25 on commit f772c1a, which ended SIGNOFF PASS, and the kit's own DRC, LVS and the project's rule check were run on the same drawing.
 
 | Check | Command | Result |
 |---|---|---|
 | Kit DRC (main deck), in signoff | `signoff run signoff/slice.toml` | 0 errors |
-| Kit DRC, maximal deck, and a row of 15 slices | the kit's run_drc.py, `--mp=1 --no_density` | 0 violations |
-| LVS (Magic and netgen), in signoff | `signoff run signoff/slice.toml` | match, against the netlist less its wire estimates |
+| Kit DRC, maximal deck, on the slice and on a row of 15 slices | the kit's run_drc.py, `--mp=1 --no_density` | 0 violations |
+| LVS (Magic and netgen), in signoff | `signoff run signoff/slice.toml` | match |
 | Kit KLayout LVS | `python3 layout/lvs_netlist.py` | netlists match |
 | Own LU.b and wide-metal spacing check | `make rules` | clean |
-| Decision time of the extracted slice, 4 corners by 3 thresholds | `signoff run signoff/slice.toml` | met, 0.51 to 1.48 ns, worst at ss_cold and 0.6 V |
+| Decision time of the extracted slice, 4 corners by 3 thresholds | `signoff run signoff/slice.toml` | met, 0.47 to 1.47 ns, worst at ss_cold and 0.6 V |
 | Planted fault: substrate ties left out | the same run | caught by DRC and by `make rules` |
 
-The extracted wiring is larger than the schematic's estimates: 8 fF on fp and fn, 9.5 fF on rp and rn, 13.5 fF on rp1 and rn1 and 11 fF on the latch outputs, against 2 to 3 fF. signoff/lovaq.toml still simulates the schematic slice with those estimates in every comparator bench and in the ramp, and this stands on the open list. As a first look, the offset and ramp benches were run with the converter's configuration pointed at the extracted slice of the drawing before the last change of the input lines (3007662), in a scratch copy: the offset sigma was 2.57 to 3.16 mV at ss_cold and 3.01 to 4.00 mV at ss_hot (3.996 mV at 0.3375 V, at the limit), and the ramp at ss_cold and at ss_hot had no missing code, non-monotonic step or sparkle. The kickback and decision benches of the converter's configuration were not run on the extracted slice. Density fill is not drawn, so the kit's density rules are not run on a lone slice.
+The extracted wiring is several times the estimates with which the schematic was first sized: 9 fF on fp and fn, 9.5 fF on rp and rn, 14 fF on rp1 and rn1, 11 fF on the latch outputs and 18 fF on stopn and stopp, against 1 to 3 fF. The extracted devices also carry their drawn source and drain areas, which the schematic leaves out. Together they add about 0.3 ns to the decision at ss_cold. The netlist no longer holds wire estimates, so the converter's benches run on the extracted slice and `--schematic` runs the bare netlist. Density fill is not drawn, so the kit's density rules are not run on a lone slice.
 
 ## 4. Runs outside CI
 
 ### 4.1 Crossings
 
-`make crossings` runs each block's shortest bench at the corners where the specification's ranges cross: fast transistors at 85 C and 1.08 V with fast passives (ff_hot_low), and typical transistors with slow (tt_slow_passives) and with fast passives (tt_fast_passives). It also runs the decision bench at all 15 thresholds at ss_cold and ff_cold. The run of 2026-12-25 on the schematic (build/signoff/crossings and build/signoff/decision_taps) gave the figures below, and exited with status 1 because the kickback row fails there too. These runs, and the mismatch run below, were made with the clock driver at half its present size (see the note on the top transition), and were not repeated with the present driver.
+`make crossings` runs each block's shortest bench at the corners where the specification's ranges cross: fast transistors at 85 C and 1.08 V with fast passives (ff_hot_low), and typical transistors with slow (tt_slow_passives) and with fast passives (tt_fast_passives). It also runs the decision bench at all 15 thresholds at ss_cold and ff_cold. The run of 2026-12-25 on commit f772c1a, on the extracted slice (build/signoff/crossings and build/signoff/decision_taps), gave the figures below, and exited with status 1 because the kickback row fails at the crossings and the decision row fails between the thresholds at ss_cold.
 
 | Bench | ff_hot_low | tt_slow_passives | tt_fast_passives |
 |---|---|---|---|
-| decision time, worst threshold | 0.741 ns | 0.750 ns | 0.736 ns |
-| kickback, worst threshold | 195 mV | 184 mV | 184 mV |
-| ladder tap error / residue | 4.99 mV / 4.4 % | 4.33 mV / 10.7 % | 4.93 mV / 4.5 % |
-| clock edge / crossing skew | 53.5 ps / 4.3 ps | 52.0 ps / 0.8 ps | 50.5 ps / 1.1 ps |
+| decision time, worst threshold | 0.868 ns | 0.881 ns | 0.875 ns |
+| kickback, worst threshold | 216 mV | 209 mV | 210 mV |
+| ladder tap error / residue | 4.99 mV / 4.6 % | 4.33 mV / 10.9 % | 4.93 mV / 4.7 % |
+| clock edge / crossing skew | 47.3 ps / 5.0 ps | 45.2 ps / 4.1 ps | 44.7 ps / 4.1 ps |
 
-Every row holds at the crossings except kickback, which is open at every corner. At the 15 thresholds the decision time is 0.42 to 0.48 ns at ff_cold and 1.12 to 1.44 ns at ss_cold. The slowest threshold at ss_cold is 0.4875 V (1.44 ns), where both input pairs conduct weakly, not one of the three thresholds that the rows name, so its margin of 0.06 ns to the limit is the smallest in the design.
+Every row holds at the crossings except kickback, which is open at every corner. At the 15 thresholds the decision time is 0.48 to 0.56 ns at ff_cold. At ss_cold it is listed in the following table.
+
+| Threshold (V) | 0.3375 | 0.375 | 0.4125 | 0.45 | 0.4875 | 0.525 | 0.5625 | 0.6 |
+|---|---|---|---|---|---|---|---|---|
+| Decision (ns) | 1.349 | 1.426 | 1.525 | 1.640 | 1.801 | 1.667 | 1.556 | 1.481 |
+
+From 0.6375 to 0.8625 V it is 1.36 to 1.43 ns. The five thresholds from 0.4125 to 0.5625 V miss the 1.5 ns limit, worst at 0.4875 V, where both input pairs have the least gate drive at 1.08 V and -40 C. The row names only the first, middle and last thresholds, which are met. The case stands on the open list, and the note on the decision time between the lower thresholds gives its cause and the attempts so far. The decision still ends inside the 2 ns evaluation half period, and the ramp at ss_cold converts without a missing code.
 
 ### 4.2 Mismatch on the whole converter
 
-`make ramp-mismatch` runs the full-scale ramp at ss_cold with three fixed mismatch seeds (samples 1 to 3 of signoff's seeds). In the run of 2026-12-25 on the schematic (build/signoff/ramp_mismatch, exit status 0) every sample converted with no missing code, no non-monotonic step and no sparkle. The transition levels, read from the source voltage at the first conversion of each code at the ramp's resolution of 0.1 LSB, are listed below as the error against 0.3 V + k LSB.
+`make ramp-mismatch` runs the full-scale ramp at ss_cold with three fixed mismatch seeds (samples 1 to 3 of signoff's seeds) on the extracted slice. In the run of 2026-12-25 on commit f772c1a (build/signoff/ramp_mismatch, exit status 0) every sample converted with no missing code, no non-monotonic step and no sparkle. The transition levels, read from the source voltage at the first conversion of each code at the ramp's resolution of 0.1 LSB, are listed below as the error against 0.3 V + k LSB.
 
 | Transition | Samples 1, 2, 3 (LSB) | Transition | Samples 1, 2, 3 (LSB) |
 |---|---|---|---|
-| 1 | 0.31, 0.31, 0.41 | 9 | -0.19, -0.19, -0.19 |
-| 2 | 0.21, 0.21, 0.21 | 10 | -0.19, 0.11, 0.01 |
-| 3 | 0.11, 0.31, 0.21 | 11 | 0.11, -0.09, -0.09 |
-| 4 | 0.01, 0.01, 0.11 | 12 | 0.01, 0.31, 0.21 |
-| 5 | -0.29, 0.11, -0.09 | 13 | 0.01, 0.21, 0.41 |
-| 6 | -0.09, -0.19, -0.09 | 14 | 0.21, 0.41, 0.11 |
-| 7 | -0.19, -0.19, -0.09 | 15 | 0.51, 0.51, 0.41 |
-| 8 | -0.19, -0.19, -0.29 | | |
+| 1 | 0.51, 0.51, 0.61 | 9 | 0.01, -0.09, -0.19 |
+| 2 | 0.51, 0.31, 0.41 | 10 | -0.09, -0.09, 0.01 |
+| 3 | 0.21, 0.21, 0.41 | 11 | 0.11, 0.01, -0.19 |
+| 4 | 0.21, 0.01, 0.21 | 12 | -0.19, 0.01, 0.01 |
+| 5 | 0.01, 0.01, 0.01 | 13 | 0.11, 0.31, 0.21 |
+| 6 | -0.29, -0.09, -0.19 | 14 | 0.21, 0.31, 0.21 |
+| 7 | -0.09, -0.19, -0.09 | 15 | 0.31, 0.41, 0.41 |
+| 8 | 0.01, 0.01, 0.01 | | |
 
-The spread between samples is at most 0.4 LSB (transitions 5 and 13). The common part, early in the middle of the range and late by up to 0.51 LSB at transition 15, is the same in all three samples. Its causes (the ramp's resolution, the decision delay at ss_cold and the ladder's tap errors are candidates) were not separated in this run. The codes between transitions are 0.7 to 1.4 LSB wide in these three samples, at the ramp's resolution of 0.1 LSB. The yield row, which judges this statistically, needs the model.
+The spread between samples is at most 0.3 LSB (transition 11). The common part, late by up to 0.61 LSB at transition 1 and by up to 0.41 LSB at transition 15, is also in the ramp without mismatch (section 2). Its causes (the ramp's resolution, the decision delay at ss_cold, the kick on the shared input and the ladder's tap errors are candidates) were not separated in this run. The codes between transitions are 0.7 to 1.3 LSB wide in these three samples, at the ramp's resolution of 0.1 LSB. The yield row, which judges this statistically, needs the model.
 
 ## 5. Building and testing
 
@@ -171,4 +188,4 @@ The comparator benches drive the clock driver into a lumped load equal to the cl
 
 ## 7. Open items
 
-Everything not met or not built yet stands in signoff/pending with its reason. The main ones are the kickback row, the converter's benches on the extracted slice, common-centroid input pairs, the real-number model with the yield and model-agreement rows, and the encoder's own bench and OpenROAD flow.
+Everything not met or not built yet stands in signoff/pending with its reason. The main ones are the kickback row and its planted fault, the decision time between the lower thresholds at ss_cold, the real-number model with the yield and model-agreement rows, and the encoder's own bench and OpenROAD flow.

@@ -113,6 +113,20 @@ stages, steering devices and clamps, and those slow the decision beyond
 1.5 ns at the slow corners unless the tail current rises well past the power
 budget.
 
+## Extracted slice
+
+With the converter's benches on the extracted slice (common-centroid pairs,
+wider latch, `signoff sim signoff/lovaq.toml kickback`, 2026-12-25, commit
+f772c1a) the peak is as listed below. The differential kick is 4.1 to
+9.3 mV.
+
+| Corner | 0.3375 V | 0.6 V | 0.8625 V |
+|---|---|---|---|
+| tt | 125 mV | 79 mV | 209 mV |
+| ss_cold | 88 mV | 96 mV | 172 mV |
+| ss_hot | 80 mV | 80 mV | 166 mV |
+| ff_cold | 187 mV | 79 mV | 188 mV |
+
 ## Status
 
 Not fixed. The kickback row stays on the open list with the figures of the

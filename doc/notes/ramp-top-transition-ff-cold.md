@@ -28,3 +28,8 @@ which transition 15 lies 1.0 LSB late at ff_cold, at the edge of full scale,
 and the ramp rows pass. A real fix needs the converter's kick at the top taps
 measured (vin and tap during evaluation, in the ramp) and either a quieter
 nMOS path or matched kick impedances at vin and the taps.
+
+On the extracted slice with the common-centroid pairs and the wider latch
+(`signoff sim signoff/lovaq.toml adc_ramp`, 2026-12-25, commit f772c1a)
+transitions 13 to 15 lie at +0.61, +0.61 and +0.71 LSB at ff_cold, and every
+code is present.
