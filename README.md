@@ -38,7 +38,7 @@ q is high when inp is above inn. Slice k compares vin with tap k, so code n mean
 
 ## 2. Results
 
-The figures below come from `signoff sim` runs of 2026-12-25 on commit f772c1a, one bench at a time over the four corners of the specification (decision and kickback at the three thresholds, offset with its 20 fixed-seed samples at ss_cold and ss_hot, adc_ramp, ladder and clock_driver). Every comparator bench and the ramp simulate the extracted slice (capacitance only, from Magic), since signoff/lovaq.toml gives the comparator cell its layout. The worst value over the corners and thresholds that a row names is given, with where it falls. Corners: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C), ff_cold (1.32 V, -40 C).
+The figures below come from `signoff sim` runs of 2026-12-25 on commit f772c1a, and .ci/run on a clean clone of commit a79bda8 (same design files) gave the same values, one bench at a time over the four corners of the specification (decision and kickback at the three thresholds, offset with its 20 fixed-seed samples at ss_cold and ss_hot, adc_ramp, ladder and clock_driver). Every comparator bench and the ramp simulate the extracted slice (capacitance only, from Magic), since signoff/lovaq.toml gives the comparator cell its layout. The worst value over the corners and thresholds that a row names is given, with where it falls. Corners: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C), ff_cold (1.32 V, -40 C).
 
 The rows of the specification are listed in the following table.
 
@@ -172,19 +172,19 @@ and prints missing_codes, nonmonotonic_steps, sparkles, power_mw and the input e
 
 ## 6. Run time
 
-.ci/run of commit 1ba65ff took 1574 s (26 min) on 8 cores, one ngspice thread a run, inside the 90-minute aim for the whole run and over the specification's 30-minute aim. The time of each run, read from the first and last files of its run folder, is listed against the budget of the architecture's section on budgets in the following table.
+.ci/run on a clean clone of commit a79bda8 took 2090 s (35 min) on 8 cores with an empty HOME, one ngspice thread a run, inside the 90-minute aim for the whole run and over the specification's 30-minute aim. It ended with exit status 0: signoff/lovaq.toml SIGNOFF OPEN with only items of the open list failing, and signoff/slice.toml SIGNOFF PASS, with every figure of section 2 as given there. The time of each run, read from the first and last files of its run folder, is listed against the budget of the architecture's section on budgets in the following table.
 
 | Bench | Runs | Time a run | Budget a run |
 |---|---|---|---|
-| decision | 4 corners by 3 thresholds | 0.15 to 0.27 min | 1.5 min |
-| kickback | 4 by 3 | 0.07 to 0.10 min | 1.5 min |
-| offset | 2 by 3 by 20 samples | 0.30 to 0.62 min | 0.4 min |
-| adc_ramp (without the model) | 4 | 18.4 to 25.7 min | 14 min |
-| ladder | 4 | 0.20 to 0.28 min | none set |
-| clock_driver | 4 | 2.1 to 2.7 min | none set |
+| decision | 4 corners by 3 thresholds | 0.18 to 0.20 min | 1.5 min |
+| kickback | 4 by 3 | 0.09 to 0.11 min | 1.5 min |
+| offset | 2 by 3 by 20 samples | 0.36 to 0.44 min | 0.4 min |
+| adc_ramp (without the model) | 4 | 23.0 to 34.3 min | 14 min |
+| ladder | 4 | 0.25 to 0.29 min | none set |
+| clock_driver | 4 | 2.4 to 3.1 min | none set |
 | signoff/slice.toml (DRC, LVS, extraction, 12 decision runs, 2 faults) | 1 | under 1 min | none set |
 
-The comparator benches drive the clock driver into a lumped load equal to the clock pins of 14 idle slices, which took the decision bench from about 3 min to under 0.3 min a run. The ramp, 163 conversions of the whole converter with the encoder in d_cosim, is over its budget and sets the run's length.
+The comparator benches drive the clock driver into a lumped load equal to the clock pins of 14 idle slices (benches/slice_loads.spice), which took the decision bench from about 3 min to under 0.3 min a run. The ramp, 163 conversions of the whole converter with the encoder in d_cosim, is over its budget and sets the run's length. On the extracted slice its slowest corner, ss_cold, takes 34 min, against 26 min on the schematic with the estimated wire loads.
 
 ## 7. Open items
 
