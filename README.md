@@ -56,7 +56,7 @@ The rows of the specification are listed in the following table.
 | power (tt) | at most 5 mW | 3.939 mW | tt | extracted | met |
 | model_levels, yield, encoder_bench, encoder_reset, flow rows | | no figure | | | open: not built |
 
-The offset sigma is 2.36 to 3.81 mV over the six points, and the decision time 0.476 to 1.481 ns over the twelve. The kickback peak is almost all common mode: the differential kick over the same runs is 4.1 to 9.3 mV. The note on the kickback peak lists the input stages tried against it. Between the named thresholds the decision time at ss_cold exceeds the limit (section 4.1).
+The offset sigma is 2.36 to 3.81 mV over the six points, and the decision time 0.476 to 1.481 ns over the twelve. A run with 60 samples at the same six points (`--samples 60`, commit a79bda8) gave 2.63 to 3.69 mV, worst at ss_hot and 0.3375 V, and its second group of 20 samples alone gave 4.20 mV there and 4.07 mV at ss_hot and 0.8625 V, so the row is met on its fixed draws with little margin. The kickback peak is almost all common mode: the differential kick over the same runs is 4.1 to 9.3 mV. The note on the kickback peak lists the input stages tried against it. Between the named thresholds the decision time at ss_cold exceeds the limit (section 4.1).
 
 The transition levels of the ramp, as the error against 0.3 V + k LSB at the ramp's resolution of 0.1 LSB, are listed in the following table.
 
@@ -114,7 +114,7 @@ The checks of the drawn slice are listed in the following table. The signoff res
 | Decision time of the extracted slice, 4 corners by 3 thresholds | `signoff run signoff/slice.toml` | met, 0.47 to 1.47 ns, worst at ss_cold and 0.6 V |
 | Planted fault: substrate ties left out | the same run | caught by DRC and by `make rules` |
 
-The extracted wiring is several times the estimates with which the schematic was first sized: 9 fF on fp and fn, 9.5 fF on rp and rn, 14 fF on rp1 and rn1, 11 fF on the latch outputs and 18 fF on stopn and stopp, against 1 to 3 fF. The extracted devices also carry their drawn source and drain areas, which the schematic leaves out. Together they add about 0.3 ns to the decision at ss_cold. The netlist no longer holds wire estimates, so the converter's benches run on the extracted slice and `--schematic` runs the bare netlist. Density fill is not drawn, so the kit's density rules are not run on a lone slice.
+The extracted wiring is several times the estimates with which the schematic was first sized: 9 fF on fp and fn, 9.5 fF on rp and rn, 14 fF on rp1 and rn1, 11 fF on the latch outputs and 18 fF on stopn and stopp, against 1 to 3 fF. The kit's models give the schematic's devices source and drain areas of their own, so the difference is mostly wiring, and it adds about 0.3 ns to the decision at ss_cold. The netlist no longer holds wire estimates, so the converter's benches run on the extracted slice and `--schematic` runs the bare netlist. Density fill is not drawn, so the kit's density rules are not run on a lone slice.
 
 ## 4. Runs outside CI
 

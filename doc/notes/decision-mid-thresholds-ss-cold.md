@@ -62,6 +62,22 @@ commit f772c1a otherwise), at 0.4875 and 0.6 V:
 2. nMOS input pair 30 um wide instead of 20 um: 1.424 and 1.277 ns. The
    larger drain capacitance on fp and fn costs more at 0.6 V than the current
    gains at 0.4875 V.
+3. SR latch NANDs widened (nMOS 3 um, pMOS 2 um): 1.411 and 1.176 ns. The
+   two NAND delays of the falling output shrink by 0.02 ns only.
+4. nMOS tail (XMN3, XMN4) 3 um instead of 1.5 um: 1.235 and 1.065 ns, and
+   at 6 um 1.148 and 1.008 ns. The wider tail lowers the common source and
+   gives the nMOS pair more gate drive in the middle of the range, which is
+   what the decision needs. It also runs the pair at a larger overdrive at
+   0.8625 V: with 3 um the kick there rose from 153 to 230 mV at ff_cold and
+   from 184 to 231 mV at tt, and the offset of every one of the 20 samples at
+   ss_hot and 0.8625 V grew by about a third (sigma 5.01 to 6.85 mV on the
+   schematic with the same draws), against the 4 mV limit. The top
+   transition at ff_cold, already 0.71 LSB late from the kick on the shared
+   input, would move further.
+
+Attempt 4 points at the remedy: more tail current in the middle of the range
+without more at the top, for example a tail whose gate drive falls as the
+input rises, or a second tail enabled only below mid-range.
 
 ## Status
 

@@ -48,3 +48,12 @@ drawings differ little electrically. A sigma from 20 samples has a standard
 error of about 16 %, and since the extractor numbers the devices afresh for
 each drawing, the fixed draws presumably fall on other devices. The margin of 5 % is
 therefore thin.
+
+A run with 60 samples on the same slice (`signoff sim signoff/lovaq.toml
+offset --samples 60`, commit a79bda8) gave 2.63 to 3.69 mV over the six
+points, worst at ss_hot and 0.3375 V. Split into groups of 20 samples, the
+sigma there is 3.81, 4.20 and 2.87 mV, and at ss_hot and 0.8625 V 3.00, 4.07
+and 3.24 mV. The row is met on its fixed draws, but another set of 20 draws
+could miss it. A larger margin needs more gain ahead of the latch at both
+ends of the range, which the note on the kickback peak and the note on the
+decision time between the lower thresholds both come back to.
