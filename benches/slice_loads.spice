@@ -5,13 +5,13 @@
 * ----------------------------------------------------------------------------
 * Idle slices
 * ----------------------------------------------------------------------------
-* The 14 idle slices are replaced by their clock-pin capacitance. One slice
-* draws 18 fC from CLK and 45 fC from CLKB on each edge at 1.2 V, typical and
-* vcm = 0.6 V (ideal clock sources, 80 ps edges), which is 15 fF and 38 fF;
-* it varies by under 6 % over the three thresholds. Times 14, plus 200 fF of
-* clock line on each phase.
-XCclk  clk  vss cparasitic c=405f
-XCclkb clkb vss cparasitic c=725f
+* The 14 idle slices are replaced by their clock-pin capacitance. One
+* extracted slice draws 43 fC from CLK and 57 fC from CLKB on each edge at
+* 1.2 V, typical and vcm = 0.6 V (ideal clock sources, 80 ps edges), which is
+* 36 fF and 48 fF; it varies by under 6 % over the three thresholds. Times
+* 14, plus 200 fF of clock line on each phase.
+XCclk  clk  vss cparasitic c=702f
+XCclkb clkb vss cparasitic c=868f
 
 * ----------------------------------------------------------------------------
 * Encoder inputs
