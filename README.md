@@ -38,25 +38,25 @@ q is high when inp is above inn. Slice k compares vin with tap k, so code n mean
 
 ## 2. Results
 
-The figures below come from `signoff sim` runs of 2026-12-25 on commit f772c1a, and .ci/run on a clean clone of commit a79bda8 (same design files) gave the same values, one bench at a time over the four corners of the specification (decision and kickback at the three thresholds, offset with its 20 fixed-seed samples at ss_cold and ss_hot, adc_ramp, ladder and clock_driver). Every comparator bench and the ramp simulate the extracted slice (capacitance only, from Magic), since signoff/lovaq.toml gives the comparator cell its layout. The worst value over the corners and thresholds that a row names is given, with where it falls. Corners: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C), ff_cold (1.32 V, -40 C).
+The figures below come from `signoff sim` runs of 2026-12-25, one bench at a time over the four corners of the specification: decision and kickback at the three thresholds and offset with its 20 fixed-seed samples at ss_cold and ss_hot on commit 78f3fec, and adc_ramp, ladder and clock_driver on commit f772c1a, whose slice and benches for those three are the same. Every comparator bench and the ramp simulate the extracted slice (capacitance only, from Magic), since signoff/lovaq.toml gives the comparator cell its layout. The worst value over the corners and thresholds that a row names is given, with where it falls. Corners: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C), ff_cold (1.32 V, -40 C).
 
 The rows of the specification are listed in the following table.
 
 | Row | Limit | Worst value | Where | Source | Status |
 |---|---|---|---|---|---|
-| decision_time | at most 1.5 ns | 1.481 ns | ss_cold, 0.6 V | extracted | met |
+| decision_time | at most 1.5 ns | 1.484 ns | ss_cold, 0.6 V | extracted | met |
 | decision_time (signoff/slice.toml) | at most 1.5 ns | 1.474 ns | ss_cold, 0.6 V | extracted | met |
-| decision_time_stretch | at most 0.8 ns, tt | 0.878 ns | tt, 0.6 V | extracted | missed (stretch) |
-| offset_sigma (20 samples) | at most 4 mV | 3.81 mV | ss_hot, 0.3375 V | extracted | met |
-| kickback | at most 20 mV | 209.5 mV | tt, 0.8625 V | extracted | unmet, open |
-| kickback_stretch | at most 10 mV, tt | 209.5 mV | tt, 0.8625 V | extracted | missed (stretch) |
+| decision_time_stretch | at most 0.8 ns, tt | 0.879 ns | tt, 0.6 V | extracted | missed (stretch) |
+| offset_sigma (20 samples) | at most 4 mV | 3.78 mV | ss_hot, 0.3375 V | extracted | met |
+| kickback | at most 20 mV | 210.1 mV | tt, 0.8625 V | extracted | unmet, open |
+| kickback_stretch | at most 10 mV, tt | 210.1 mV | tt, 0.8625 V | extracted | missed (stretch) |
 | ramp_missing_codes_tt, ramp_missing_codes | 0 | 0 | every corner | extracted | met |
 | ramp_nonmonotonic_tt, ramp_nonmonotonic | 0 | 0 | every corner | extracted | met |
 | ramp_sparkles_tt, ramp_sparkles | 0 | 0 | every corner | extracted | met |
 | power (tt) | at most 5 mW | 3.939 mW | tt | extracted | met |
 | model_levels, yield, encoder_bench, encoder_reset, flow rows | | no figure | | | open: not built |
 
-The offset sigma is 2.36 to 3.81 mV over the six points, and the decision time 0.476 to 1.481 ns over the twelve. A run with 60 samples at the same six points (`--samples 60`, commit a79bda8) gave 2.63 to 3.69 mV, worst at ss_hot and 0.3375 V, and its second group of 20 samples alone gave 4.20 mV there and 4.07 mV at ss_hot and 0.8625 V, so the row is met on its fixed draws with little margin. The kickback peak is almost all common mode: the differential kick over the same runs is 4.1 to 9.3 mV. The note on the kickback peak lists the input stages tried against it. Between the named thresholds the decision time at ss_cold exceeds the limit (section 4.1).
+The offset sigma is 2.35 to 3.78 mV over the six points, and the decision time 0.474 to 1.484 ns over the twelve. A run with 60 samples at the same six points (`--samples 60`, commit a79bda8, with the earlier idle-slice clock load of 405 fF and 725 fF, which gave 3.81 mV on the first 20) gave 2.63 to 3.69 mV, worst at ss_hot and 0.3375 V, and its second group of 20 samples alone gave 4.20 mV there and 4.07 mV at ss_hot and 0.8625 V, so the row is met on its fixed draws with little margin. The kickback peak is almost all common mode: the differential kick over the same runs is 4.1 to 9.3 mV. The note on the kickback peak lists the input stages tried against it. Between the named thresholds the decision time at ss_cold exceeds the limit (section 4.1).
 
 The transition levels of the ramp, as the error against 0.3 V + k LSB at the ramp's resolution of 0.1 LSB, are listed in the following table.
 
@@ -83,7 +83,7 @@ The project's own rows, for the targets of the architecture's sections on the la
 | clock_slice_skew | at most 10 ps | 0.17 ps | ff_cold |
 | clock_power (tt) | at most 2.2 mW | 1.60 mW | tt |
 
-Other figures of the same runs, printed but not judged: the decision time at a large overdrive is 0.341 ns at its fastest (ff_cold, 0.3375 V), and near each slice's transition the input minus its tap departs from its ideal value by at most 8.5 mV at the sampling edges (ff_cold, tap 15) and 7.7 mV a tenth of a period before them (ss_cold, tap 6).
+Other figures of the same runs, printed but not judged: the decision time at a large overdrive is 0.340 ns at its fastest (ff_cold, 0.3375 V), and near each slice's transition the input minus its tap departs from its ideal value by at most 8.5 mV at the sampling edges (ff_cold, tap 15) and 7.7 mV a tenth of a period before them (ss_cold, tap 6).
 
 ## 3. Slice layout
 
@@ -120,22 +120,22 @@ The extracted wiring is several times the estimates with which the schematic was
 
 ### 4.1 Crossings
 
-`make crossings` runs each block's shortest bench at the corners where the specification's ranges cross: fast transistors at 85 C and 1.08 V with fast passives (ff_hot_low), and typical transistors with slow (tt_slow_passives) and with fast passives (tt_fast_passives). It also runs the decision bench at all 15 thresholds at ss_cold and ff_cold. The run of 2026-12-25 on commit f772c1a, on the extracted slice (build/signoff/crossings and build/signoff/decision_taps), gave the figures below, and exited with status 1 because the kickback row fails at the crossings and the decision row fails between the thresholds at ss_cold.
+`make crossings` runs each block's shortest bench at the corners where the specification's ranges cross: fast transistors at 85 C and 1.08 V with fast passives (ff_hot_low), and typical transistors with slow (tt_slow_passives) and with fast passives (tt_fast_passives). It also runs the decision bench at all 15 thresholds at ss_cold and ff_cold. The run of 2026-12-25 on commit 78f3fec, on the extracted slice (build/signoff/crossings and build/signoff/decision_taps), gave the figures below, and exited with status 1 because the kickback row fails at the crossings and the decision row fails between the thresholds at ss_cold.
 
 | Bench | ff_hot_low | tt_slow_passives | tt_fast_passives |
 |---|---|---|---|
-| decision time, worst threshold | 0.868 ns | 0.881 ns | 0.875 ns |
-| kickback, worst threshold | 216 mV | 209 mV | 210 mV |
+| decision time, worst threshold | 0.870 ns | 0.882 ns | 0.876 ns |
+| kickback, worst threshold | 216 mV | 210 mV | 210 mV |
 | ladder tap error / residue | 4.99 mV / 4.6 % | 4.33 mV / 10.9 % | 4.93 mV / 4.7 % |
 | clock edge / crossing skew | 47.3 ps / 5.0 ps | 45.2 ps / 4.1 ps | 44.7 ps / 4.1 ps |
 
-Every row holds at the crossings except kickback, which is open at every corner. At the 15 thresholds the decision time is 0.48 to 0.56 ns at ff_cold. At ss_cold it is listed in the following table.
+Every row holds at the crossings except kickback, which is open at every corner. At the 15 thresholds the decision time is 0.47 to 0.56 ns at ff_cold. At ss_cold it is listed in the following table.
 
 | Threshold (V) | 0.3375 | 0.375 | 0.4125 | 0.45 | 0.4875 | 0.525 | 0.5625 | 0.6 |
 |---|---|---|---|---|---|---|---|---|
-| Decision (ns) | 1.349 | 1.426 | 1.525 | 1.640 | 1.801 | 1.667 | 1.556 | 1.481 |
+| Decision (ns) | 1.346 | 1.423 | 1.522 | 1.637 | 1.799 | 1.671 | 1.560 | 1.484 |
 
-From 0.6375 to 0.8625 V it is 1.36 to 1.43 ns. The five thresholds from 0.4125 to 0.5625 V miss the 1.5 ns limit, worst at 0.4875 V, where both input pairs have the least gate drive at 1.08 V and -40 C. The row names only the first, middle and last thresholds, which are met. The case stands on the open list, and the note on the decision time between the lower thresholds gives its cause and the attempts so far. The decision still ends inside the 2 ns evaluation half period, and the ramp at ss_cold converts without a missing code.
+From 0.6375 to 0.8625 V it is 1.37 to 1.43 ns. The five thresholds from 0.4125 to 0.5625 V miss the 1.5 ns limit, worst at 0.4875 V, where both input pairs have the least gate drive at 1.08 V and -40 C. The row names only the first, middle and last thresholds, which are met. The case stands on the open list, and the note on the decision time between the lower thresholds gives its cause and the attempts so far. The decision still ends inside the 2 ns evaluation half period, and the ramp at ss_cold converts without a missing code.
 
 ### 4.2 Mismatch on the whole converter
 

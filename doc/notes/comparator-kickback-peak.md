@@ -116,16 +116,16 @@ budget.
 ## Extracted slice
 
 With the converter's benches on the extracted slice (common-centroid pairs,
-wider latch, `signoff sim signoff/lovaq.toml kickback`, 2026-12-25, commit
-f772c1a) the peak is as listed below. The differential kick is 4.1 to
-9.3 mV.
+wider latch, idle-slice clock load re-measured on the extracted slice,
+`signoff sim signoff/lovaq.toml kickback`, 2026-12-25, commit 78f3fec) the
+peak is as listed below. The differential kick is 4.1 to 9.3 mV.
 
 | Corner | 0.3375 V | 0.6 V | 0.8625 V |
 |---|---|---|---|
-| tt | 125 mV | 79 mV | 209 mV |
-| ss_cold | 88 mV | 96 mV | 172 mV |
-| ss_hot | 80 mV | 80 mV | 166 mV |
-| ff_cold | 187 mV | 79 mV | 188 mV |
+| tt | 127 mV | 79 mV | 210 mV |
+| ss_cold | 89 mV | 96 mV | 172 mV |
+| ss_hot | 82 mV | 81 mV | 166 mV |
+| ff_cold | 188 mV | 83 mV | 190 mV |
 
 ## Status
 

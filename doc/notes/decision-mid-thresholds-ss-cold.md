@@ -3,17 +3,17 @@
 ## Failure
 
 On the extracted slice, the decision bench at all 15 thresholds (`make
-crossings`, 2026-12-25, commit f772c1a) gave these times at ss_cold against
+crossings`, 2026-12-25, commit 78f3fec) gave these times at ss_cold against
 the 1.5 ns limit.
 
 | Threshold (V) | 0.3375 | 0.375 | 0.4125 | 0.45 | 0.4875 | 0.525 | 0.5625 | 0.6 |
 |---|---|---|---|---|---|---|---|---|
-| Decision (ns) | 1.349 | 1.426 | 1.525 | 1.640 | 1.801 | 1.667 | 1.556 | 1.481 |
+| Decision (ns) | 1.346 | 1.423 | 1.522 | 1.637 | 1.799 | 1.671 | 1.560 | 1.484 |
 
-Above 0.6 V every threshold decides in 1.36 to 1.43 ns. The three thresholds
+Above 0.6 V every threshold decides in 1.37 to 1.43 ns. The three thresholds
 that the row names are met, and five between them are not. At ff_cold every
-threshold decides in 0.48 to 0.56 ns. With the pMOS path's latch inputs at
-their former 4 um (commit a5d4f67), 0.45, 0.4875 and 0.525 V gave 1.58, 1.72
+threshold decides in 0.47 to 0.56 ns. With the pMOS path's latch inputs at
+their former 4 um (commit a5d4f67, earlier clock load), 0.45, 0.4875 and 0.525 V gave 1.58, 1.72
 and 1.65 ns, so the wider latch inputs cost about 0.08 ns there but do not
 cause the miss.
 
@@ -21,9 +21,9 @@ cause the miss.
 
 At 1.08 V and -40 C the nMOS and pMOS thresholds add up to about the supply,
 and near 0.49 V neither input pair has more than a few tens of millivolts of
-gate drive. The extracted waveforms at 0.4875 V (the bench's deck run again
-with the slice's internal nodes saved) show the sequence below, in time from
-the CLK edge.
+gate drive. The extracted waveforms at 0.4875 V (the bench's deck of commit
+f772c1a, with the earlier idle-slice clock load, run again with the slice's
+internal nodes saved) show the sequence below, in time from the CLK edge.
 
 | Event | Time (ns) |
 |---|---|
@@ -53,8 +53,9 @@ each) and on rp1, rn1, fp and fn (9 to 14 fF each).
 
 ## Attempts
 
-Both on the schematic at ss_cold (decision bench, 2026-12-25, sizes of
-commit f772c1a otherwise), at 0.4875 and 0.6 V:
+All on the schematic at ss_cold (decision bench, 2026-12-25, sizes of
+commit f772c1a and its idle-slice clock load otherwise), at 0.4875 and
+0.6 V:
 
 1. pMOS input pair 12 um wide instead of 8 um: 1.375 and 1.186 ns, against
    1.433 and 1.198 ns. It gains 0.06 ns where 0.3 ns are missing, and adds

@@ -43,15 +43,18 @@ out.
 On the extracted slice with the mirrored pairs and these sizes (commit
 ca2d54d) the sigma was 2.07 to 3.84 mV, worst at ss_hot and 0.8625 V, with
 2.86 mV at ss_hot and 0.3375 V. With the common-centroid pairs (commit
-f772c1a) it is 2.36 to 3.81 mV, worst at ss_hot and 0.3375 V. The two
-drawings differ little electrically. A sigma from 20 samples has a standard
-error of about 16 %, and since the extractor numbers the devices afresh for
-each drawing, the fixed draws presumably fall on other devices. The margin of 5 % is
-therefore thin.
+f772c1a) it was 2.36 to 3.81 mV, worst at ss_hot and 0.3375 V, and with
+the idle-slice clock load re-measured on the extracted slice (commit
+78f3fec) it is 2.35 to 3.78 mV. The two drawings differ little
+electrically, but the fixed draws do not stay with the devices when the
+netlist changes: on the schematic, going from two to four fingers in the
+pMOS pair alone gave 20 samples at ss_hot and 0.8625 V that are unrelated to
+those before (sigma 3.21 and 5.01 mV). A sigma from 20 samples has a standard
+error of about 16 %, so a margin of 5 % is thin.
 
 A run with 60 samples on the same slice (`signoff sim signoff/lovaq.toml
-offset --samples 60`, commit a79bda8) gave 2.63 to 3.69 mV over the six
-points, worst at ss_hot and 0.3375 V. Split into groups of 20 samples, the
+offset --samples 60`, commit a79bda8, earlier clock load) gave 2.63 to
+3.69 mV over the six points, worst at ss_hot and 0.3375 V. Split into groups of 20 samples, the
 sigma there is 3.81, 4.20 and 2.87 mV, and at ss_hot and 0.8625 V 3.00, 4.07
 and 3.24 mV. The row is met on its fixed draws, but another set of 20 draws
 could miss it. A larger margin needs more gain ahead of the latch at both
