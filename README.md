@@ -172,16 +172,16 @@ and prints missing_codes, nonmonotonic_steps, sparkles, power_mw and the input e
 
 ## 6. Run time
 
-.ci/run on a clean clone of commit a79bda8 took 2090 s (35 min) on 8 cores with an empty HOME, one ngspice thread a run, inside the 90-minute aim for the whole run and over the specification's 30-minute aim. It ended with exit status 0: signoff/lovaq.toml SIGNOFF OPEN with only items of the open list failing, and signoff/slice.toml SIGNOFF PASS, with every figure of section 2 as given there. The time of each run, read from the first and last files of its run folder, is listed against the budget of the architecture's section on budgets in the following table.
+.ci/run on a clean clone of commit 2e5ea67 took 2061 s (34 min) on 8 cores with an empty HOME, one ngspice thread a run, inside the 90-minute aim for the whole run and over the specification's 30-minute aim. It ended with exit status 0: signoff/lovaq.toml SIGNOFF OPEN with only items of the open list failing, and signoff/slice.toml SIGNOFF PASS, with every figure of section 2 as given there. The time of each run, read from the first and last files of its run folder, is listed against the budget of the architecture's section on budgets in the following table.
 
 | Bench | Runs | Time a run | Budget a run |
 |---|---|---|---|
-| decision | 4 corners by 3 thresholds | 0.18 to 0.20 min | 1.5 min |
-| kickback | 4 by 3 | 0.09 to 0.11 min | 1.5 min |
-| offset | 2 by 3 by 20 samples | 0.36 to 0.44 min | 0.4 min |
-| adc_ramp (without the model) | 4 | 23.0 to 34.3 min | 14 min |
+| decision | 4 corners by 3 thresholds | 0.20 to 0.26 min | 1.5 min |
+| kickback | 4 by 3 | 0.09 to 0.10 min | 1.5 min |
+| offset | 2 by 3 by 20 samples | 0.35 to 0.58 min | 0.4 min |
+| adc_ramp (without the model) | 4 | 22.0 to 33.8 min | 14 min |
 | ladder | 4 | 0.25 to 0.29 min | none set |
-| clock_driver | 4 | 2.4 to 3.1 min | none set |
+| clock_driver | 4 | 2.3 to 2.9 min | none set |
 | signoff/slice.toml (DRC, LVS, extraction, 12 decision runs, 2 faults) | 1 | under 1 min | none set |
 
 The comparator benches drive the clock driver into a lumped load equal to the clock pins of 14 idle slices (benches/slice_loads.spice), which took the decision bench from about 3 min to under 0.3 min a run. The ramp, 163 conversions of the whole converter with the encoder in d_cosim, is over its budget and sets the run's length. On the extracted slice its slowest corner, ss_cold, takes 34 min, against 26 min on the schematic with the estimated wire loads.
