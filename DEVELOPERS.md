@@ -8,8 +8,9 @@ The sources are arranged by kind, as listed in the following table.
 |---|---|
 | spice/ | One hand-written SPICE subcircuit per analog block |
 | rtl/ | Synthesisable SystemVerilog of the encoder |
-| benches/ | Plain ngspice decks, one per bench |
-| lovaq/ | Python measurement code: raw-file reader, post scripts and the adc_ramp command |
+| model/ | Real-number SystemVerilog model of the converter, with the RTL encoder behind it |
+| benches/ | Plain ngspice decks, one per bench, and the Icarus testbenches of the model and the encoder |
+| lovaq/ | Python measurement code: raw-file reader, post scripts, the model's runs and the command benches |
 | flow/ | Scripts of the logic tools (synthesis and power of the encoder) |
 | layout/ | Slice layout script (klayout.db with the kit's PCells), the own LU.b and wide-metal spacing check, and the layout plot |
 | tests/ | Unit tests (pytest), with inputs the project writes in tests/cases/ and planted faults in tests/faults/ |
