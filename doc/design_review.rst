@@ -142,8 +142,9 @@ signoff/pending and has not run yet.
        register included. With 4.9 mW of analog supply and 0.2 mW of
        encoder, an analog-only figure passes a converter that draws 5.1 mW.
      - power_mw is the analog supply plus the encoder's power at 1.2 V,
-       typical, 250 MHz and a stated input activity, from the synthesised
-       netlist until the routed flow exists.
+       typical, 250 MHz and a stated input activity, from the routed netlist
+       with its extracted parasitics (from the synthesised netlist until the
+       flow existed).
      - power row: 3.451 mW, of which 0.145 mW is the encoder's, at tt in the
        signoff run of 2026-12-25
    * - F1

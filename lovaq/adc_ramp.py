@@ -478,8 +478,8 @@ def run(settings):
         print(f"transition_{code}_v = {level:.5f}")
         print(f"transition_{code}_error_lsb = {(level - codes.THRESHOLDS[code - 1]) / LSB:.3f}")
 
-    # The encoder figure comes from the synthesised netlist without wires
-    # until the routed flow exists.
+    # The encoder figure comes from the routed netlist with its extracted
+    # parasitics, at the typical Liberty corner.
     print(f"power_analog_mw = {analog_mw:.4f}")
     print(f"power_encoder_mw = {encoder_mw:.4f}")
     print(f"power_mw = {analog_mw + encoder_mw:.4f}")

@@ -1,47 +1,21 @@
 # ============================================================================
-# encoder_power.py : encoder power from Yosys and OpenSTA
+# encoder_power.py : routed encoder power from OpenSTA
 # ============================================================================
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
+from lovaq import flow
+
 ROOT     = Path(__file__).resolve().parents[1]
-RTL      = ROOT / "rtl" / "lovaq_encoder.sv"
-SCRIPTS  = ROOT / "flow" / "power"
-PERIOD   = 4.0
+SCRIPT   = flow.SCRIPTS / "power.tcl"
 ACTIVITY = 0.5
-TIMEOUT  = 120
 
 
 class EncoderPowerError(RuntimeError):
     pass
-
-
-def liberty():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise EncoderPowerError("PDK_ROOT is not set")
-    path = Path(root) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib" / \
-        "sg13g2_stdcell_typ_1p20V_25C.lib"
-    if not path.is_file():
-        raise EncoderPowerError(f"typical Liberty not found: {path}")
-    return path
-
-
-def _run(command, folder, log_name, environment):
-    log = folder / log_name
-    try:
-        result = subprocess.run(command, cwd=folder, env=environment, capture_output=True,
-                                text=True, timeout=TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise EncoderPowerError(f"{command[0]} timed out, see {log}") from None
-    log.write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise EncoderPowerError(f"{command[0]} exited with {result.returncode}, see {log}")
-    return result.stdout
 
 
 def total_power_w(report):
@@ -56,32 +30,18 @@ def total_power_w(report):
 
 
 def encoder_power_mw(folder):
-    """Power of the synthesised encoder at 1.2 V typical, 250 MHz, in mW.
+    """Power of the routed encoder with its parasitics at 1.2 V typical, 250 MHz, in mW.
 
-    The netlist carries no wires until the routed flow exists, so the figure
-    holds the cells' internal, pin and leakage power alone.
+    The stock flow runs afresh in the subfolder flow of folder.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    netlist = folder / "lovaq_encoder.synth.v"
-    environment = dict(os.environ,
-                       LOVAQ_LIBERTY=str(liberty()),
-                       LOVAQ_RTL=str(RTL),
-                       LOVAQ_NETLIST=str(netlist),
-                       LOVAQ_PERIOD_NS=f"{PERIOD}",
-                       LOVAQ_ACTIVITY=f"{ACTIVITY}")
-
-    # Synthesis
-    _run(["yosys", "-q", "-c", str(SCRIPTS / "synth.tcl")], folder, "encoder_synth.log",
-         environment)
-    text = netlist.read_text() if netlist.is_file() else ""
-    flops = len(re.findall(r"^\s*sg13g2_dfrbpq?_\d+\s", text, re.MULTILINE))
-    if flops != 4:
-        raise EncoderPowerError(f"synthesised encoder has {flops} output flops, not 4")
-
-    # Power
-    report = _run(["sta", "-no_init", "-no_splash", "-exit", str(SCRIPTS / "power.tcl")],
-                  folder, "encoder_power.log", environment)
+    try:
+        routed = flow.route(folder / "flow")
+        report = flow.run_sta(SCRIPT, routed, "typical", folder, "encoder_power.log",
+                              {"LOVAQ_ACTIVITY": f"{ACTIVITY}"})
+    except flow.FlowError as error:
+        raise EncoderPowerError(str(error)) from None
     return total_power_w(report) * 1e3
 
 

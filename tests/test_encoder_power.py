@@ -1,5 +1,5 @@
 # ============================================================================
-# test_encoder_power.py : power report parsing and the synthesis run
+# test_encoder_power.py : power report parsing and the routed run
 # ============================================================================
 
 import pytest
@@ -42,7 +42,13 @@ def test_zero_total_fails():
         encoder_power.total_power_w(zero)
 
 
-def test_synthesised_encoder_power(tmp_path):
+def test_routed_encoder_power(tmp_path):
     power = encoder_power.encoder_power_mw(tmp_path)
-    assert 0.10 < power < 0.20
-    assert (tmp_path / "lovaq_encoder.synth.v").is_file()
+    assert 0.18 < power < 0.35
+    assert list((tmp_path / "flow").glob("results/*/lovaq_encoder/*/6_final.spef"))
+
+
+def test_power_without_the_flow_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path / "nokit"))
+    with pytest.raises(EncoderPowerError):
+        encoder_power.encoder_power_mw(tmp_path)

@@ -1,12 +1,16 @@
 # ============================================================================
-# power.tcl : OpenSTA power of the synthesised encoder
+# power.tcl : routed encoder power at typical
 # ============================================================================
 
 read_liberty $::env(LOVAQ_LIBERTY)
 read_verilog $::env(LOVAQ_NETLIST)
 link_design lovaq_encoder
+read_spef $::env(LOVAQ_SPEF)
+read_sdc $::env(LOVAQ_SDC)
+set_propagated_clock [all_clocks]
 
-create_clock -name clk_logic -period $::env(LOVAQ_PERIOD_NS) [get_ports clk]
+# Power is a typical figure, so the timing derates are taken out again.
+unset_timing_derate
 
 # Activity in transitions per clock cycle on every thermometer input; the
 # reset is static during conversion.

@@ -10,7 +10,7 @@ The sources are arranged by kind, as listed in the following table.
 | rtl/ | Synthesisable SystemVerilog of the encoder |
 | benches/ | Plain ngspice decks, one per bench |
 | lovaq/ | Python measurement code: raw-file reader, post scripts and the adc_ramp command |
-| flow/ | Scripts of the logic tools (synthesis and power of the encoder) |
+| flow/ | The encoder's ORFS design configuration, constraints and OpenSTA scripts for slack and power |
 | layout/ | Slice layout script (klayout.db with the kit's PCells), the own LU.b and wide-metal spacing check, and the layout plot |
 | tests/ | Unit tests (pytest), with inputs the project writes in tests/cases/ and planted faults in tests/faults/ |
 | signoff/ | The sign-off configuration, the locked limits and the list of open items |
@@ -23,6 +23,8 @@ The sources are arranged by kind, as listed in the following table.
 `make gds` draws the comparator slice into build/gds/lovaq_comparator.gds, `make rules` runs the project's own LU.b and wide-metal spacing check on it, and `make plot` renews doc/lovaq_comparator_layout.png. The scripts run under $PYTHON_EXE when it is set, since that interpreter carries the klayout module.
 
 signoff/slice.toml holds the drawn slice to DRC, LVS, extraction and the decision-time row (`signoff run signoff/slice.toml`, under a minute). Its LVS compares the layout with spice/lovaq_comparator.spice. signoff/lovaq.toml gives the comparator cell the same layout, so that every comparator bench and the ramp simulate the extracted slice (`--schematic` simulates the netlist instead). `signoff extract signoff/slice.toml lovaq_comparator` writes the extracted netlist to build/extracted in seconds, and `signoff sim signoff/slice.toml decision --corner ss_cold --at vcm=0.6` simulates it. `python3 layout/lvs_netlist.py` runs the kit's own KLayout LVS and fails unless its log says that the netlists match.
+
+`python3 -m lovaq.flow` runs the kit's stock OpenROAD flow (ORFS, from $FLOW_HOME) on the encoder in build/flow, or in the run folder under signoff (`signoff sim signoff/lovaq.toml flow --corner tt`), and prints the routing violations and the setup and hold slack at the slow and fast library corners. It takes about a minute on two cores.
 
 While a block is being designed, run one bench at one corner:
 
