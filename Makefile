@@ -12,7 +12,7 @@ ENCODER := build/rtl/lovaq_encoder.vvp
 SLICE   := build/gds/lovaq_comparator.gds
 PICTURE := doc/lovaq_comparator_layout.png
 
-.PHONY: all rtl gds rules plot test check ramp crossings ramp-mismatch pending clean
+.PHONY: all rtl gds rules plot plots test check ramp crossings ramp-mismatch overdrive pending clean
 
 all: rtl
 
@@ -90,6 +90,30 @@ crossings: rtl $(SLICE)
 ramp-mismatch: rtl $(SLICE)
 	$(SIGNOFF) sim signoff/lovaq.toml ramp --corner ss_cold --samples 3 -j 3 \
 	    --out build/signoff/ramp_mismatch
+
+# Decision time against the differential input at typical, first, middle and
+# last thresholds. Below 0.5 mV the systematic offset at 0.3375 V can flip a
+# decision, which the bench reports as a failure.
+OVERDRIVES := 0.5e-3,1e-3,2e-3,5e-3,10e-3,20e-3,50e-3,100e-3
+
+overdrive: rtl $(SLICE)
+	$(SIGNOFF) sim signoff/lovaq.toml decision --corner tt --at vdiff=$(OVERDRIVES) -j 2 \
+	    --out build/signoff/overdrive
+
+# ----------------------------------------------------------------------------
+# Datasheet plots
+# ----------------------------------------------------------------------------
+
+RUN       ?= build/signoff/lovaq
+OVERDRIVE ?= build/signoff/overdrive
+
+# RUN_NAME names the run on every plot, for example
+# make plots RUN_NAME="CI run on commit abc1234, 2026-12-26". The sweep of
+# make overdrive is drawn only when OVERDRIVE_NAME names it as well.
+plots:
+	@test -n "$(RUN_NAME)" || { echo "plots: set RUN_NAME to the run that made $(RUN)" >&2; exit 1; }
+	$(PYTHON) doc/plots.py $(RUN) --run-name "$(RUN_NAME)" --out doc \
+	    $(if $(OVERDRIVE_NAME),--overdrive $(OVERDRIVE) --overdrive-name "$(OVERDRIVE_NAME)")
 
 clean:
 	rm -rf build

@@ -24,6 +24,8 @@ The sources are arranged by kind, as listed in the following table.
 
 signoff/slice.toml holds the drawn slice to DRC, LVS, extraction and the decision-time row (`signoff run signoff/slice.toml`, under a minute). Its LVS compares the layout with spice/lovaq_comparator.spice. signoff/lovaq.toml gives the comparator cell the same layout, so that every comparator bench and the ramp simulate the extracted slice (`--schematic` simulates the netlist instead). `signoff extract signoff/slice.toml lovaq_comparator` writes the extracted netlist to build/extracted in seconds, and `signoff sim signoff/slice.toml decision --corner ss_cold --at vcm=0.6` simulates it. `python3 layout/lvs_netlist.py` runs the kit's own KLayout LVS and fails unless its log says that the netlists match.
 
+`make plots RUN_NAME="CI run on commit abc1234, 2026-12-26"` renews the datasheet's plots in doc/ from the run folders in build/signoff/lovaq, naming that run on each plot. A run whose ramp carries no model lines stops it with an error, and `python3 doc/plots.py RUN --run-name NAME --without-model` then draws the transistor DNL and INL alone. `make overdrive` runs the decision bench at tt from 0.5 to 100 mV of differential input into build/signoff/overdrive, and `make plots` draws that sweep as well when OVERDRIVE_NAME names its run.
+
 While a block is being designed, run one bench at one corner:
 
     signoff sim signoff/lovaq.toml decision --corner tt --at vcm=0.3375 -j 2
