@@ -27,6 +27,8 @@ signoff/slice.toml holds the drawn slice to DRC, LVS, extraction and the decisio
 
 `python3 -m lovaq.flow` runs the kit's stock OpenROAD flow (ORFS, from $FLOW_HOME) on the encoder in build/flow, or in the run folder under signoff (`signoff sim signoff/lovaq.toml flow --corner tt`), and prints the routing violations and the setup and hold slack at the slow and fast library corners. It takes about a minute on two cores.
 
+`make plots RUN_NAME="CI run on commit abc1234, 2026-12-26"` renews the datasheet's plots in doc/ from the run folders in build/signoff/lovaq, naming that run on each plot. A run whose ramp carries no model lines stops it with an error, and `python3 doc/plots.py RUN --run-name NAME --without-model` then draws the transistor DNL and INL alone. `make overdrive` runs the decision bench at tt from 0.5 to 100 mV of differential input into build/signoff/overdrive, and `make plots` draws that sweep as well when OVERDRIVE_NAME names its run.
+
 While a block is being designed, run one bench at one corner:
 
     signoff sim signoff/lovaq.toml decision --corner tt --at vcm=0.3375 -j 2
