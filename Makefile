@@ -66,7 +66,6 @@ pending:
 # are printed here and judged only by signoff run.
 ramp: rtl $(SLICE)
 	$(SIGNOFF) sim signoff/lovaq.toml ramp --corner tt -j 2
-	@echo "Not built yet, so not part of this job: the real-number model (level_error_lsb)."
 	@echo "The rows of the ramp are judged by signoff run; see signoff/pending for what is open."
 
 # ----------------------------------------------------------------------------

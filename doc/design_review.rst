@@ -58,17 +58,21 @@ signoff/pending and has not run yet.
        design at 3 mV fails the 95 % row in about 40 % of runs.
      - The yield bench holds 300 slices (20 draws at each tap) in one deck
        and bisects them in lockstep.
-     - yield row (pending, the model and yield bench are not built)
+     - yield row. The bench bisects the 300 slices in lockstep, in four decks
+       of five rows, each deck with its own fixed seed.
    * - R4
      - major
      - vin carries the kick of 15 slices through the shared source while a
        tap carries one, so most of the kick turns into a differential error
        at taps 1 and 15 that the symmetric block bench never shows.
-     - The model's offsets come from block runs loaded as in the converter,
-       its taps from the ladder's operating point, and references drive the
-       ladder through 10 ohm.
-     - adc_ramp prints v(vin) minus v(tapk) at each sampling edge;
-       model_levels (pending); see also F1
+     - The model's offsets come from the converter itself, its 15 thresholds
+       bisected in turn on the shared input at the ramp's corner, its taps
+       from the ladder's operating point, and references drive the ladder
+       through 10 ohm. Slices on their own sources through 15 times the
+       source resistance, as first planned, put threshold 15 at tt 0.34 LSB
+       below the ramp's transition (note on the model levels).
+     - adc_ramp prints v(vin) minus v(tapk) at each sampling edge, and
+       model_levels at every corner; see also F1
    * - R5
      - major
      - The clock load per slice was underestimated by a factor of two to
@@ -108,7 +112,8 @@ signoff/pending and has not run yet.
        by construction.
      - Minimum input delay 0.1 ns, below the fastest decision that the
        decision bench prints as t_decision_min_ns.
-     - flow hold rows (pending, the flow is not built)
+     - flow hold rows; the flow takes the minimum of 0.1 ns and the maximum
+       of 1.5 ns after the slices' clock latency
    * - R10
      - major
      - Planted faults that catch nothing: no bubble ever reaches the encoder
@@ -118,7 +123,8 @@ signoff/pending and has not run yet.
      - Directed bubble patterns in the encoder bench, the ladder fault on
        inner segment 8. The kickback fault on the pMOS dummies' clock is
        superseded by K3.
-     - faults check
+     - faults check: the encoder fault is caught by the encoder bench, the
+       ladder fault by the model's DNL with mismatch off (model_dnl)
    * - R11
      - minor
      - Thresholds at 0.3 V + (k - 0.5) LSB shift the ideal code of the
@@ -215,9 +221,11 @@ findings are listed below with the state of the slice that is built out.
      - CI time: about 115 minutes on 8 cores once the slices are extracted,
        most of it in 14 idle slices of each comparator bench.
      - The comparator benches drive the clock driver into a lumped load equal
-       to the idle slices' clock pins (15 fF on CLK and 38 fF on CLKB a
-       slice, 14 slices and 200 fF of line). Each bench's time is recorded
-       in the README.
+       to the idle slices' clock pins (36 fF on CLK and 48 fF on CLKB a
+       slice of the extracted slice, 14 slices and 200 fF of line). The
+       ladder fault is caught by the model's DNL with mismatch off, from one
+       row of slices at each corner, not by the yield row. Each bench's time
+       is recorded in the README.
      - run times in the README
    * - K5
      - minor

@@ -8,13 +8,15 @@ import re
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from lovaq import codes
+from lovaq import codes, thresholds
 from lovaq.encoder_power import EncoderPowerError, encoder_power_mw
+from lovaq.model import ModelError, model_codes, write_params
 from lovaq.raw import RawError, read
 
 ROOT    = Path(__file__).resolve().parents[1]
@@ -48,6 +50,7 @@ TABLE_NAME    = "vin_tap_error.csv"
 VVP_LINK      = "lovaq_encoder.vvp"
 TAP_NODE      = "xadc.tap{k}"
 TIMEOUT       = 3600
+MODEL_PARAMS  = "model_params.txt"
 
 SIMULATOR_FAULTS = re.compile(
     r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
@@ -433,14 +436,23 @@ def run(settings):
     plan = settings.plan
     folder.mkdir(parents=True, exist_ok=True)
 
-    # The encoder estimate comes first, since it takes seconds and can fail.
+    # The encoder's flow comes first: it takes about a minute and can fail.
     encoder_mw = encoder_power_mw(folder / "encoder_power")
 
+    # The model's levels come from the converter's own thresholds at this
+    # corner, bisected in a second ngspice run beside the ramp. With mismatch
+    # on, they would be other draws than the ramp's, so none is run.
+    cells = standard_cells()
     link_encoder(folder)
-    (folder / DECK_NAME).write_text(deck(settings, standard_cells()))
-    began = time.monotonic()
-    raw = simulate(folder)
-    wall = time.monotonic() - began
+    (folder / DECK_NAME).write_text(deck(settings, cells))
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        model = None
+        if not has_mismatch(settings.header):
+            model = pool.submit(model_from_thresholds, folder, settings, cells)
+        began = time.monotonic()
+        raw = simulate(folder)
+        wall = time.monotonic() - began
+        params, model_lines = model.result() if model else (None, [])
     data = load(raw, plan)
 
     instants = data["time"]
@@ -489,15 +501,64 @@ def run(settings):
     print(f"vin_tap_error_settled_tap = {settled_tap}")
     print(f"table of v(vin) minus v(tapk) at each sampling edge: {folder / TABLE_NAME}")
 
-    # Plain words, not a figure, so that no number stands in for the model
-    print("level_error_lsb is not built: the real-number model does not exist yet, "
-          "so the model's levels are not compared with these")
+    if params is None:
+        print("level_error_lsb is not measured: the header carries mismatch models, and the "
+              "model's levels come from converters without mismatch")
+        return
+    for line in model_lines:
+        print(line)
+    modelled = model_codes(folder / "model", params, result.inputs)
+    compare_levels(codes.transition_levels(result.codes, result.inputs),
+                   codes.transition_levels(modelled, result.inputs))
+
+
+def has_mismatch(header):
+    sections = [line.split()[-1] for line in Path(header).read_text().splitlines()
+                if line.lower().startswith(".lib") and "cornermos" in line.lower()]
+    if not sections:
+        raise RampError(f"{header} loads no MOS corner section")
+    return any(section.endswith("_mismatch") for section in sections)
+
+
+def model_from_thresholds(folder, settings, cells):
+    """Parameter file of the model, mismatch off, from the converter's thresholds
+    bisected at this corner, and the lines to print about it."""
+    plan = settings.plan
+    began = time.monotonic()
+    found = thresholds.measure_sequence(
+        folder, settings.header, settings.netlist, cells,
+        thresholds.Plan(vdd=plan.vdd, fsample=plan.fsample, vrefp=plan.vrefp, vrefn=plan.vrefn))
+    taps, levels = found.taps[0], found.levels[0]
+    lines = [f"model thresholds: 15 bisected in {time.monotonic() - began:.0f} s wall time"]
+    for k in range(SLICES):
+        lines.append(f"model_tap_{k + 1}_v = {taps[k]:.5f}")
+        lines.append(f"model_offset_{k + 1}_mv = {(levels[k] - taps[k]) * 1e3:.3f}")
+    lines.append(f"model_delay_ns = {found.delay * 1e9:.4f}")
+    params = folder / MODEL_PARAMS
+    write_params(params, taps, levels - taps, np.zeros(SLICES), found.delay * 1e9)
+    return params, lines
+
+
+def compare_levels(transistor, modelled):
+    """Largest distance between the model's levels and the transistors', in LSB."""
+    unreached = [str(code) for code, (left, right) in enumerate(zip(transistor, modelled), 1)
+                 if left is None or right is None]
+    if unreached:
+        raise RampError("transitions " + " ".join(unreached) + " are not reached by both the "
+                        "transistors and the model, so level_error_lsb has no figure")
+    errors = [(right - left) / LSB for left, right in zip(transistor, modelled)]
+    for code, error in enumerate(errors, start=1):
+        print(f"model_transition_{code}_error_lsb = {error:.3f}")
+    worst = int(np.argmax(np.abs(errors)))
+    print(f"level_error_transition = {worst + 1}")
+    print(f"level_error_lsb = {abs(errors[worst]):.4f}")
 
 
 def main():
     try:
         run(settings_from_environment())
-    except (RampError, RawError, codes.CodeError, EncoderPowerError, OSError) as error:
+    except (RampError, RawError, codes.CodeError, EncoderPowerError, ModelError,
+            thresholds.ThresholdError, OSError) as error:
         print(f"adc_ramp failed: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,0 +1,622 @@
+# ============================================================================
+# thresholds.py : converter thresholds by lockstep bisection
+# ============================================================================
+
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from lovaq import codes
+from lovaq.raw import RawError, read
+
+ROOT = Path(__file__).resolve().parents[1]
+TOP  = ROOT / "spice" / "lovaq_adc.spice"
+
+# ----------------------------------------------------------------------------
+# Bench plan
+# ----------------------------------------------------------------------------
+SLICES         = 15
+SOURCE_OHM     = 250
+SHARE_OHM      = SLICES * SOURCE_OHM
+REFERENCE_OHM  = 10
+CLOCK_OHM      = 200
+CLOCK_EDGE     = 100e-12
+WIRE_LOAD      = "5f"
+WARM_UP_EDGES  = 1
+FIRST_STEP     = 24e-3
+DECISIONS      = 7
+TRIAL_FARAD    = 1e-12
+WINDOW_DELAY   = 2.3e-9
+WINDOW_EDGE    = 50e-12
+WINDOW_FLAT    = 200e-12
+STEP_LEAD      = 1.0e-9
+STEP_TOLERANCE = 0.05
+TIME_STEP      = 10e-12
+MAX_STEP       = 50e-12
+TIMEOUT        = 5400
+
+SIMULATOR_FAULTS = re.compile(
+    r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
+    r"simulation interrupted|singular matrix|too many iterations",
+    re.IGNORECASE | re.MULTILINE)
+
+
+class ThresholdError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Plan:
+    vdd: float
+    fsample: float
+    vrefp: float
+    vrefn: float
+
+    @property
+    def period(self):
+        return 1.0 / self.fsample
+
+    @property
+    def first_edge(self):
+        return 0.5 * self.period
+
+    def edge(self, index):
+        """Rising edge of clk_in number index, counted from 0."""
+        return self.first_edge + index * self.period
+
+    def window_start(self, decision):
+        """Start of the window that follows bisection decision number decision (0-based)."""
+        return self.edge(WARM_UP_EDGES + decision) + WINDOW_DELAY
+
+    @property
+    def window_area(self):
+        return WINDOW_FLAT + WINDOW_EDGE
+
+    @property
+    def stop(self):
+        return self.window_start(DECISIONS - 1) + 2 * WINDOW_EDGE + WINDOW_FLAT + 0.2e-9
+
+
+def step_size(decision):
+    """Trial change after bisection decision number decision (0-based)."""
+    return FIRST_STEP / (1 << decision)
+
+
+def reach():
+    """Largest distance from the starting input that the bisection can reach."""
+    return sum(step_size(decision) for decision in range(DECISIONS))
+
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+
+def _pwl(points):
+    return " ".join(f"{instant:.6e} {value:.6e}" for instant, value in points)
+
+
+def window_points(plan):
+    points = [(0.0, 0.0)]
+    for decision in range(DECISIONS):
+        start = plan.window_start(decision)
+        points += [(start, 0.0), (start + WINDOW_EDGE, 1.0),
+                   (start + WINDOW_EDGE + WINDOW_FLAT, 1.0),
+                   (start + 2 * WINDOW_EDGE + WINDOW_FLAT, 0.0)]
+    return points
+
+
+def step_points(plan):
+    """Trial change of each window, set well ahead of it and held through it."""
+    points = [(0.0, step_size(0))]
+    for decision in range(1, DECISIONS):
+        change = plan.window_start(decision) - STEP_LEAD
+        points += [(change, step_size(decision - 1)), (change + WINDOW_EDGE, step_size(decision))]
+    return points
+
+
+def bisecting_source(plan, name, threshold, output, node, resistance, ground):
+    """An input source that walks towards the flip of the slice behind output.
+
+    The source moves by the trial voltage, which integrates a current pulse
+    in each window: the window's area times the gain gives exactly v(step)
+    on the trial node, downwards when the output is high.
+    """
+    gain = TRIAL_FARAD / plan.window_area
+    return [
+        f"Bsrc{name}   src{name}  {ground} v = {threshold:.6f} + v(trial{name})",
+        f"Rsrc{name}   src{name}  {node} {resistance}",
+        f"Ctrial{name} trial{name} {ground} {TRIAL_FARAD:.0e}",
+        f"Rtrial{name} trial{name} {ground} 1e12",
+        f"Bint{name}   {ground} trial{name} i = -{gain:.6e} * v(step) * v(window)"
+        f" * tanh(40 * (v({output}) / v(vdd) - 0.5))",
+    ]
+
+
+def output_loads(name, output, ground):
+    """Three majority-gate inputs of the encoder and a wire, as in the converter."""
+    return [f"XL{name}_{gate} y{name}_{gate} {output} vdd_load vdd_load {ground} sg13g2_nand2_1"
+            for gate in range(1, 4)] + [f"XW{name}   {output} {ground} cparasitic c={WIRE_LOAD}"]
+
+
+def unit_subcircuit(plan):
+    """Fifteen slices, each fed from its own source through its share of the
+    converter's source resistance, around a ladder and clock driver of their own."""
+    slices = range(1, SLICES + 1)
+    lines = [
+        "* " + "-" * 76,
+        "* One row of slices, each slice with a bisecting source",
+        "* " + "-" * 76,
+        ".subckt lovaq_threshold_unit clk_src refp_src refn_src step window vdd vdd_load vss",
+        "",
+        "* clock driver and lines as in the converter",
+        f"Rclk     clk_src  clk_in {CLOCK_OHM}",
+        "XCLOCK   clk_in clk_drv clkb_drv clk_logic vdd vss lovaq_clock_driver",
+        "XWLOG    clk_logic vss cparasitic c=12f",
+        "XCLKLINE  clk_drv  " + " ".join(f"clk_s{k}" for k in slices) + " vss lovaq_clock_line",
+        "XCLKBLINE clkb_drv " + " ".join(f"clkb_s{k}" for k in slices) + " vss lovaq_clock_line",
+        "",
+        "* ladder through the reference resistors",
+        f"Rrefp    refp_src vrefp {REFERENCE_OHM}",
+        f"Rrefn    refn_src vrefn {REFERENCE_OHM}",
+        "XLADDER  vrefp vrefn " + " ".join(f"tap{k}" for k in slices) + " vss lovaq_ladder",
+        "",
+        "* slices with their tap feeds",
+        "XROW " + " ".join(f"vin{k}" for k in slices) + " "
+        + " ".join(f"tap{k}" for k in slices) + " "
+        + " ".join(f"clk_s{k}" for k in slices) + " "
+        + " ".join(f"clkb_s{k}" for k in slices) + " "
+        + " ".join(f"qs{k}" for k in slices) + " vdd vss lovaq_slice_row",
+        "",
+        "* bisecting sources",
+    ]
+    for k in slices:
+        lines += bisecting_source(plan, str(k), codes.THRESHOLDS[k - 1], f"qs{k}", f"vin{k}",
+                                  SHARE_OHM, "vss")
+        lines += output_loads(str(k), f"qs{k}", "vss")
+    lines += [".ends lovaq_threshold_unit", ""]
+    return lines
+
+
+def _head(header, netlist, cells, title, seed=None):
+    lines = [title, "* Generated by lovaq.thresholds for one corner."]
+    if seed is not None:
+        lines += [
+            "* ngspice keeps the first seed it reads, so this one, ahead of the",
+            "* header's, gives the deck mismatch draws of its own.",
+            f".option seed={seed}",
+        ]
+    return lines + [
+        f".include {header}",
+        f".include {netlist}",
+        f".include {TOP}",
+        f".include {cells}",
+        "",
+    ]
+
+
+def _controls(plan):
+    return [
+        "* " + "-" * 76,
+        "* Supplies, references, clock and bisection control",
+        "* " + "-" * 76,
+        "Vvdd     vdd       0 {vdd}",
+        "Vload    vdd_load  0 {vdd}",
+        "Vrefp    refp_src  0 {vrefp}",
+        "Vrefn    refn_src  0 {vrefn}",
+        f"Vclk     clk_src   0 pulse(0 {{vdd}} {plan.first_edge:.6e} {CLOCK_EDGE:.3e} "
+        f"{CLOCK_EDGE:.3e} {{0.5/fsample-{CLOCK_EDGE:.3e}}} {{1/fsample}})",
+        f"Vstep    step      0 pwl({_pwl(step_points(plan))})",
+        f"Vwindow  window    0 pwl({_pwl(window_points(plan))})",
+        "",
+    ]
+
+
+def _run(saved, plan, raw_name):
+    return [
+        "",
+        ".control",
+        "set num_threads=1",
+        "save " + " ".join(saved),
+        f"tran {TIME_STEP:.0e} {plan.stop:.6e} 0 {MAX_STEP:.0e}",
+        f"write {raw_name}",
+        ".endc",
+        ".end",
+        "",
+    ]
+
+
+def slice_deck(header, netlist, cells, plan, units, raw_name, seed=None):
+    """Rows of slices that bisect all 15 thresholds at once, each slice on its own
+    source. Every instance draws its own mismatch."""
+    saved = ["v(window)", "v(vdd)", "v(xu1.clk_s8)"]
+    for unit in range(1, units + 1):
+        saved += [f"v(xu{unit}.trial{k})" for k in range(1, SLICES + 1)]
+        saved += [f"v(xu{unit}.tap{k})" for k in range(1, SLICES + 1)]
+    saved += [f"v(xu1.qs{k})" for k in range(1, SLICES + 1)]
+    lines = _head(header, netlist, cells, "Lovaq slice thresholds by lockstep bisection", seed)
+    lines += unit_subcircuit(plan)
+    lines += _controls(plan)
+    for unit in range(1, units + 1):
+        lines.append(f"Xu{unit} clk_src refp_src refn_src step window vdd vdd_load 0 "
+                     "lovaq_threshold_unit")
+    return "\n".join(lines + _run(saved, plan, raw_name))
+
+
+def simulate(folder, deck_name, raw_name, log_name):
+    folder = Path(folder)
+    log, raw = folder / log_name, folder / raw_name
+    if raw.exists():
+        raw.unlink()
+    with open(log, "w") as handle:
+        try:
+            result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, stdout=handle,
+                                    stderr=subprocess.STDOUT, timeout=TIMEOUT)
+        except subprocess.TimeoutExpired:
+            raise ThresholdError(f"ngspice timed out after {TIMEOUT} s, see {log}") from None
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise ThresholdError(f"ngspice exited with {result.returncode}, see {log}")
+    fault = SIMULATOR_FAULTS.search(text)
+    if fault:
+        raise ThresholdError(f"ngspice reported '{fault.group(0).strip()}', see {log}")
+    if not raw.is_file():
+        raise ThresholdError(f"ngspice wrote no {raw_name}, see {log}")
+    return raw
+
+
+# ----------------------------------------------------------------------------
+# Reading the bisection
+# ----------------------------------------------------------------------------
+
+@dataclass
+class Thresholds:
+    levels: np.ndarray      # units by 15, source voltage at which each slice flips
+    taps: np.ndarray        # units by 15, tap voltage at the start of the run
+    decisions: np.ndarray   # units by 15 by DECISIONS, +1 where q read high
+    delay: float            # longest clock-to-q time seen in the timed unit
+
+
+def trial_at(instants, trial, moments):
+    return np.interp(moments, instants, trial)
+
+
+def decisions_from_trial(before, after, plan):
+    """Signs of the bisection decisions, from the trial node around each window.
+
+    A high q lowers the trial. A change that is not the full step either way
+    means that q was undecided in the window, and fails the run.
+    """
+    signs = []
+    for decision in range(DECISIONS):
+        change = after[decision] - before[decision]
+        size = step_size(decision)
+        if abs(abs(change) - size) > STEP_TOLERANCE * size:
+            raise ThresholdError(f"trial moved {change * 1e3:.4f} mV after decision "
+                                 f"{decision + 1}, not +-{size * 1e3:.4f} mV")
+        signs.append(1 if change < 0 else -1)
+    return np.array(signs)
+
+
+def check_bracket(signs, level, threshold, unit, k):
+    """A flip must lie inside the reach, with decisions of both signs."""
+    if np.all(signs == signs[0]):
+        side = "above" if signs[0] > 0 else "below"
+        raise ThresholdError(f"unit {unit} slice {k}: every decision says the input is {side} "
+                             f"the threshold, whose flip lies beyond "
+                             f"{reach() * 1e3:.1f} mV of {threshold:.4f} V")
+    if abs(level - threshold) > reach() - step_size(DECISIONS - 1):
+        raise ThresholdError(f"unit {unit} slice {k}: flip at {level:.5f} V lies at the "
+                             f"end of the reach")
+
+
+def clock_to_q(instants, clock, outputs, vdd, plan):
+    """Longest delay from the slice clock at vdd/2 to a change of q at vdd/2."""
+    middle = 0.5 * vdd
+    above = clock >= middle
+    rises = np.nonzero(~above[:-1] & above[1:])[0]
+    if rises.size < WARM_UP_EDGES + DECISIONS:
+        raise ThresholdError(f"slice clock shows {rises.size} rising edges")
+    edge_times = []
+    for index in rises:
+        share = (middle - clock[index]) / (clock[index + 1] - clock[index])
+        edge_times.append(instants[index] + share * (instants[index + 1] - instants[index]))
+    edge_times = np.array(edge_times)
+    longest = 0.0
+    for output in outputs:
+        high = output >= middle
+        for index in np.nonzero(high[:-1] != high[1:])[0]:
+            share = (middle - output[index]) / (output[index + 1] - output[index])
+            moment = instants[index] + share * (instants[index + 1] - instants[index])
+            earlier = edge_times[edge_times <= moment]
+            if earlier.size == 0 or moment < plan.edge(WARM_UP_EDGES):
+                continue
+            longest = max(longest, moment - earlier[-1])
+    if not longest > 0:
+        raise ThresholdError("no output changed during the bisection")
+    if longest > plan.period:
+        raise ThresholdError(f"clock to q of {longest * 1e9:.3f} ns exceeds a period")
+    return longest
+
+
+def read_thresholds(raw, plan, rows, trial_name, tap_name, output_name, clock_name):
+    """Levels of rows by 15 slices; trial_name(row, k) and the others give node names."""
+    try:
+        data = read(raw)
+    except (RawError, ValueError) as error:
+        raise ThresholdError(f"{raw}: {error}") from None
+    if "time" not in data:
+        raise ThresholdError(f"{raw}: no time axis")
+    instants = np.asarray(data["time"], dtype=float).real
+    if instants.size < 2 or np.any(np.diff(instants) < 0):
+        raise ThresholdError(f"{raw}: time is not increasing")
+    if instants[-1] < plan.stop * (1 - 1e-6):
+        raise ThresholdError(f"{raw}: run ends at {instants[-1]:.4e} s, before {plan.stop:.4e} s")
+
+    def vector(name):
+        key = f"v({name})"
+        if key not in data:
+            raise ThresholdError(f"{raw}: vector {key} missing")
+        values = np.asarray(data[key]).real.astype(float)
+        if not np.all(np.isfinite(values)):
+            raise ThresholdError(f"{raw}: vector {key} is not finite")
+        return values
+
+    starts = np.array([plan.window_start(decision) for decision in range(DECISIONS)])
+    ends = starts + 2 * WINDOW_EDGE + WINDOW_FLAT
+    levels = np.zeros((rows, SLICES))
+    taps = np.zeros((rows, SLICES))
+    decisions = np.zeros((rows, SLICES, DECISIONS), dtype=int)
+    for row in range(1, rows + 1):
+        for k in range(1, SLICES + 1):
+            trial = vector(trial_name(row, k))
+            before = trial_at(instants, trial, starts - 10e-12)
+            after = trial_at(instants, trial, ends + 10e-12)
+            signs = decisions_from_trial(before, after, plan)
+            threshold = codes.THRESHOLDS[k - 1]
+            level = threshold + after[-1]
+            check_bracket(signs, level, threshold, row, k)
+            levels[row - 1, k - 1] = level
+            taps[row - 1, k - 1] = vector(tap_name(row, k))[0]
+            decisions[row - 1, k - 1] = signs
+
+    outputs = [vector(output_name(k)) for k in range(1, SLICES + 1)]
+    delay = clock_to_q(instants, vector(clock_name), outputs, plan.vdd, plan)
+    return Thresholds(levels=levels, taps=taps, decisions=decisions, delay=delay)
+
+
+def _measure(folder, text, name, reader):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck_name, raw_name, log_name = f"{name}.cir", f"{name}.raw", f"{name}.log"
+    (folder / deck_name).write_text(text(raw_name))
+    raw = simulate(folder, deck_name, raw_name, log_name)
+    result = reader(raw)
+    raw.unlink()
+    return result
+
+
+def measure_slices(folder, header, netlist, cells, plan, units, name="slice_thresholds",
+                   seed=None):
+    """Each slice of `units` rows bisected on its own source; the raw file is removed after."""
+    return _measure(
+        folder, lambda raw_name: slice_deck(header, netlist, cells, plan, units, raw_name, seed),
+        name,
+        lambda raw: read_thresholds(raw, plan, units,
+                                    lambda row, k: f"xu{row}.trial{k}",
+                                    lambda row, k: f"xu{row}.tap{k}",
+                                    lambda k: f"xu1.qs{k}", "xu1.clk_s8"))
+
+
+# ----------------------------------------------------------------------------
+# One converter, its thresholds one after another
+# ----------------------------------------------------------------------------
+# Fifteen converters in one deck, each bisecting one threshold, cost more
+# than twice as much, because ngspice steps them all at the union of their
+# switching times. One converter that takes its thresholds in turn sees the
+# same shared input and the same neighbours' kicks.
+SEQUENCE_DECISIONS = 5
+SEQUENCE_STEP      = 20e-3
+RESET_DELAY        = 0.2e-9
+RESET_LENGTH       = 1.5e-9
+RESET_CONDUCTANCE  = 1e-2
+
+
+@dataclass(frozen=True)
+class Sequence:
+    plan: Plan
+    decisions: int = SEQUENCE_DECISIONS
+    first_step: float = SEQUENCE_STEP
+
+    @property
+    def segment_edges(self):
+        return self.decisions + 1
+
+    def settle_edge(self, segment):
+        """Edge at which segment (0-based, threshold segment + 1) starts; its decision is not used."""
+        return segment * self.segment_edges
+
+    def window_start(self, segment, decision):
+        edge = self.plan.edge(self.settle_edge(segment) + 1 + decision)
+        return edge + WINDOW_DELAY
+
+    def step(self, decision):
+        return self.first_step / (1 << decision)
+
+    def reach(self):
+        return sum(self.step(decision) for decision in range(self.decisions))
+
+    @property
+    def stop(self):
+        last = self.window_start(SLICES - 1, self.decisions - 1)
+        return last + 2 * WINDOW_EDGE + WINDOW_FLAT + 0.2e-9
+
+
+def sequence_sources(sequence):
+    """Base, step, window, reset and slice gates of the sequence, as PWL point lists."""
+    plan = sequence.plan
+    window_length = 2 * WINDOW_EDGE + WINDOW_FLAT
+    base, step, window, reset = [], [], [(0.0, 0.0)], [(0.0, 0.0)]
+    gates = {k: [(0.0, 1.0 if k == 1 else 0.0)] for k in range(1, SLICES + 1)}
+    for segment in range(SLICES):
+        change = plan.edge(sequence.settle_edge(segment)) + RESET_DELAY
+        threshold = codes.THRESHOLDS[segment]
+        if segment == 0:
+            base.append((0.0, threshold))
+            step.append((0.0, sequence.step(0)))
+        else:
+            base += [(change, codes.THRESHOLDS[segment - 1]), (change + WINDOW_EDGE, threshold)]
+            step += [(change, sequence.step(sequence.decisions - 1)),
+                     (change + WINDOW_EDGE, sequence.step(0))]
+            gates[segment] += [(change, 1.0), (change + WINDOW_EDGE, 0.0)]
+            gates[segment + 1] += [(change, 0.0), (change + WINDOW_EDGE, 1.0)]
+            reset += [(change, 0.0), (change + WINDOW_EDGE, 1.0),
+                      (change + RESET_LENGTH, 1.0), (change + RESET_LENGTH + WINDOW_EDGE, 0.0)]
+        for decision in range(sequence.decisions):
+            start = sequence.window_start(segment, decision)
+            window += [(start, 0.0), (start + WINDOW_EDGE, 1.0),
+                       (start + WINDOW_EDGE + WINDOW_FLAT, 1.0), (start + window_length, 0.0)]
+            if decision > 0:
+                moment = start - STEP_LEAD
+                step += [(moment, sequence.step(decision - 1)),
+                         (moment + WINDOW_EDGE, sequence.step(decision))]
+    return base, step, window, reset, gates
+
+
+def sequence_deck(header, netlist, cells, sequence, raw_name):
+    """One converter that bisects its shared input around each threshold in turn."""
+    plan = sequence.plan
+    slices = range(1, SLICES + 1)
+    base, step, window, reset, gates = sequence_sources(sequence)
+    gain = TRIAL_FARAD / plan.window_area
+    outputs = " ".join(f"q{k}" for k in slices)
+    selected = " + ".join(f"v(gate{k}) * v(q{k})" for k in slices)
+    saved = ["v(trial)", "v(vdd)", "v(xadc.clk_s8)"]
+    saved += [f"v(xadc.tap{k})" for k in slices] + [f"v(q{k})" for k in slices]
+
+    lines = _head(header, netlist, cells, "Lovaq converter thresholds, bisected one after another")
+    lines += [
+        "* " + "-" * 76,
+        "* Converter",
+        "* " + "-" * 76,
+        f"Xadc vin clk_in vrefp vrefn {outputs} clk_logic vdd 0 lovaq_adc",
+        "Vvdd     vdd       0 {vdd}",
+        "Vload    vdd_load  0 {vdd}",
+        "Vrefp    refp_src  0 {vrefp}",
+        "Vrefn    refn_src  0 {vrefn}",
+        f"Rrefp    refp_src  vrefp {REFERENCE_OHM}",
+        f"Rrefn    refn_src  vrefn {REFERENCE_OHM}",
+        f"Vclk     clk_src   0 pulse(0 {{vdd}} {plan.first_edge:.6e} {CLOCK_EDGE:.3e} "
+        f"{CLOCK_EDGE:.3e} {{0.5/fsample-{CLOCK_EDGE:.3e}}} {{1/fsample}})",
+        f"Rclk     clk_src   clk_in {CLOCK_OHM}",
+        "",
+    ]
+    for k in slices:
+        lines += output_loads(str(k), f"q{k}", "0")
+    lines += [
+        "",
+        "* " + "-" * 76,
+        "* Bisecting source",
+        "* " + "-" * 76,
+        "* The input is the threshold under test plus the trial voltage, through",
+        "* the converter's source resistance. Each window moves the trial by v(step),",
+        "* downwards when the slice under test reads high, and the reset pulse",
+        "* empties it before the next threshold.",
+        f"Vbase    base      0 pwl({_pwl(base)})",
+        f"Vstep    step      0 pwl({_pwl(step)})",
+        f"Vwindow  window    0 pwl({_pwl(window)})",
+        f"Vreset   reset     0 pwl({_pwl(reset)})",
+    ]
+    for k in slices:
+        lines.append(f"Vgate{k}   gate{k}    0 pwl({_pwl(gates[k])})")
+    lines += [
+        f"Bselect  selected  0 v = {selected}",
+        "Bsrc     src       0 v = v(base) + v(trial)",
+        f"Rsrc     src       vin {SOURCE_OHM}",
+        f"Ctrial   trial     0 {TRIAL_FARAD:.0e}",
+        "Rtrial   trial     0 1e12",
+        f"Bint     0 trial   i = -{gain:.6e} * v(step) * v(window)"
+        " * tanh(40 * (v(selected) / v(vdd) - 0.5))"
+        f" - {RESET_CONDUCTANCE:.0e} * v(reset) * v(trial)",
+    ]
+    return "\n".join(lines + _run(saved, _Stop(sequence.stop), raw_name))
+
+
+@dataclass(frozen=True)
+class _Stop:
+    stop: float
+
+
+def read_sequence(raw, sequence):
+    plan = sequence.plan
+    try:
+        data = read(raw)
+    except (RawError, ValueError) as error:
+        raise ThresholdError(f"{raw}: {error}") from None
+    if "time" not in data:
+        raise ThresholdError(f"{raw}: no time axis")
+    instants = np.asarray(data["time"], dtype=float).real
+    if instants.size < 2 or np.any(np.diff(instants) < 0):
+        raise ThresholdError(f"{raw}: time is not increasing")
+    if instants[-1] < sequence.stop * (1 - 1e-6):
+        raise ThresholdError(f"{raw}: run ends at {instants[-1]:.4e} s, "
+                             f"before {sequence.stop:.4e} s")
+
+    def vector(name):
+        key = f"v({name})"
+        if key not in data:
+            raise ThresholdError(f"{raw}: vector {key} missing")
+        values = np.asarray(data[key]).real.astype(float)
+        if not np.all(np.isfinite(values)):
+            raise ThresholdError(f"{raw}: vector {key} is not finite")
+        return values
+
+    trial = vector("trial")
+    window_length = 2 * WINDOW_EDGE + WINDOW_FLAT
+    levels = np.zeros((1, SLICES))
+    taps = np.zeros((1, SLICES))
+    decisions = np.zeros((1, SLICES, sequence.decisions), dtype=int)
+    for segment in range(SLICES):
+        k = segment + 1
+        starts = np.array([sequence.window_start(segment, decision)
+                           for decision in range(sequence.decisions)])
+        before = trial_at(instants, trial, starts - 10e-12)
+        after = trial_at(instants, trial, starts + window_length + 10e-12)
+        if abs(before[0]) > 0.01 * sequence.step(sequence.decisions - 1):
+            raise ThresholdError(f"threshold {k}: trial starts at {before[0] * 1e3:.4f} mV, "
+                                 "not emptied by the reset")
+        signs = []
+        for decision in range(sequence.decisions):
+            change = after[decision] - before[decision]
+            size = sequence.step(decision)
+            if abs(abs(change) - size) > STEP_TOLERANCE * size:
+                raise ThresholdError(f"threshold {k}: trial moved {change * 1e3:.4f} mV after "
+                                     f"decision {decision + 1}, not +-{size * 1e3:.4f} mV")
+            signs.append(1 if change < 0 else -1)
+        signs = np.array(signs)
+        threshold = codes.THRESHOLDS[segment]
+        level = threshold + after[-1]
+        if np.all(signs == signs[0]):
+            raise ThresholdError(f"threshold {k}: every decision reads the same, so its flip "
+                                 f"lies beyond {sequence.reach() * 1e3:.1f} mV of "
+                                 f"{threshold:.4f} V")
+        if abs(level - threshold) > sequence.reach() - sequence.step(sequence.decisions - 1):
+            raise ThresholdError(f"threshold {k}: flip at {level:.5f} V lies at the end of "
+                                 "the reach")
+        levels[0, segment] = level
+        taps[0, segment] = vector(f"xadc.tap{k}")[0]
+        decisions[0, segment] = signs
+
+    outputs = [vector(f"q{k}") for k in range(1, SLICES + 1)]
+    delay = clock_to_q(instants, vector("xadc.clk_s8"), outputs, plan.vdd, plan)
+    return Thresholds(levels=levels, taps=taps, decisions=decisions, delay=delay)
+
+
+def measure_sequence(folder, header, netlist, cells, plan, name="converter_thresholds"):
+    """The 15 thresholds of one converter, bisected in turn; the raw file is removed after."""
+    sequence = Sequence(plan)
+    return _measure(
+        folder, lambda raw_name: sequence_deck(header, netlist, cells, sequence, raw_name), name,
+        lambda raw: read_sequence(raw, sequence))
