@@ -283,26 +283,36 @@ def trial_at(instants, trial, moments):
     return np.interp(moments, instants, trial)
 
 
-def decisions_from_trial(before, after, plan):
+def decisions_from_trial(before, after, plan, sizes=None):
     """Signs of the bisection decisions, from the trial node around each window.
 
-    A high q lowers the trial. A change that is not the full step either way
-    means that q was undecided in the window, and fails the run.
+    A high q lowers the trial by the full step, a low q raises it. An input
+    within microvolts of the flip can leave q unresolved through the window,
+    which moves the trial by part of a step and reads as 0 here. The input
+    then already lies at the flip, and the later steps bring the trial back
+    to it, so one such window is allowed. A second one, or a move larger than
+    the step, fails the run.
     """
+    sizes = [step_size(decision) for decision in range(DECISIONS)] if sizes is None else sizes
     signs = []
-    for decision in range(DECISIONS):
+    for decision, size in enumerate(sizes):
         change = after[decision] - before[decision]
-        size = step_size(decision)
-        if abs(abs(change) - size) > STEP_TOLERANCE * size:
+        if abs(abs(change) - size) <= STEP_TOLERANCE * size:
+            signs.append(1 if change < 0 else -1)
+        elif abs(change) < size:
+            signs.append(0)
+        else:
             raise ThresholdError(f"trial moved {change * 1e3:.4f} mV after decision "
-                                 f"{decision + 1}, not +-{size * 1e3:.4f} mV")
-        signs.append(1 if change < 0 else -1)
+                                 f"{decision + 1}, more than {size * 1e3:.4f} mV")
+    if signs.count(0) > 1:
+        raise ThresholdError(f"q was unresolved in {signs.count(0)} windows, moving the trial "
+                             f"by {', '.join(f'{a - b:.2e}' for a, b in zip(after, before))} V")
     return np.array(signs)
 
 
 def check_bracket(signs, level, threshold, unit, k):
-    """A flip must lie inside the reach, with decisions of both signs."""
-    if np.all(signs == signs[0]):
+    """A flip must lie inside the reach, with decisions of both signs or one unresolved."""
+    if np.all(signs == signs[0]) and signs[0] != 0:
         side = "above" if signs[0] > 0 else "below"
         raise ThresholdError(f"unit {unit} slice {k}: every decision says the input is {side} "
                              f"the threshold, whose flip lies beyond "
@@ -587,18 +597,14 @@ def read_sequence(raw, sequence):
         if abs(before[0]) > 0.01 * sequence.step(sequence.decisions - 1):
             raise ThresholdError(f"threshold {k}: trial starts at {before[0] * 1e3:.4f} mV, "
                                  "not emptied by the reset")
-        signs = []
-        for decision in range(sequence.decisions):
-            change = after[decision] - before[decision]
-            size = sequence.step(decision)
-            if abs(abs(change) - size) > STEP_TOLERANCE * size:
-                raise ThresholdError(f"threshold {k}: trial moved {change * 1e3:.4f} mV after "
-                                     f"decision {decision + 1}, not +-{size * 1e3:.4f} mV")
-            signs.append(1 if change < 0 else -1)
-        signs = np.array(signs)
+        try:
+            signs = decisions_from_trial(before, after, plan,
+                                         [sequence.step(d) for d in range(sequence.decisions)])
+        except ThresholdError as error:
+            raise ThresholdError(f"threshold {k}: {error}") from None
         threshold = codes.THRESHOLDS[segment]
         level = threshold + after[-1]
-        if np.all(signs == signs[0]):
+        if np.all(signs == signs[0]) and signs[0] != 0:
             raise ThresholdError(f"threshold {k}: every decision reads the same, so its flip "
                                  f"lies beyond {sequence.reach() * 1e3:.1f} mV of "
                                  f"{threshold:.4f} V")

@@ -97,6 +97,7 @@ def run(settings, seed):
         print(f"sigma_{k + 1}_mv = {sigmas[k] * 1e3:.3f}")
         print(f"offset_{k + 1}_mv = {offsets[k] * 1e3:.3f}")
     print(f"sigma_max_mv = {sigmas.max() * 1e3:.3f}")
+    print(f"unresolved_windows = {int(np.count_nonzero(result.decisions == 0))}")
     print(f"worst_dnl_lsb = {draws['worst_dnl_lsb']:.4f}")
     print(f"missing_instances = {draws['missing_instances']}")
     print(f"failing_instances = {draws['failing_instances']}")

@@ -44,12 +44,36 @@ def test_signs_follow_the_trial_in_both_orders():
     assert thresholds.decisions_from_trial(*high[:2], PLAN)[0] == -1
 
 
-def test_a_half_step_means_an_undecided_output():
+def test_one_part_step_reads_as_unresolved():
+    before, after, _ = bisect(5e-3)
+    after, before = after.copy(), before.copy()
+    shift = -0.5 * (after[2] - before[2])
+    after[2:] += shift
+    before[3:] += shift
+    signs = thresholds.decisions_from_trial(before, after, PLAN)
+    assert signs[2] == 0 and np.count_nonzero(signs == 0) == 1
+
+
+def test_two_part_steps_fail():
     before, after, _ = bisect(5e-3)
     after = after.copy()
     after[2] = before[2] + 0.5 * (after[2] - before[2])
-    with pytest.raises(ThresholdError, match="after decision 3"):
+    after[4] = before[4] + 0.3 * (after[4] - before[4])
+    with pytest.raises(ThresholdError, match="unresolved in 2 windows"):
         thresholds.decisions_from_trial(before, after, PLAN)
+
+
+def test_a_move_beyond_the_step_fails():
+    before, after, _ = bisect(5e-3)
+    after = after.copy()
+    after[3] = before[3] + 2 * (after[3] - before[3])
+    with pytest.raises(ThresholdError, match="after decision 4, more than"):
+        thresholds.decisions_from_trial(before, after, PLAN)
+
+
+def test_an_unresolved_window_counts_as_inside_the_reach():
+    signs = np.array([1, 1, 0, 1, 1, 1, 1])
+    thresholds.check_bracket(signs, codes.THRESHOLDS[0] - 30e-3, codes.THRESHOLDS[0], 1, 1)
 
 
 def test_a_flip_beyond_the_reach_fails():
