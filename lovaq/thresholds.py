@@ -30,6 +30,8 @@ FIRST_STEP     = 24e-3
 DECISIONS      = 7
 TRIAL_FARAD    = 1e-12
 WINDOW_DELAY   = 2.3e-9
+LATE_DELAY     = 2.8e-9
+EARLY_STEP     = 6e-3
 WINDOW_EDGE    = 50e-12
 WINDOW_FLAT    = 200e-12
 STEP_LEAD      = 1.0e-9
@@ -69,7 +71,7 @@ class Plan:
 
     def window_start(self, decision):
         """Start of the window that follows bisection decision number decision (0-based)."""
-        return self.edge(WARM_UP_EDGES + decision) + WINDOW_DELAY
+        return self.edge(WARM_UP_EDGES + decision) + window_delay(step_size(decision))
 
     @property
     def window_area(self):
@@ -78,6 +80,17 @@ class Plan:
     @property
     def stop(self):
         return self.window_start(DECISIONS - 1) + 2 * WINDOW_EDGE + WINDOW_FLAT + 0.2e-9
+
+
+def window_delay(step):
+    """Delay of a window after its clock edge, from the step that it makes.
+
+    Close to its flip a slice at ss_cold resolves q only in the reset phase,
+    so the small steps wait for it. The large steps, whose input is far from
+    the flip, go early, so that their input settles through the source
+    resistance before the next edge.
+    """
+    return WINDOW_DELAY if step >= EARLY_STEP else LATE_DELAY
 
 
 def step_size(decision):
@@ -450,7 +463,7 @@ class Sequence:
 
     def window_start(self, segment, decision):
         edge = self.plan.edge(self.settle_edge(segment) + 1 + decision)
-        return edge + WINDOW_DELAY
+        return edge + window_delay(self.step(decision))
 
     def step(self, decision):
         return self.first_step / (1 << decision)

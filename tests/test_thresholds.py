@@ -111,7 +111,9 @@ def test_windows_fall_in_the_reset_phase_before_the_next_edge():
         start = PLAN.window_start(decision)
         edge = PLAN.edge(thresholds.WARM_UP_EDGES + decision)
         assert edge + 0.5 * PLAN.period < start
-        assert start + 2 * thresholds.WINDOW_EDGE + thresholds.WINDOW_FLAT < edge + 0.7 * PLAN.period
+        assert start + 2 * thresholds.WINDOW_EDGE + thresholds.WINDOW_FLAT < edge + 0.8 * PLAN.period
+        late = start - edge > 0.6 * PLAN.period
+        assert late == (step_size(decision) < thresholds.EARLY_STEP)
 
 
 # ----------------------------------------------------------------------------
