@@ -135,7 +135,9 @@ def bisecting_source(plan, name, threshold, output, node, resistance, ground):
 
     The source moves by the trial voltage, which integrates a current pulse
     in each window: the window's area times the gain gives exactly v(step)
-    on the trial node, downwards when the output is high.
+    on the trial node, downwards when the output is high. The output is
+    compared with vdd/2 without dividing by v(vdd), since source stepping
+    of the operating point takes vdd through zero.
     """
     gain = TRIAL_FARAD / plan.window_area
     return [
@@ -144,7 +146,7 @@ def bisecting_source(plan, name, threshold, output, node, resistance, ground):
         f"Ctrial{name} trial{name} {ground} {TRIAL_FARAD:.0e}",
         f"Rtrial{name} trial{name} {ground} 1e12",
         f"Bint{name}   {ground} trial{name} i = -{gain:.6e} * v(step) * v(window)"
-        f" * tanh(40 * (v({output}) / v(vdd) - 0.5))",
+        f" * tanh(50 * (v({output}) - 0.5 * v(vdd)))",
     ]
 
 
@@ -561,7 +563,7 @@ def sequence_deck(header, netlist, cells, sequence, raw_name):
         f"Ctrial   trial     0 {TRIAL_FARAD:.0e}",
         "Rtrial   trial     0 1e12",
         f"Bint     0 trial   i = -{gain:.6e} * v(step) * v(window)"
-        " * tanh(40 * (v(selected) / v(vdd) - 0.5))"
+        " * tanh(50 * (v(selected) - 0.5 * v(vdd)))"
         f" - {RESET_CONDUCTANCE:.0e} * v(reset) * v(trial)",
     ]
     return "\n".join(lines + _run(saved, _Stop(sequence.stop), raw_name))
