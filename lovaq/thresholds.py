@@ -36,6 +36,7 @@ WINDOW_EDGE    = 50e-12
 WINDOW_FLAT    = 200e-12
 STEP_LEAD      = 1.0e-9
 STEP_TOLERANCE = 0.05
+POWER_UP       = 0.5e-9
 TIME_STEP      = 10e-12
 MAX_STEP       = 50e-12
 TIMEOUT        = 5400
@@ -217,8 +218,11 @@ def _controls(plan):
         "* " + "-" * 76,
         "* Supplies, references, clock and bisection control",
         "* " + "-" * 76,
-        "Vvdd     vdd       0 {vdd}",
-        "Vload    vdd_load  0 {vdd}",
+        "* The supplies ramp up from zero and the run starts without an operating",
+        "* point, since some mismatch draws of 75 slices give none that ngspice",
+        "* finds.",
+        f"Vvdd     vdd       0 pwl(0 0 {POWER_UP:.1e} {{vdd}})",
+        f"Vload    vdd_load  0 pwl(0 0 {POWER_UP:.1e} {{vdd}})",
         "Vrefp    refp_src  0 {vrefp}",
         "Vrefn    refn_src  0 {vrefn}",
         f"Vclk     clk_src   0 pulse(0 {{vdd}} {plan.first_edge:.6e} {CLOCK_EDGE:.3e} "
@@ -229,13 +233,13 @@ def _controls(plan):
     ]
 
 
-def _run(saved, plan, raw_name):
+def _run(saved, plan, raw_name, start=""):
     return [
         "",
         ".control",
         "set num_threads=1",
         "save " + " ".join(saved),
-        f"tran {TIME_STEP:.0e} {plan.stop:.6e} 0 {MAX_STEP:.0e}",
+        f"tran {TIME_STEP:.0e} {plan.stop:.6e} 0 {MAX_STEP:.0e} {start}".rstrip(),
         f"write {raw_name}",
         ".endc",
         ".end",
@@ -257,7 +261,7 @@ def slice_deck(header, netlist, cells, plan, units, raw_name, seed=None):
     for unit in range(1, units + 1):
         lines.append(f"Xu{unit} clk_src refp_src refn_src step window vdd vdd_load 0 "
                      "lovaq_threshold_unit")
-    return "\n".join(lines + _run(saved, plan, raw_name))
+    return "\n".join(lines + _run(saved, plan, raw_name, "uic"))
 
 
 def simulate(folder, deck_name, raw_name, log_name):
@@ -366,6 +370,16 @@ def clock_to_q(instants, clock, outputs, vdd, plan):
     return longest
 
 
+def last_period_mean(instants, values, plan):
+    """Mean over the run's last clock period, where the ladder has long settled
+    from power-up and the kicks of the period average out."""
+    start = plan.stop - plan.period
+    inside = instants > start
+    window = np.concatenate(([start], instants[inside]))
+    level = np.interp(window, instants, values)
+    return float(np.sum(0.5 * (level[1:] + level[:-1]) * np.diff(window)) / (window[-1] - start))
+
+
 def read_thresholds(raw, plan, rows, trial_name, tap_name, output_name, clock_name):
     """Levels of rows by 15 slices; trial_name(row, k) and the others give node names."""
     try:
@@ -404,7 +418,7 @@ def read_thresholds(raw, plan, rows, trial_name, tap_name, output_name, clock_na
             level = threshold + after[-1]
             check_bracket(signs, level, threshold, row, k)
             levels[row - 1, k - 1] = level
-            taps[row - 1, k - 1] = vector(tap_name(row, k))[0]
+            taps[row - 1, k - 1] = last_period_mean(instants, vector(tap_name(row, k)), plan)
             decisions[row - 1, k - 1] = signs
 
     outputs = [vector(output_name(k)) for k in range(1, SLICES + 1)]

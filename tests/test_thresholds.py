@@ -217,3 +217,15 @@ def test_sequence_resets_inside_the_settling_cycle():
 
 def test_sequence_reach_covers_the_ends_of_the_ramp():
     assert SEQUENCE.reach() > 0.75 * codes.LSB
+
+
+def test_tap_is_the_mean_of_the_last_period():
+    instants = np.linspace(0, PLAN.stop, 20001)
+    values = 0.45 + 0.02 * np.sin(2 * np.pi * instants / PLAN.period) - 0.3 * np.exp(-instants / 1e-9)
+    assert thresholds.last_period_mean(instants, values, PLAN) == pytest.approx(0.45, abs=1e-5)
+
+
+def test_the_slice_deck_starts_from_a_power_up():
+    text = thresholds.slice_deck("h.spice", "n.spice", "c.spice", PLAN, 1, "x.raw")
+    assert any(line.startswith("tran ") and line.endswith(" uic") for line in text.splitlines())
+    assert "Vvdd     vdd       0 pwl(0 0" in text
