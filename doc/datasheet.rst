@@ -28,7 +28,7 @@ Resolution                  4 bit
 Sample rate                 250 MS/s
 Input range                 0.3 to 0.9 V
 Supply                      1.08 to 1.32 V
-Power (tt, 250 MS/s)        3.94 mW
+Power (tt, 250 MS/s)        4.04 mW
 Slice area                  30.0 um by 86.95 um
 ==========================  ==========================
 
@@ -126,11 +126,17 @@ ff_cold   ff       1.32 V  -40 C        fast
 5. Electrical characteristics
 =============================
 
-The figures come from the CI run on a clean clone of commit 2e5ea67 of
-2026-12-26 (CI 2e5ea67 below), which ended SIGNOFF OPEN for the converter
-with only items of the open list failing, and SIGNOFF PASS for the drawn
-slice. Every comparator bench and the ramp simulate the slice extracted from
-its layout by Magic (capacitance only). The run's own table of values labels
+The comparator, ladder and clock figures come from the CI run on a clean
+clone of commit 2e5ea67 of 2026-12-26 (CI 2e5ea67 below), which ended SIGNOFF
+OPEN for the converter with only items of the open list failing, and SIGNOFF
+PASS for the drawn slice. The slice, ladder, clock driver and their benches
+are unchanged since. The ramp, model, yield, encoder and flow figures come
+from `signoff sim` runs of 2026-12-26 on commit 50801fd (sim 50801fd below),
+and the yield from runs on commit 3dddf47, one bench over the corners of its
+rows. The commits between change only how the bisection decks read a slice's
+output and how the slice decks start. Every comparator bench, the ramp and
+the yield bench simulate the slice extracted from its layout by Magic
+(capacitance only). The run's own table of values labels
 every figure of the converter's configuration schematic, although the
 comparator netlist of that run is the extraction. In the ramp
 the ladder, the clock driver and the top wiring are schematics with estimated
@@ -142,40 +148,40 @@ nothing.
 The rows of the specification and the project's own rows are listed in the
 following table.
 
-=======================  ===============  ===============  ====================  ===============  ==========  =================
-Row                      Limit            Worst value      Where                 Source           Run         Status
-=======================  ===============  ===============  ====================  ===============  ==========  =================
-decision_time            at most 1.5 ns   1.484 ns         ss_cold, 0.6 V        extracted        CI 2e5ea67  met
-decision_time (slice)    at most 1.5 ns   1.477 ns         ss_cold, 0.6 V        extracted        CI 2e5ea67  met
-decision_time_stretch    at most 0.8 ns   0.879 ns         tt, 0.6 V             extracted        CI 2e5ea67  missed (stretch)
-offset_sigma             at most 4 mV     3.78 mV          ss_hot, 0.3375 V      extracted        CI 2e5ea67  met
-kickback                 at most 20 mV    210.1 mV         tt, 0.8625 V          extracted        CI 2e5ea67  unmet, open
-kickback_stretch         at most 10 mV    210.1 mV         tt, 0.8625 V          extracted        CI 2e5ea67  missed (stretch)
-ramp_missing_codes_tt    0                0                tt                    extracted        CI 2e5ea67  met
-ramp_nonmonotonic_tt     0                0                tt                    extracted        CI 2e5ea67  met
-ramp_sparkles_tt         0                0                tt                    extracted        CI 2e5ea67  met
-ramp_missing_codes       0                0                every corner          extracted        CI 2e5ea67  met
-ramp_nonmonotonic        0                0                every corner          extracted        CI 2e5ea67  met
-ramp_sparkles            0                0                every corner          extracted        CI 2e5ea67  met
-power                    at most 5 mW     3.939 mW         tt                    extracted        CI 2e5ea67  met
-model_levels             at most 0.2 LSB  not yet run                            model
-model_dnl                at most 0.5 LSB  not yet run                            model
-yield                    at least 95 %    not yet run                            model
-encoder_bench            0                not yet run                            model and RTL
-encoder_reset            0                not yet run                            RTL
-flow_route_violations    0                not yet run                            routed netlist
-flow_setup_slow          at least 0 ns    not yet run                            routed netlist
-flow_hold_slow           at least 0 ns    not yet run                            routed netlist
-flow_setup_fast          at least 0 ns    not yet run                            routed netlist
-flow_hold_fast           at least 0 ns    not yet run                            routed netlist
-ladder_tap_error         at most 5 mV     4.853 mV         ff_cold               schematic        CI 2e5ea67  met
-ladder_tau               at most 1.0 ns   0.762 ns         tt                    schematic        CI 2e5ea67  met
-ladder_residue           at most 15 %     11.22 %          ss_cold               schematic        CI 2e5ea67  met
-clock_edge               at most 80 ps    65.7 ps          ss_hot                schematic        CI 2e5ea67  met
-clock_crossing_skew      at most 15 ps    5.18 ps          ss_hot                schematic        CI 2e5ea67  met
-clock_slice_skew         at most 10 ps    0.17 ps          ff_cold               schematic        CI 2e5ea67  met
-clock_power              at most 2.2 mW   1.595 mW         tt                    schematic        CI 2e5ea67  met
-=======================  ===============  ===============  ====================  ===============  ==========  =================
+=====================  ===============  ===========  ================  ================  ===========  ================
+Row                    Limit            Worst value  Where             Source            Run          Status
+=====================  ===============  ===========  ================  ================  ===========  ================
+decision_time          at most 1.5 ns   1.484 ns     ss_cold, 0.6 V    extracted         CI 2e5ea67   met
+decision_time (slice)  at most 1.5 ns   1.477 ns     ss_cold, 0.6 V    extracted         CI 2e5ea67   met
+decision_time_stretch  at most 0.8 ns   0.879 ns     tt, 0.6 V         extracted         CI 2e5ea67   missed (stretch)
+offset_sigma           at most 4 mV     3.78 mV      ss_hot, 0.3375 V  extracted         CI 2e5ea67   met
+kickback               at most 20 mV    210.1 mV     tt, 0.8625 V      extracted         CI 2e5ea67   unmet, open
+kickback_stretch       at most 10 mV    210.1 mV     tt, 0.8625 V      extracted         CI 2e5ea67   missed (stretch)
+ramp_missing_codes_tt  0                0            tt                extracted         sim 50801fd  met
+ramp_nonmonotonic_tt   0                0            tt                extracted         sim 50801fd  met
+ramp_sparkles_tt       0                0            tt                extracted         sim 50801fd  met
+ramp_missing_codes     0                0            every corner      extracted         sim 50801fd  met
+ramp_nonmonotonic      0                0            every corner      extracted         sim 50801fd  met
+ramp_sparkles          0                0            every corner      extracted         sim 50801fd  met
+power                  at most 5 mW     4.039 mW     tt                extracted         sim 50801fd  met
+model_levels           at most 0.2 LSB  0.1 LSB      every corner      model, extracted  sim 50801fd  met
+model_dnl              at most 0.5 LSB  0.08 LSB     ss_cold           model             sim 50801fd  met
+yield                  at least 95 %    99.9 %       ss_hot, sample 1  model, extracted  sim 3dddf47  met
+encoder_bench          0                0                              model and RTL     sim 50801fd  met
+encoder_reset          0                0                              RTL               sim 50801fd  met
+flow_route_violations  0                0                              routed netlist    sim 50801fd  met
+flow_setup_slow        at least 0 ns    1.415 ns     slow library      routed netlist    sim 50801fd  met
+flow_hold_slow         at least 0 ns    0.350 ns     slow library      routed netlist    sim 50801fd  met
+flow_setup_fast        at least 0 ns    2.081 ns     fast library      routed netlist    sim 50801fd  met
+flow_hold_fast         at least 0 ns    0.184 ns     fast library      routed netlist    sim 50801fd  met
+ladder_tap_error       at most 5 mV     4.853 mV     ff_cold           schematic         CI 2e5ea67   met
+ladder_tau             at most 1.0 ns   0.762 ns     tt                schematic         CI 2e5ea67   met
+ladder_residue         at most 15 %     11.22 %      ss_cold           schematic         CI 2e5ea67   met
+clock_edge             at most 80 ps    65.7 ps      ss_hot            schematic         CI 2e5ea67   met
+clock_crossing_skew    at most 15 ps    5.18 ps      ss_hot            schematic         CI 2e5ea67   met
+clock_slice_skew       at most 10 ps    0.17 ps      ff_cold           schematic         CI 2e5ea67   met
+clock_power            at most 2.2 mW   1.595 mW     tt                schematic         CI 2e5ea67   met
+=====================  ===============  ===========  ================  ================  ===========  ================
 
 decision_time (slice) is the same row judged on the drawn slice alone by its
 own configuration, with DRC, LVS and extraction. The ladder and clock rows
@@ -192,10 +198,20 @@ mode, since the differential kick over the same runs is 4.1 to 9.3 mV. The
 note on the kickback peak lists the input stages tried against it.
 
 power is the analog supply's average over the ramp (3.795 mW at tt) plus the
-encoder's power from its synthesised netlist without wires (0.145 mW at 1.2 V,
-250 MHz and an input activity of 0.5). The clock driver draws 1.60 mW of it.
-At the other corners the same figure reads 2.75 mW (ss_cold), 2.96 mW
-(ss_hot) and 5.11 mW (ff_cold at 1.32 V, with the typical encoder figure).
+encoder's power from its routed netlist with extracted parasitics (0.244 mW
+at 1.2 V, 250 MHz and an input activity of 0.5, from the stock OpenROAD flow).
+The clock driver draws 1.60 mW of it. At the other corners the same figure
+reads 2.85 mW (ss_cold), 3.06 mW (ss_hot) and 5.21 mW (ff_cold at 1.32 V,
+with the typical encoder figure).
+
+The model's levels are the converter's own thresholds, bisected one after
+another on the shared input at the corner of the ramp, and its taps the
+ladder's operating point. It lies within one step of the ramp (0.1 LSB) of
+the transistor levels at every corner. The yield draws 1000 model instances
+from the mean and sigma of each threshold over 20 rows of extracted slices at
+each slow corner, in two fixed-seed samples a corner. Their sigma is 1.9 to
+3.8 mV at ss_cold and 1.6 to 4.3 mV at ss_hot, and the yield 100 % in both
+samples at ss_cold and 99.9 % and 100 % at ss_hot.
 
 The transfer curve of the transistor ramp at every corner is shown in the
 following figure, with the ideal staircase.
@@ -204,11 +220,10 @@ following figure, with the ideal staircase.
 
    Code against the source voltage, 0.1 LSB a sample through 250 ohm.
 
-The DNL and INL from the ramp's transition levels are shown in the following
-figure. The levels are located to within half of the ramp's 0.1 LSB step.
-The top transition lies 0.71 LSB late at ff_cold, and the note on the top
-transition describes the cause. The model's DNL and INL will be drawn beside
-the transistors' once the model runs in the ramp.
+The DNL and INL from the ramp's transition levels, and the model's beside
+them, are shown in the following figure. The levels are located to within
+half of the ramp's 0.1 LSB step. The top transition lies 0.71 LSB late at
+ff_cold, and the note on the top transition describes the cause.
 
 .. figure:: lovaq_linearity.png
 
@@ -300,36 +315,34 @@ spacing rules (`make rules`) is clean on the same drawing.
 
 Each planted fault is a patch applied to a copy of the project, and the row
 or check that must catch it is run on that copy. The faults are listed in the
-following table.
+following table, with the run that showed each caught.
 
-=====================================  =======  ================================  =============
-Fault                                  Part     Caught by                         In CI 2e5ea67
-=====================================  =======  ================================  =============
-Substrate ties left out of the slice   layout   DRC (LU.b, 37 markers)            caught
-Substrate ties left out of the slice   layout   own LU.b check (`make rules`)     caught
-Majority replaced by the middle bit    encoder  encoder_bench                     not yet run
-Ladder segment 8 at twice its length   ladder   yield, through the model          not yet run
-A slip of one input-stage device       slice    kickback                          not built
-=====================================  =======  ================================  =============
+=====================================  =======  =============================  ===========================================
+Fault                                  Part     Caught by                      Result
+=====================================  =======  =============================  ===========================================
+Substrate ties left out of the slice   layout   DRC (LU.b)                     caught, 37 markers (CI 2e5ea67)
+Substrate ties left out of the slice   layout   own LU.b check (`make rules`)  caught (CI 2e5ea67)
+Majority replaced by the middle bit    encoder  encoder_bench                  caught, 1497 failures (sim 50801fd)
+Ladder segment 8 at twice its length   ladder   model_dnl, through the model   caught, 0.55 LSB at each corner (sim 50801fd)
+A slip of one input-stage device       slice    kickback                       not built
+=====================================  =======  =============================  ===========================================
 
-The kickback fault is not built, because no fault can be caught by a row that
-is already missed. It comes with a slice that meets the kickback row.
+The ladder fault is aimed at the model's DNL with mismatch off, which takes a
+minute or two a corner, rather than at the yield, which would rerun the 300
+slices at both slow corners. It moves code 7 to 1.55 LSB. The kickback fault
+is not built, because no fault can be caught by a row that is already missed.
+It comes with a slice that meets the kickback row.
 
 9. What was not run
 ===================
 
-The following parts were not run in CI 2e5ea67, so their rows carry no
-figure:
-
-- the real-number model, with model_levels, model_dnl, yield and the model's
-  DNL and INL in section 5
-- the encoder's own bench and its reset test (encoder_bench, encoder_reset)
-- the encoder's place and route, with the flow rows and the routed power that
-  the synthesised netlist stands in for
-- the planted faults of the encoder and the ladder, and the kickback fault
-
-No noise estimate was made. The transient runs are noiseless, so the decision
-time and the offset hold no noise. Mismatch on the whole converter was run
-outside CI with three fixed draws at ss_cold (`make ramp-mismatch`, commit
-f772c1a) with no missing code, no non-monotonic step and no sparkle, which
-does not replace the yield row.
+The kickback fault is not built, and the kickback row is missed at every
+corner and threshold (section 5). No noise estimate was made. The transient
+runs are noiseless, so the decision time and the offset hold no noise.
+Mismatch on the whole converter was run outside CI with three fixed draws at
+ss_cold (`make ramp-mismatch`, commit f772c1a) with no missing code, no
+non-monotonic step and no sparkle. With mismatch on, adc_ramp does not compare
+the model with the transistors, since the model's levels come from converters
+of other draws. The model's yield takes the systematic part of each level from
+slices on their own sources, which differs from the converter's own by up to
+about 0.1 LSB between neighbouring levels (note on the model levels).

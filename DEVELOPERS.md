@@ -27,6 +27,8 @@ signoff/slice.toml holds the drawn slice to DRC, LVS, extraction and the decisio
 
 `python3 -m lovaq.flow` runs the kit's stock OpenROAD flow (ORFS, from $FLOW_HOME) on the encoder in build/flow, or in the run folder under signoff (`signoff sim signoff/lovaq.toml flow --corner tt`), and prints the routing violations and the setup and hold slack at the slow and fast library corners. It takes about a minute on two cores.
 
+The model's parameters are written by each bench that uses it, from its own block runs. `signoff sim signoff/lovaq.toml model --corner tt` bisects one row of slices with mismatch off and prints the model's worst DNL (one to two minutes). `signoff sim signoff/lovaq.toml yield --corner ss_cold --samples 2 -j 2` bisects 300 slices for each sample and draws 1000 model instances (about 20 min a sample at ss_cold, on two cores). lovaq/thresholds.py writes and reads both bisection decks and the converter's own bisection that adc_ramp runs beside the ramp.
+
 `make plots RUN_NAME="CI run on commit abc1234, 2026-12-26"` renews the datasheet's plots in doc/ from the run folders in build/signoff/lovaq, naming that run on each plot. A run whose ramp carries no model lines stops it with an error, and `python3 doc/plots.py RUN --run-name NAME --without-model` then draws the transistor DNL and INL alone. `make overdrive` runs the decision bench at tt from 0.5 to 100 mV of differential input into build/signoff/overdrive, and `make plots` draws that sweep as well when OVERDRIVE_NAME names its run.
 
 While a block is being designed, run one bench at one corner:

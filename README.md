@@ -38,14 +38,14 @@ q is high when inp is above inn. Slice k compares vin with tap k, so code n mean
 
 ## 2. Results
 
-The figures below come from `signoff sim` runs of 2026-12-25, one bench at a time over the four corners of the specification: decision and kickback at the three thresholds and offset with its 20 fixed-seed samples at ss_cold and ss_hot on commit 78f3fec, and adc_ramp, ladder and clock_driver on commit f772c1a, whose slice and benches for those three are the same. Every comparator bench and the ramp simulate the extracted slice (capacitance only, from Magic), since signoff/lovaq.toml gives the comparator cell its layout. The worst value over the corners and thresholds that a row names is given, with where it falls. Corners: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C), ff_cold (1.32 V, -40 C).
+The figures below come from two sets of runs. The comparator benches (decision, offset and kickback), the ladder and the clock driver are those of the CI run on a clean clone of commit 2e5ea67 (2026-12-26), whose slice, ladder, clock driver and benches are unchanged since. adc_ramp, model, encoder and flow come from `signoff sim` runs of 2026-12-26 on commit 50801fd, and yield from runs on commit 3dddf47, one bench over the corners of its rows. The commits between change only how the bisection decks read a slice's output and how the slice decks start, and the model bench gave the same 0.03 LSB at tt on both. Every comparator bench, the ramp and the yield bench simulate the extracted slice (capacitance only, from Magic), since signoff/lovaq.toml gives the comparator cell its layout. The worst value over the corners and thresholds that a row names is given, with where it falls. Corners: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C), ff_cold (1.32 V, -40 C). The datasheet (doc/datasheet.rst) gives every row with its run, and the plots.
 
 The rows of the specification are listed in the following table.
 
 | Row | Limit | Worst value | Where | Source | Status |
 |---|---|---|---|---|---|
 | decision_time | at most 1.5 ns | 1.484 ns | ss_cold, 0.6 V | extracted | met |
-| decision_time (signoff/slice.toml) | at most 1.5 ns | 1.474 ns | ss_cold, 0.6 V | extracted | met |
+| decision_time (signoff/slice.toml) | at most 1.5 ns | 1.477 ns | ss_cold, 0.6 V | extracted | met |
 | decision_time_stretch | at most 0.8 ns, tt | 0.879 ns | tt, 0.6 V | extracted | missed (stretch) |
 | offset_sigma (20 samples) | at most 4 mV | 3.78 mV | ss_hot, 0.3375 V | extracted | met |
 | kickback | at most 20 mV | 210.1 mV | tt, 0.8625 V | extracted | unmet, open |
@@ -53,8 +53,14 @@ The rows of the specification are listed in the following table.
 | ramp_missing_codes_tt, ramp_missing_codes | 0 | 0 | every corner | extracted | met |
 | ramp_nonmonotonic_tt, ramp_nonmonotonic | 0 | 0 | every corner | extracted | met |
 | ramp_sparkles_tt, ramp_sparkles | 0 | 0 | every corner | extracted | met |
-| power (tt) | at most 5 mW | 3.939 mW | tt | extracted | met |
-| model_levels, yield, encoder_bench, encoder_reset, flow rows | | no figure | | | open: not built |
+| power (tt) | at most 5 mW | 4.039 mW | tt | extracted, with the routed encoder | met |
+| model_levels | at most 0.2 LSB | 0.1 LSB | every corner | model against the extracted ramp | met |
+| yield (2 samples) | at least 95 % | 99.9 % | ss_hot, sample 1 | model, from the extracted slice | met |
+| encoder_bench | 0 | 0 | | model and RTL in Icarus | met |
+| encoder_reset | 0 | 0 | | RTL in Icarus | met |
+| flow_route_violations | 0 | 0 | | routed encoder | met |
+| flow_setup_slow, flow_hold_slow | at least 0 ns | 1.415 ns, 0.350 ns | slow library | routed encoder | met |
+| flow_setup_fast, flow_hold_fast | at least 0 ns | 2.081 ns, 0.184 ns | fast library | routed encoder | met |
 
 The offset sigma is 2.35 to 3.78 mV over the six points, and the decision time 0.474 to 1.484 ns over the twelve. A run with 60 samples at the same six points (`--samples 60`, commit a79bda8, with the earlier idle-slice clock load of 405 fF and 725 fF, which gave 3.81 mV on the first 20) gave 2.63 to 3.69 mV, worst at ss_hot and 0.3375 V, and its second group of 20 samples alone gave 4.20 mV there and 4.07 mV at ss_hot and 0.8625 V, so the row is met on its fixed draws with little margin. The kickback peak is almost all common mode: the differential kick over the same runs is 4.1 to 9.3 mV. The note on the kickback peak lists the input stages tried against it. Between the named thresholds the decision time at ss_cold exceeds the limit (section 4.1).
 
@@ -69,9 +75,9 @@ The transition levels of the ramp, as the error against 0.3 V + k LSB at the ram
 
 The top transition lies 0.71 LSB late at ff_cold, against 1.0 LSB on the schematic with the estimated wire loads. The note on the top transition describes it.
 
-power is the analog supply's average over the ramp (3.795 mW) plus the encoder's power from its synthesised netlist (0.145 mW: Yosys on sg13g2_stdcell, OpenSTA at the typical library, 1.2 V, 250 MHz and an input activity of 0.5, without wires). The clock driver draws 1.60 mW of it (clock_driver bench). At the other corners power_mw reads 2.75 mW (ss_cold), 2.96 mW (ss_hot) and 5.11 mW (ff_cold at 1.32 V, with the typical encoder figure); the row is judged at typical only.
+power is the analog supply's average over the ramp (3.795 mW) plus the encoder's power from its routed netlist with extracted parasitics (0.244 mW: the stock OpenROAD flow on sg13g2_stdcell, OpenSTA at the typical library, 1.2 V, 250 MHz and an input activity of 0.5), which replaces the 0.145 mW of the synthesised netlist without wires. The clock driver draws 1.60 mW of it (clock_driver bench). At the other corners power_mw reads 2.85 mW (ss_cold), 3.06 mW (ss_hot) and 5.21 mW (ff_cold at 1.32 V, with the typical encoder figure); the row is judged at typical only.
 
-The project's own rows, for the targets of the architecture's sections on the ladder and the clock driver, are listed in the following table.
+The project's own rows, for the targets of the architecture's sections on the ladder and the clock driver and for the model's linearity with mismatch off, are listed in the following table.
 
 | Row | Limit | Worst value | Where |
 |---|---|---|---|
@@ -82,8 +88,19 @@ The project's own rows, for the targets of the architecture's sections on the la
 | clock_crossing_skew | at most 15 ps | 5.18 ps | ss_hot |
 | clock_slice_skew | at most 10 ps | 0.17 ps | ff_cold |
 | clock_power (tt) | at most 2.2 mW | 1.60 mW | tt |
+| model_dnl | at most 0.5 LSB | 0.08 LSB | ss_cold |
 
 Other figures of the same runs, printed but not judged: the decision time at a large overdrive is 0.340 ns at its fastest (ff_cold, 0.3375 V), and near each slice's transition the input minus its tap departs from its ideal value by at most 8.5 mV at the sampling edges (ff_cold, tap 15) and 7.7 mV a tenth of a period before them (ss_cold, tap 6).
+
+### 2.1 Model and yield
+
+The real-number model (model/lovaq_adc_model.sv) compares its input with 15 levels at each rising clock edge and drives the thermometer one decision delay later into the RTL encoder. Each level is a tap voltage plus a systematic offset plus, with mismatch on, a normal draw with that threshold's sigma. The parameters come from a file that each bench writes from its own block runs at the corner of the run. No bench reads another's results.
+
+In adc_ramp the 15 thresholds are bisected in the converter itself, one after another, on the shared input through the 250 ohm source, in a second ngspice run beside the ramp (five decisions each, to 1.25 mV). The taps are the ladder's operating point. The model then converts the inputs that the transistor ramp sampled, and level_error_lsb is the largest difference between the two sets of transition levels. Both are located at the ramp's 0.1 LSB, so a figure of 0.1 LSB means that the levels fall within one ramp step of each other. Slices bisected on sources of their own, as first planned, missed the row by 0.34 LSB at tt, because they miss the kick that the other 14 slices put on the shared input (note on the model levels).
+
+The yield bench bisects 300 slices in lockstep, 20 rows of 15 on sources of their own through 3.75 kohm, each row with its own ladder and clock driver, in four decks of five rows, two at a time. The decks start from a supply ramp without an operating point, since one mismatch draw at ss_cold gave none (note on the yield deck). Each deck takes a fixed seed derived from the sample's, since decks alike with one seed would draw alike. The sigma and mean of each threshold's 20 levels go to the model, which draws 1000 instances with the sample's seed and counts those with every |DNL| at or below 0.5 LSB (on the ideal 37.5 mV LSB, from a sweep of 0.01 LSB a sample) and no missing code. The model bench (the project's row model_dnl) bisects one row of slices the same way with mismatch off and gives the model's worst DNL, which the ladder fault moves.
+
+The sigma of the 15 thresholds over 20 rows is 1.9 to 3.8 mV at ss_cold and 1.6 to 4.3 mV at ss_hot, in the two samples at each corner. The yield is 100 % in both samples at ss_cold and 99.9 % and 100 % at ss_hot, where one instance of 1000 has a DNL of 0.51 LSB. With the ladder fault, segment 8 at twice its length, the model's DNL with mismatch off rises from 0.02 to 0.08 LSB to 0.55 LSB at every corner (`signoff sim signoff/lovaq.toml model` on a patched copy of commit 50801fd).
 
 ## 3. Slice layout
 
@@ -152,11 +169,11 @@ From 0.6375 to 0.8625 V it is 1.37 to 1.43 ns. The five thresholds from 0.4125 t
 | 7 | -0.09, -0.19, -0.09 | 15 | 0.31, 0.41, 0.41 |
 | 8 | 0.01, 0.01, 0.01 | | |
 
-The spread between samples is at most 0.3 LSB (transition 11). The common part, late by up to 0.61 LSB at transition 1 and by up to 0.41 LSB at transition 15, is also in the ramp without mismatch (section 2). Its causes (the ramp's resolution, the decision delay at ss_cold, the kick on the shared input and the ladder's tap errors are candidates) were not separated in this run. The codes between transitions are 0.7 to 1.3 LSB wide in these three samples, at the ramp's resolution of 0.1 LSB. The yield row, which judges this statistically, needs the model.
+The spread between samples is at most 0.3 LSB (transition 11). The common part, late by up to 0.61 LSB at transition 1 and by up to 0.41 LSB at transition 15, is also in the ramp without mismatch (section 2). Its causes (the ramp's resolution, the decision delay at ss_cold, the kick on the shared input and the ladder's tap errors are candidates) were not separated in this run. The codes between transitions are 0.7 to 1.3 LSB wide in these three samples, at the ramp's resolution of 0.1 LSB. The yield row judges this statistically on the model (section 2.1).
 
 ## 5. Building and testing
 
-The project needs the tools of its machine image: ngspice 45 with d_cosim, Icarus Verilog 13, Yosys, OpenSTA (`sta`), GNU make, Python 3 with NumPy and pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. signoff runs every bench at the corners of the specification and judges each figure against the locked limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items, signoff/pending, which `make check` prints.
+The project needs the tools of its machine image: ngspice 45 with d_cosim, Icarus Verilog 13, Yosys, OpenSTA (`sta`), OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout, GNU make, Python 3 with NumPy and pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. signoff runs every bench at the corners of the specification and judges each figure against the locked limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items, signoff/pending, which `make check` prints.
 
 The test command is
 
@@ -168,24 +185,28 @@ The main job, the whole converter on a full-scale ramp at the typical corner, ru
 
     make ramp
 
-and prints missing_codes, nonmonotonic_steps, sparkles, power_mw and the input error against each tap at the sampling edges.
+and prints missing_codes, nonmonotonic_steps, sparkles, power_mw, the input error against each tap at the sampling edges, and level_error_lsb, the distance between the model's transition levels and the transistors'. It ends with status 0 when the converter works. The rows are judged by `signoff run` alone.
 
 ## 6. Run time
 
-.ci/run on a clean clone of commit 2e5ea67 took 2061 s (34 min) on 8 cores with an empty HOME, one ngspice thread a run, inside the 90-minute aim for the whole run and over the specification's 30-minute aim. It ended with exit status 0: signoff/lovaq.toml SIGNOFF OPEN with only items of the open list failing, and signoff/slice.toml SIGNOFF PASS, with every figure of section 2 as given there. The time of each run, read from the first and last files of its run folder, is listed against the budget of the architecture's section on budgets in the following table.
+.ci/run on a clean clone of commit 2e5ea67 took 2061 s (34 min) on 8 cores with an empty HOME, one ngspice thread a run, before the model, the yield bench, the encoder bench and the flow existed. The comparator, ladder and clock benches have not changed since, and their times below are from that run, read from the first and last files of each run folder. The times of the new benches and of adc_ramp with the model are the wall times that their commands printed in the `signoff sim` runs of 2026-12-26 on commit 50801fd, on this machine with 8 to 10 ngspice runs sharing its 8 cores, so they run long. They are listed against the budget of the architecture's section on budgets in the following table.
 
 | Bench | Runs | Time a run | Budget a run |
 |---|---|---|---|
 | decision | 4 corners by 3 thresholds | 0.20 to 0.26 min | 1.5 min |
 | kickback | 4 by 3 | 0.09 to 0.10 min | 1.5 min |
 | offset | 2 by 3 by 20 samples | 0.35 to 0.58 min | 0.4 min |
-| adc_ramp (without the model) | 4 | 22.0 to 33.8 min | 14 min |
+| adc_ramp, ramp and model thresholds side by side | 4 | ramp 16.4 to 30.2 min, thresholds 9.4 to 16.8 min | 14 min |
+| yield, two decks at a time | 2 corners by 2 samples | 12.6 to 13.7 min of bisection and 0.5 min of draws | 16 min |
+| model | 4 | 1.0 to 2.0 min | none set |
+| encoder | 1 | under 0.1 min | 10 min with the flow |
+| flow | 1 | about 1 min | 10 min with the encoder |
 | ladder | 4 | 0.25 to 0.29 min | none set |
 | clock_driver | 4 | 2.3 to 2.9 min | none set |
 | signoff/slice.toml (DRC, LVS, extraction, 12 decision runs, 2 faults) | 1 | under 1 min | none set |
 
-The comparator benches drive the clock driver into a lumped load equal to the clock pins of 14 idle slices (benches/slice_loads.spice), which took the decision bench from about 3 min to under 0.3 min a run. The ramp, 163 conversions of the whole converter with the encoder in d_cosim, is over its budget and sets the run's length. On the extracted slice its slowest corner, ss_cold, takes 34 min, against 26 min on the schematic with the estimated wire loads.
+The comparator benches drive the clock driver into a lumped load equal to the clock pins of 14 idle slices (benches/slice_loads.spice), which took the decision bench from about 3 min to under 0.3 min a run. The ramp, 163 conversions of the whole converter with the encoder in d_cosim, is over its budget and sets the run's length; adc_ramp runs the model's threshold bisection, 90 clock cycles of one converter, as a second ngspice run beside it, so it adds a core but no wall time. adc_ramp also runs the encoder's flow for the routed power, about a minute. The yield bench's 300 slices took over 55 min at ss_cold in one deck, since ngspice steps a deck at the union of its slices' switching times, and four decks of five rows, two at a time, cut that to 13.7 min. The ladder fault reruns the model bench at the four corners, about 6 min of one core in all.
 
 ## 7. Open items
 
-Everything not met or not built yet stands in signoff/pending with its reason. The main ones are the kickback row and its planted fault, the decision time between the lower thresholds at ss_cold, the real-number model with the yield and model-agreement rows, and the encoder's own bench and OpenROAD flow.
+Everything not met or not built yet stands in signoff/pending with its reason. These are the kickback row, which six recorded input stages have not met, the planted kickback fault, which no row can catch while that row is missed, and the decision time between the lower thresholds at ss_cold, outside the row's three thresholds.

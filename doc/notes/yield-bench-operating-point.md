@@ -10,13 +10,19 @@ of the two samples at ss_cold ran.
 
 ## Cause
 
-The integrator of each bisecting source read the slice's output as
-tanh(40 (v(q) / v(vdd) - 0.5)). When Newton's method fails on the operating
-point, ngspice falls back to source stepping, which ramps every source from
-zero, so v(vdd) passes through zero and the division turns the whole matrix
-into NaN. Most mismatch draws converge directly and never reach that step.
+ngspice found no operating point for that deck of 75 slices with that
+mismatch draw. Dynamic and true gmin stepping and source stepping all failed,
+and the transient operating point that ngspice then tries left NaN behind.
+The integrators of the bisecting sources also divided by v(vdd), which source
+stepping takes through zero. Removing that division (commit 3ac9f71) was not
+enough: the same deck failed in the same way.
 
 ## Fix
 
-The output is compared with vdd/2 as tanh(50 (v(q) - 0.5 v(vdd))), which has
-no division, in the yield decks and in the converter's own bisection alike.
+The slice decks of the yield and model benches start without an operating
+point (`tran ... uic`), with vdd ramped from zero in 0.5 ns before the first
+clock edge at 2 ns, so the slices power up as on a chip. The deck that failed
+then ran, and its levels agreed with those of the first sample's decks within
+their spread. The taps, which start at zero, are read as their mean over the
+run's last clock period. The converter's own bisection in adc_ramp, with no
+mismatch, keeps its operating point.
