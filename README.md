@@ -189,23 +189,24 @@ and prints missing_codes, nonmonotonic_steps, sparkles, power_mw, the input erro
 
 ## 6. Run time
 
-.ci/run on a clean clone of commit 2e5ea67 took 2061 s (34 min) on 8 cores with an empty HOME, one ngspice thread a run, before the model, the yield bench, the encoder bench and the flow existed. The comparator, ladder and clock benches have not changed since, and their times below are from that run, read from the first and last files of each run folder. The times of the new benches and of adc_ramp with the model are the wall times that their commands printed in the `signoff sim` runs of 2026-12-26 on commit 50801fd, on this machine with 8 to 10 ngspice runs sharing its 8 cores, so they run long. They are listed against the budget of the architecture's section on budgets in the following table.
+.ci/run on a clean clone of commit e349ec9 took 3489 s (58 min) on 8 cores with an empty HOME, one ngspice thread a run, inside the 90-minute aim for the whole run and over the specification's 30-minute aim. It ended with exit status 0: signoff/lovaq.toml SIGNOFF OPEN, with 26 of its 27 spec items met, only the kickback row of the open list failing and both of its faults caught, and signoff/slice.toml SIGNOFF PASS. Its figures are those of section 2. The time of each run, read from the first and last files of its run folder, is listed against the budget of the architecture's section on budgets in the following table.
 
 | Bench | Runs | Time a run | Budget a run |
 |---|---|---|---|
-| decision | 4 corners by 3 thresholds | 0.20 to 0.26 min | 1.5 min |
-| kickback | 4 by 3 | 0.09 to 0.10 min | 1.5 min |
-| offset | 2 by 3 by 20 samples | 0.35 to 0.58 min | 0.4 min |
-| adc_ramp, ramp and model thresholds side by side | 4 | ramp 16.4 to 30.2 min, thresholds 9.4 to 16.8 min | 14 min |
-| yield, two decks at a time | 2 corners by 2 samples | 12.6 to 13.7 min of bisection and 0.5 min of draws | 16 min |
-| model | 4 | 1.0 to 2.0 min | none set |
+| decision | 4 corners by 3 thresholds | 0.21 to 0.31 min | 1.5 min |
+| kickback | 4 by 3 | 0.08 to 0.13 min | 1.5 min |
+| offset | 2 by 3 by 20 samples | 0.37 to 0.57 min | 0.4 min |
+| adc_ramp, ramp and model thresholds side by side | 4 | 41.4 to 56.0 min | 14 min |
+| yield, two decks at a time | 2 corners by 2 samples | 26.2 to 28.1 min | 16 min |
+| model | 4 | 1.3 to 1.4 min | none set |
 | encoder | 1 | under 0.1 min | 10 min with the flow |
-| flow | 1 | about 1 min | 10 min with the encoder |
-| ladder | 4 | 0.25 to 0.29 min | none set |
-| clock_driver | 4 | 2.3 to 2.9 min | none set |
+| flow | 1 | 1.7 min | 10 min with the encoder |
+| ladder | 4 | 0.28 to 0.34 min | none set |
+| clock_driver | 4 | 2.7 to 3.7 min | none set |
 | signoff/slice.toml (DRC, LVS, extraction, 12 decision runs, 2 faults) | 1 | under 1 min | none set |
+| faults of signoff/lovaq.toml (ladder fault at 4 corners, encoder fault) | 1 | 1.4 min | none set |
 
-The comparator benches drive the clock driver into a lumped load equal to the clock pins of 14 idle slices (benches/slice_loads.spice), which took the decision bench from about 3 min to under 0.3 min a run. The ramp, 163 conversions of the whole converter with the encoder in d_cosim, is over its budget and sets the run's length; adc_ramp runs the model's threshold bisection, 90 clock cycles of one converter, as a second ngspice run beside it, so it adds a core but no wall time. adc_ramp also runs the encoder's flow for the routed power, about a minute. The yield bench's 300 slices took over 55 min at ss_cold in one deck, since ngspice steps a deck at the union of its slices' switching times, and four decks of five rows, two at a time, cut that to 13.7 min. The ladder fault reruns the model bench at the four corners, about 6 min of one core in all.
+adc_ramp and the yield bench each run two ngspice processes at a time, so for most of the run 16 processes shared the 8 cores and every run took about twice its time on an idle core. Alone, the ramp takes 16 to 30 min and the threshold bisection beside it 9 to 17 min, and a yield sample about 14 min (`signoff sim` runs of section 2). The comparator benches drive the clock driver into a lumped load equal to the clock pins of 14 idle slices (benches/slice_loads.spice), which took the decision bench from about 3 min to under 0.3 min a run. The ramp, 163 conversions of the whole converter with the encoder in d_cosim, is over its budget and sets the run's length, with ss_cold the last to finish. adc_ramp also runs the encoder's flow for the routed power, about a minute. The yield bench's 300 slices took 56 min at ss_cold in one deck on a lightly loaded machine, since ngspice steps a deck at the union of its slices' switching times, and four decks of five rows, two at a time, cut that to 13.7 min.
 
 ## 7. Open items
 
