@@ -134,7 +134,8 @@ are unchanged since. The ramp, model, yield, encoder and flow figures come
 from `signoff sim` runs of 2026-12-26 on commit 50801fd (sim 50801fd below),
 and the yield from runs on commit 3dddf47, one bench over the corners of its
 rows. The commits between change only how the bisection decks read a slice's
-output and how the slice decks start. Every comparator bench, the ramp and
+output and how the slice decks start. The CI run on a clean clone of commit e349ec9
+of 2026-12-26 gave the same worst value for every row of the table. Every comparator bench, the ramp and
 the yield bench simulate the slice extracted from its layout by Magic
 (capacitance only). The run's own table of values labels
 every figure of the converter's configuration schematic, although the
