@@ -4,8 +4,6 @@
 
 import csv
 import os
-import re
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -15,6 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from lovaq import codes, thresholds
+from lovaq.bench import Clocking, mos_sections, run_batch
 from lovaq.encoder_power import EncoderPowerError, encoder_power_mw
 from lovaq.model import ModelError, model_codes, write_params
 from lovaq.raw import RawError, read
@@ -52,32 +51,12 @@ TAP_NODE      = "xadc.tap{k}"
 TIMEOUT       = 3600
 MODEL_PARAMS  = "model_params.txt"
 
-SIMULATOR_FAULTS = re.compile(
-    r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
-    r"simulation interrupted|singular matrix|too many iterations",
-    re.IGNORECASE | re.MULTILINE)
-
-
 class RampError(RuntimeError):
     pass
 
 
 @dataclass(frozen=True)
-class Plan:
-    vdd: float
-    fsample: float
-    vrefp: float
-    vrefn: float
-
-    @property
-    def period(self):
-        return 1.0 / self.fsample
-
-    @property
-    def first_edge(self):
-        """clk_in rises half a period in, so the driver starts from a settled low."""
-        return 0.5 * self.period
-
+class Plan(Clocking):
     @property
     def release(self):
         """rst_n rises midway between clk_in edges RESET_EDGES and RESET_EDGES + 1."""
@@ -255,25 +234,7 @@ def link_encoder(folder):
 
 
 def simulate(folder):
-    log = folder / LOG_NAME
-    raw = folder / RAW_NAME
-    if raw.exists():
-        raw.unlink()
-    with open(log, "w") as handle:
-        try:
-            result = subprocess.run(["ngspice", "-b", DECK_NAME], cwd=folder, stdout=handle,
-                                    stderr=subprocess.STDOUT, timeout=TIMEOUT)
-        except subprocess.TimeoutExpired:
-            raise RampError(f"ngspice timed out after {TIMEOUT} s, see {log}") from None
-    text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise RampError(f"ngspice exited with {result.returncode}, see {log}")
-    fault = SIMULATOR_FAULTS.search(text)
-    if fault:
-        raise RampError(f"ngspice reported '{fault.group(0).strip()}', see {log}")
-    if not raw.is_file():
-        raise RampError(f"ngspice wrote no {RAW_NAME}, see {log}")
-    return raw
+    return run_batch(folder, DECK_NAME, RAW_NAME, LOG_NAME, TIMEOUT, RampError)
 
 
 # ----------------------------------------------------------------------------
@@ -513,8 +474,7 @@ def run(settings):
 
 
 def has_mismatch(header):
-    sections = [line.split()[-1] for line in Path(header).read_text().splitlines()
-                if line.lower().startswith(".lib") and "cornermos" in line.lower()]
+    sections = mos_sections(header)
     if not sections:
         raise RampError(f"{header} loads no MOS corner section")
     return any(section.endswith("_mismatch") for section in sections)
@@ -527,7 +487,7 @@ def model_from_thresholds(folder, settings, cells):
     began = time.monotonic()
     found = thresholds.measure_sequence(
         folder, settings.header, settings.netlist, cells,
-        thresholds.Plan(vdd=plan.vdd, fsample=plan.fsample, vrefp=plan.vrefp, vrefn=plan.vrefn))
+        thresholds.Plan.like(plan))
     taps, levels = found.taps[0], found.levels[0]
     lines = [f"model thresholds: 15 bisected in {time.monotonic() - began:.0f} s wall time"]
     for k in range(SLICES):

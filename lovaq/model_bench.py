@@ -19,8 +19,7 @@ SEED        = 1
 def run(settings):
     folder = settings.folder
     folder.mkdir(parents=True, exist_ok=True)
-    plan = thresholds.Plan(vdd=settings.plan.vdd, fsample=settings.plan.fsample,
-                           vrefp=settings.plan.vrefp, vrefn=settings.plan.vrefn)
+    plan = thresholds.Plan.like(settings.plan)
 
     began = time.monotonic()
     result = thresholds.measure_slices(folder, settings.header, settings.netlist,

@@ -2,14 +2,13 @@
 # thresholds.py : converter thresholds by lockstep bisection
 # ============================================================================
 
-import re
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from lovaq import codes
+from lovaq.bench import Clocking, run_batch
 from lovaq.raw import RawError, read
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -41,34 +40,17 @@ TIME_STEP      = 10e-12
 MAX_STEP       = 50e-12
 TIMEOUT        = 5400
 
-SIMULATOR_FAULTS = re.compile(
-    r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
-    r"simulation interrupted|singular matrix|too many iterations",
-    re.IGNORECASE | re.MULTILINE)
-
-
 class ThresholdError(RuntimeError):
     pass
 
 
 @dataclass(frozen=True)
-class Plan:
-    vdd: float
-    fsample: float
-    vrefp: float
-    vrefn: float
+class Plan(Clocking):
 
-    @property
-    def period(self):
-        return 1.0 / self.fsample
-
-    @property
-    def first_edge(self):
-        return 0.5 * self.period
-
-    def edge(self, index):
-        """Rising edge of clk_in number index, counted from 0."""
-        return self.first_edge + index * self.period
+    @classmethod
+    def like(cls, plan):
+        """The same corner's clocking, for the bisection decks."""
+        return cls(vdd=plan.vdd, fsample=plan.fsample, vrefp=plan.vrefp, vrefn=plan.vrefn)
 
     def window_start(self, decision):
         """Start of the window that follows bisection decision number decision (0-based)."""
@@ -233,13 +215,13 @@ def _controls(plan):
     ]
 
 
-def _run(saved, plan, raw_name, start=""):
+def _run(saved, stop, raw_name, start=""):
     return [
         "",
         ".control",
         "set num_threads=1",
         "save " + " ".join(saved),
-        f"tran {TIME_STEP:.0e} {plan.stop:.6e} 0 {MAX_STEP:.0e} {start}".rstrip(),
+        f"tran {TIME_STEP:.0e} {stop:.6e} 0 {MAX_STEP:.0e} {start}".rstrip(),
         f"write {raw_name}",
         ".endc",
         ".end",
@@ -261,29 +243,11 @@ def slice_deck(header, netlist, cells, plan, units, raw_name, seed=None):
     for unit in range(1, units + 1):
         lines.append(f"Xu{unit} clk_src refp_src refn_src step window vdd vdd_load 0 "
                      "lovaq_threshold_unit")
-    return "\n".join(lines + _run(saved, plan, raw_name, "uic"))
+    return "\n".join(lines + _run(saved, plan.stop, raw_name, "uic"))
 
 
 def simulate(folder, deck_name, raw_name, log_name):
-    folder = Path(folder)
-    log, raw = folder / log_name, folder / raw_name
-    if raw.exists():
-        raw.unlink()
-    with open(log, "w") as handle:
-        try:
-            result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, stdout=handle,
-                                    stderr=subprocess.STDOUT, timeout=TIMEOUT)
-        except subprocess.TimeoutExpired:
-            raise ThresholdError(f"ngspice timed out after {TIMEOUT} s, see {log}") from None
-    text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise ThresholdError(f"ngspice exited with {result.returncode}, see {log}")
-    fault = SIMULATOR_FAULTS.search(text)
-    if fault:
-        raise ThresholdError(f"ngspice reported '{fault.group(0).strip()}', see {log}")
-    if not raw.is_file():
-        raise ThresholdError(f"ngspice wrote no {raw_name}, see {log}")
-    return raw
+    return run_batch(folder, deck_name, raw_name, log_name, TIMEOUT, ThresholdError)
 
 
 # ----------------------------------------------------------------------------
@@ -302,7 +266,7 @@ def trial_at(instants, trial, moments):
     return np.interp(moments, instants, trial)
 
 
-def decisions_from_trial(before, after, plan, sizes=None):
+def decisions_from_trial(before, after, sizes=None):
     """Signs of the bisection decisions, from the trial node around each window.
 
     A high q lowers the trial by the full step, a low q raises it. An input
@@ -329,16 +293,17 @@ def decisions_from_trial(before, after, plan, sizes=None):
     return np.array(signs)
 
 
-def check_bracket(signs, level, threshold, unit, k):
+def check_bracket(signs, level, threshold, label, reach_v=None, last_step=None):
     """A flip must lie inside the reach, with decisions of both signs or one unresolved."""
+    reach_v = reach() if reach_v is None else reach_v
+    last_step = step_size(DECISIONS - 1) if last_step is None else last_step
     if np.all(signs == signs[0]) and signs[0] != 0:
         side = "above" if signs[0] > 0 else "below"
-        raise ThresholdError(f"unit {unit} slice {k}: every decision says the input is {side} "
-                             f"the threshold, whose flip lies beyond "
-                             f"{reach() * 1e3:.1f} mV of {threshold:.4f} V")
-    if abs(level - threshold) > reach() - step_size(DECISIONS - 1):
-        raise ThresholdError(f"unit {unit} slice {k}: flip at {level:.5f} V lies at the "
-                             f"end of the reach")
+        raise ThresholdError(f"{label}: every decision says the input is {side} the "
+                             f"threshold, whose flip lies beyond {reach_v * 1e3:.1f} mV of "
+                             f"{threshold:.4f} V")
+    if abs(level - threshold) > reach_v - last_step:
+        raise ThresholdError(f"{label}: flip at {level:.5f} V lies at the end of the reach")
 
 
 def clock_to_q(instants, clock, outputs, vdd, plan):
@@ -380,8 +345,8 @@ def last_period_mean(instants, values, plan):
     return float(np.sum(0.5 * (level[1:] + level[:-1]) * np.diff(window)) / (window[-1] - start))
 
 
-def read_thresholds(raw, plan, rows, trial_name, tap_name, output_name, clock_name):
-    """Levels of rows by 15 slices; trial_name(row, k) and the others give node names."""
+def waveforms(raw, stop):
+    """Time axis of a whole run and a reader of its node voltages."""
     try:
         data = read(raw)
     except (RawError, ValueError) as error:
@@ -391,8 +356,8 @@ def read_thresholds(raw, plan, rows, trial_name, tap_name, output_name, clock_na
     instants = np.asarray(data["time"], dtype=float).real
     if instants.size < 2 or np.any(np.diff(instants) < 0):
         raise ThresholdError(f"{raw}: time is not increasing")
-    if instants[-1] < plan.stop * (1 - 1e-6):
-        raise ThresholdError(f"{raw}: run ends at {instants[-1]:.4e} s, before {plan.stop:.4e} s")
+    if instants[-1] < stop * (1 - 1e-6):
+        raise ThresholdError(f"{raw}: run ends at {instants[-1]:.4e} s, before {stop:.4e} s")
 
     def vector(name):
         key = f"v({name})"
@@ -402,6 +367,13 @@ def read_thresholds(raw, plan, rows, trial_name, tap_name, output_name, clock_na
         if not np.all(np.isfinite(values)):
             raise ThresholdError(f"{raw}: vector {key} is not finite")
         return values
+
+    return instants, vector
+
+
+def read_thresholds(raw, plan, rows, trial_name, tap_name, output_name, clock_name):
+    """Levels of rows by 15 slices; trial_name(row, k) and the others give node names."""
+    instants, vector = waveforms(raw, plan.stop)
 
     starts = np.array([plan.window_start(decision) for decision in range(DECISIONS)])
     ends = starts + 2 * WINDOW_EDGE + WINDOW_FLAT
@@ -413,10 +385,10 @@ def read_thresholds(raw, plan, rows, trial_name, tap_name, output_name, clock_na
             trial = vector(trial_name(row, k))
             before = trial_at(instants, trial, starts - 10e-12)
             after = trial_at(instants, trial, ends + 10e-12)
-            signs = decisions_from_trial(before, after, plan)
+            signs = decisions_from_trial(before, after)
             threshold = codes.THRESHOLDS[k - 1]
             level = threshold + after[-1]
-            check_bracket(signs, level, threshold, row, k)
+            check_bracket(signs, level, threshold, f"unit {row} slice {k}")
             levels[row - 1, k - 1] = level
             taps[row - 1, k - 1] = last_period_mean(instants, vector(tap_name(row, k)), plan)
             decisions[row - 1, k - 1] = signs
@@ -580,37 +552,12 @@ def sequence_deck(header, netlist, cells, sequence, raw_name):
         " * tanh(50 * (v(selected) - 0.5 * v(vdd)))"
         f" - {RESET_CONDUCTANCE:.0e} * v(reset) * v(trial)",
     ]
-    return "\n".join(lines + _run(saved, _Stop(sequence.stop), raw_name))
-
-
-@dataclass(frozen=True)
-class _Stop:
-    stop: float
+    return "\n".join(lines + _run(saved, sequence.stop, raw_name))
 
 
 def read_sequence(raw, sequence):
     plan = sequence.plan
-    try:
-        data = read(raw)
-    except (RawError, ValueError) as error:
-        raise ThresholdError(f"{raw}: {error}") from None
-    if "time" not in data:
-        raise ThresholdError(f"{raw}: no time axis")
-    instants = np.asarray(data["time"], dtype=float).real
-    if instants.size < 2 or np.any(np.diff(instants) < 0):
-        raise ThresholdError(f"{raw}: time is not increasing")
-    if instants[-1] < sequence.stop * (1 - 1e-6):
-        raise ThresholdError(f"{raw}: run ends at {instants[-1]:.4e} s, "
-                             f"before {sequence.stop:.4e} s")
-
-    def vector(name):
-        key = f"v({name})"
-        if key not in data:
-            raise ThresholdError(f"{raw}: vector {key} missing")
-        values = np.asarray(data[key]).real.astype(float)
-        if not np.all(np.isfinite(values)):
-            raise ThresholdError(f"{raw}: vector {key} is not finite")
-        return values
+    instants, vector = waveforms(raw, sequence.stop)
 
     trial = vector("trial")
     window_length = 2 * WINDOW_EDGE + WINDOW_FLAT
@@ -627,19 +574,14 @@ def read_sequence(raw, sequence):
             raise ThresholdError(f"threshold {k}: trial starts at {before[0] * 1e3:.4f} mV, "
                                  "not emptied by the reset")
         try:
-            signs = decisions_from_trial(before, after, plan,
+            signs = decisions_from_trial(before, after,
                                          [sequence.step(d) for d in range(sequence.decisions)])
         except ThresholdError as error:
             raise ThresholdError(f"threshold {k}: {error}") from None
         threshold = codes.THRESHOLDS[segment]
         level = threshold + after[-1]
-        if np.all(signs == signs[0]) and signs[0] != 0:
-            raise ThresholdError(f"threshold {k}: every decision reads the same, so its flip "
-                                 f"lies beyond {sequence.reach() * 1e3:.1f} mV of "
-                                 f"{threshold:.4f} V")
-        if abs(level - threshold) > sequence.reach() - sequence.step(sequence.decisions - 1):
-            raise ThresholdError(f"threshold {k}: flip at {level:.5f} V lies at the end of "
-                                 "the reach")
+        check_bracket(signs, level, threshold, f"threshold {k}", sequence.reach(),
+                      sequence.step(sequence.decisions - 1))
         levels[0, segment] = level
         taps[0, segment] = vector(f"xadc.tap{k}")[0]
         decisions[0, segment] = signs

@@ -6,11 +6,11 @@ import os
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import numpy as np
 
 from lovaq import codes, thresholds
+from lovaq.bench import mos_sections
 from lovaq.adc_ramp import RampError, settings_from_environment, standard_cells
 from lovaq.model import ModelError, model_yield, write_params
 from lovaq.raw import RawError
@@ -29,8 +29,7 @@ class YieldError(RuntimeError):
 
 def mismatch_models(header):
     """Each MOS model section of the header must be its mismatch one."""
-    sections = [line.split()[-1] for line in Path(header).read_text().splitlines()
-                if line.lower().startswith(".lib") and "cornermos" in line.lower()]
+    sections = mos_sections(header)
     if not sections or not all(section.endswith("_mismatch") for section in sections):
         raise YieldError(f"{header} loads MOS sections {sections}, not mismatch ones, "
                          "so the slices would not differ")
@@ -77,8 +76,7 @@ def run(settings, seed):
     folder = settings.folder
     folder.mkdir(parents=True, exist_ok=True)
     mismatch_models(settings.header)
-    plan = thresholds.Plan(vdd=settings.plan.vdd, fsample=settings.plan.fsample,
-                           vrefp=settings.plan.vrefp, vrefn=settings.plan.vrefn)
+    plan = thresholds.Plan.like(settings.plan)
 
     began = time.monotonic()
     result = bisect_rows(folder, settings, plan, standard_cells(), seed)

@@ -32,7 +32,7 @@ def bisect(flip):
 @pytest.mark.parametrize("flip", [-31e-3, -4.2e-3, 0.07e-3, 9.9e-3, 40e-3])
 def test_bisection_ends_within_its_last_step(flip):
     before, after, signs = bisect(flip)
-    found = thresholds.decisions_from_trial(before, after, PLAN)
+    found = thresholds.decisions_from_trial(before, after)
     assert list(found) == list(signs)
     assert abs(after[-1] - flip) <= step_size(DECISIONS - 1)
 
@@ -40,8 +40,8 @@ def test_bisection_ends_within_its_last_step(flip):
 def test_signs_follow_the_trial_in_both_orders():
     low = bisect(-10e-3)
     high = bisect(+10e-3)
-    assert thresholds.decisions_from_trial(*low[:2], PLAN)[0] == 1
-    assert thresholds.decisions_from_trial(*high[:2], PLAN)[0] == -1
+    assert thresholds.decisions_from_trial(*low[:2])[0] == 1
+    assert thresholds.decisions_from_trial(*high[:2])[0] == -1
 
 
 def test_one_part_step_reads_as_unresolved():
@@ -50,7 +50,7 @@ def test_one_part_step_reads_as_unresolved():
     shift = -0.5 * (after[2] - before[2])
     after[2:] += shift
     before[3:] += shift
-    signs = thresholds.decisions_from_trial(before, after, PLAN)
+    signs = thresholds.decisions_from_trial(before, after)
     assert signs[2] == 0 and np.count_nonzero(signs == 0) == 1
 
 
@@ -60,7 +60,7 @@ def test_two_part_steps_fail():
     after[2] = before[2] + 0.5 * (after[2] - before[2])
     after[4] = before[4] + 0.3 * (after[4] - before[4])
     with pytest.raises(ThresholdError, match="unresolved in 2 windows"):
-        thresholds.decisions_from_trial(before, after, PLAN)
+        thresholds.decisions_from_trial(before, after)
 
 
 def test_a_move_beyond_the_step_fails():
@@ -68,24 +68,24 @@ def test_a_move_beyond_the_step_fails():
     after = after.copy()
     after[3] = before[3] + 2 * (after[3] - before[3])
     with pytest.raises(ThresholdError, match="after decision 4, more than"):
-        thresholds.decisions_from_trial(before, after, PLAN)
+        thresholds.decisions_from_trial(before, after)
 
 
 def test_an_unresolved_window_counts_as_inside_the_reach():
     signs = np.array([1, 1, 0, 1, 1, 1, 1])
-    thresholds.check_bracket(signs, codes.THRESHOLDS[0] - 30e-3, codes.THRESHOLDS[0], 1, 1)
+    thresholds.check_bracket(signs, codes.THRESHOLDS[0] - 30e-3, codes.THRESHOLDS[0], "unit 1 slice 1")
 
 
 def test_a_flip_beyond_the_reach_fails():
     before, after, signs = bisect(60e-3)
     assert np.all(signs == -1)
     with pytest.raises(ThresholdError, match="every decision"):
-        thresholds.check_bracket(signs, codes.THRESHOLDS[0] + after[-1], codes.THRESHOLDS[0], 1, 1)
+        thresholds.check_bracket(signs, codes.THRESHOLDS[0] + after[-1], codes.THRESHOLDS[0], "unit 1 slice 1")
 
 
 def test_a_flip_inside_the_reach_passes():
     before, after, signs = bisect(-12.3e-3)
-    thresholds.check_bracket(signs, codes.THRESHOLDS[4] + after[-1], codes.THRESHOLDS[4], 1, 5)
+    thresholds.check_bracket(signs, codes.THRESHOLDS[4] + after[-1], codes.THRESHOLDS[4], "unit 1 slice 5")
 
 
 # ----------------------------------------------------------------------------

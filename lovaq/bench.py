@@ -1,0 +1,63 @@
+# ============================================================================
+# bench.py : clocking and ngspice runs of the command benches
+# ============================================================================
+
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+SIMULATOR_FAULTS = re.compile(
+    r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
+    r"simulation interrupted|singular matrix|too many iterations",
+    re.IGNORECASE | re.MULTILINE)
+
+
+@dataclass(frozen=True)
+class Clocking:
+    vdd: float
+    fsample: float
+    vrefp: float
+    vrefn: float
+
+    @property
+    def period(self):
+        return 1.0 / self.fsample
+
+    @property
+    def first_edge(self):
+        """clk_in rises half a period in, so the driver starts from a settled low."""
+        return 0.5 * self.period
+
+    def edge(self, index):
+        """Rising edge of clk_in number index, counted from 0."""
+        return self.first_edge + index * self.period
+
+
+def mos_sections(header):
+    """The MOS corner sections that a signoff header loads, in order."""
+    return [line.split()[-1] for line in Path(header).read_text().splitlines()
+            if line.lower().startswith(".lib") and "cornermos" in line.lower()]
+
+
+def run_batch(folder, deck_name, raw_name, log_name, timeout, error):
+    """Run one deck in folder; any failure raises error with the log's name."""
+    folder = Path(folder)
+    log, raw = folder / log_name, folder / raw_name
+    if raw.exists():
+        raw.unlink()
+    with open(log, "w") as handle:
+        try:
+            result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, stdout=handle,
+                                    stderr=subprocess.STDOUT, timeout=timeout)
+        except subprocess.TimeoutExpired:
+            raise error(f"ngspice timed out after {timeout} s, see {log}") from None
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise error(f"ngspice exited with {result.returncode}, see {log}")
+    fault = SIMULATOR_FAULTS.search(text)
+    if fault:
+        raise error(f"ngspice reported '{fault.group(0).strip()}', see {log}")
+    if not raw.is_file():
+        raise error(f"ngspice wrote no {raw_name}, see {log}")
+    return raw
