@@ -6,12 +6,13 @@
 * Idle slices
 * ----------------------------------------------------------------------------
 * The 14 idle slices are replaced by their clock-pin capacitance. One
-* extracted slice draws 43 fC from CLK and 57 fC from CLKB on each edge at
-* 1.2 V, typical and vcm = 0.6 V (ideal clock sources, 80 ps edges), which is
-* 36 fF and 48 fF; it varies by under 6 % over the three thresholds. Times
-* 14, plus 200 fF of clock line on each phase.
-XCclk  clk  vss cparasitic c=702f
-XCclkb clkb vss cparasitic c=868f
+* schematic slice with always-conducting inputs draws 15 fC from CLK and
+* 20 fC from CLKB on each edge at 1.2 V, typical and vcm = 0.6 V (ideal
+* clock sources, 80 ps edges), which is 12.7 fF and 16.9 fF; it varies by
+* under 3 % over the three thresholds. Times 14, plus 200 fF of clock line
+* on each phase.
+XCclk  clk  vss cparasitic c=378f
+XCclkb clkb vss cparasitic c=437f
 
 * ----------------------------------------------------------------------------
 * Encoder inputs
