@@ -60,9 +60,9 @@ XMP8  fn    fns   vdd   vdd sg13_lv_pmos  w=0.3u  l=0.5u  ng=1
 * ----------------------------------------------------------------------------
 XMP11 ep    inn   tp    vdd sg13_lv_pmos  w=8u    l=0.5u  ng=4
 XMP12 en    inp   tp    vdd sg13_lv_pmos  w=8u    l=0.5u  ng=4
-XMP13 tp    vbp   vdd   vdd sg13_lv_pmos  w=20u   l=1u    ng=4
-XMP14 rp1   vss   ep    vdd sg13_lv_pmos  w=8u    l=0.13u ng=2
-XMP15 rn1   vss   en    vdd sg13_lv_pmos  w=8u    l=0.13u ng=2
+XMP13 tp    vbp   vdd   vdd sg13_lv_pmos  w=28u   l=1u    ng=4
+XMP14 rp1   vss   ep    vdd sg13_lv_pmos  w=4u    l=0.13u ng=1
+XMP15 rn1   vss   en    vdd sg13_lv_pmos  w=4u    l=0.13u ng=1
 
 * pre-discharge and early reset
 XMN11 rp1   clkb  vss   vss sg13_lv_nmos  w=0.5u  l=0.13u ng=1
@@ -87,8 +87,8 @@ XMP21 rp    fps   sp    vdd sg13_lv_pmos  w=3u    l=0.2u  ng=1
 XMP22 rn    fns   sn    vdd sg13_lv_pmos  w=3u    l=0.2u  ng=1
 XMP23 sp    clkb  vdd   vdd sg13_lv_pmos  w=4u    l=0.13u ng=1
 XMP24 sn    clkb  vdd   vdd sg13_lv_pmos  w=4u    l=0.13u ng=1
-XMN21 rp    clkb  vss   vss sg13_lv_nmos  w=0.5u  l=0.13u ng=1
-XMN22 rn    clkb  vss   vss sg13_lv_nmos  w=0.5u  l=0.13u ng=1
+XMN21 rp    clkb  vss   vss sg13_lv_nmos  w=1u    l=0.13u ng=1
+XMN22 rn    clkb  vss   vss sg13_lv_nmos  w=1u    l=0.13u ng=1
 
 XMN23 fp1   rp1s  sp1   vss sg13_lv_nmos  w=1u    l=0.2u  ng=1
 XMN24 fn1   rn1s  sn1   vss sg13_lv_nmos  w=1u    l=0.2u  ng=1
@@ -110,20 +110,20 @@ XMN33 xn    rp    vss   vss sg13_lv_nmos  w=4u    l=0.2u  ng=1
 XMN34 xp    rn    vss   vss sg13_lv_nmos  w=4u    l=0.2u  ng=1
 
 * input pair from the pMOS path
-XMN35 xn    rp1s  vss   vss sg13_lv_nmos  w=3u    l=0.2u  ng=1
-XMN36 xp    rn1s  vss   vss sg13_lv_nmos  w=3u    l=0.2u  ng=1
+XMN35 xn    rp1s  xf    vss sg13_lv_nmos  w=3u    l=0.2u  ng=1
+XMN36 xp    rn1s  xf    vss sg13_lv_nmos  w=3u    l=0.2u  ng=1
+
+XMN37 xf    clk   vss   vss sg13_lv_nmos  w=8u    l=0.13u ng=2
 
 * extra regeneration paths
 XMN38 outn  rp1s  ea    vss sg13_lv_nmos  w=0.3u  l=0.13u ng=1
-XMN39 ea    fp1   vss   vss sg13_lv_nmos  w=0.3u  l=0.13u ng=1
+XMN39 ea    fp1   xf    vss sg13_lv_nmos  w=0.3u  l=0.13u ng=1
 XMN40 outp  rn1s  eb    vss sg13_lv_nmos  w=0.3u  l=0.13u ng=1
-XMN41 eb    fn1   vss   vss sg13_lv_nmos  w=0.3u  l=0.13u ng=1
+XMN41 eb    fn1   xf    vss sg13_lv_nmos  w=0.3u  l=0.13u ng=1
 
 * resets
 XMP33 outn  clk   vdd   vdd sg13_lv_pmos  w=0.5u  l=0.13u ng=1
 XMP34 outp  clk   vdd   vdd sg13_lv_pmos  w=0.5u  l=0.13u ng=1
-XMP35 xn    clk   vdd   vdd sg13_lv_pmos  w=0.5u  l=0.13u ng=1
-XMP36 xp    clk   vdd   vdd sg13_lv_pmos  w=0.5u  l=0.13u ng=1
 
 * ----------------------------------------------------------------------------
 * Decision and early reset
