@@ -6,13 +6,13 @@
 * Idle slices
 * ----------------------------------------------------------------------------
 * The 14 idle slices are replaced by their clock-pin capacitance. One
-* schematic slice with always-conducting inputs draws 15 fC from CLK and
-* 20 fC from CLKB on each edge at 1.2 V, typical and vcm = 0.6 V (ideal
-* clock sources, 80 ps edges), which is 12.7 fF and 16.9 fF; it varies by
-* under 3 % over the three thresholds. Times 14, plus 200 fF of clock line
+* schematic slice with always-conducting inputs draws 28 fC from CLK and
+* 23 fC from CLKB on each edge at 1.2 V, typical and vcm = 0.6 V (ideal
+* clock sources, 80 ps edges), which is 23.1 fF and 19.0 fF; it varies by
+* under 2 % over the three thresholds. Times 14, plus 200 fF of clock line
 * on each phase.
-XCclk  clk  vss cparasitic c=378f
-XCclkb clkb vss cparasitic c=437f
+XCclk  clk  vss cparasitic c=523f
+XCclkb clkb vss cparasitic c=466f
 
 * ----------------------------------------------------------------------------
 * Encoder inputs
