@@ -85,6 +85,67 @@ falling q at 1 mV, power is the slice's own supply at 250 MS/s.
     130 uW at tt with a steady input (146 uW with the input alternating
     every cycle, which toggles the SR latch every cycle).
 
+12. Offset with 20 samples on the netlist of attempt 11: 1.78, 2.20 and
+    2.59 mV at ss_cold and 2.21, 2.35 and 3.22 mV at ss_hot (0.3375, 0.6 and
+    0.8625 V), against the 3.0 mV target. Sensitivities at ss_hot and
+    0.8625 V: 1.0 (nMOS pair), 0.40 (second-stage pMOS), 0.24 (nMOS
+    cascode), 0.12 (nMOS path latch pair), 0.10 (FP clamp). With the kit's
+    sigma that is 1.7, 1.6, 1.3, 0.8 and 0.8 mV for the pairs. The cascode
+    counts because the input device works with only 50 to 80 mV of
+    drain-source voltage there, so its current follows the cascode's source.
+    A trial with 12 um cascodes, second-stage pMOS of 4 by 0.3 um and a
+    0.9 by 0.45 um clamp lowered the second stage's share to 1.1 mV and the
+    cascodes' to 0.8 mV, but took the decision at ss_cold and 0.4875 V from
+    1.055 to 1.141 ns, so it was not kept. The row stays open on this target.
+
 ## Result
 
-The figures of the present netlist are in the table of section 4 below.
+Every figure below comes from `signoff sim signoff/lovaq.toml BENCH
+--schematic` on the netlist of attempt 11, with the idle-slice clock load
+of this slice.
+
+The kick on the worse input, with the differential kick in parentheses, is
+given in the following table (mV).
+
+| Corner | 0.3375 V | 0.6 V | 0.8625 V |
+|---|---|---|---|
+| tt | 0.45 (0.23) | 1.31 (0.23) | 2.51 (0.42) |
+| ss_cold | 0.56 (0.16) | 1.21 (0.13) | 3.49 (0.48) |
+| ss_hot | 0.62 (0.21) | 1.98 (0.34) | 8.20 (1.29) |
+| ff_cold | 0.35 (0.25) | 1.01 (0.22) | 1.75 (0.23) |
+
+The decision time at 1 mV is given in the following table (ns). The slow
+corners were run at all 15 thresholds, and the table gives their worst.
+
+| Corner | 0.3375 V | 0.6 V | 0.8625 V | Worst of 15 thresholds |
+|---|---|---|---|---|
+| tt | 0.838 | 0.750 | 0.728 | not run |
+| ss_cold | 1.025 | 0.999 | 0.943 | 1.055 (0.4875 V) |
+| ss_hot | 1.047 | 0.980 | 0.968 | 1.047 (0.3375 V) |
+| ff_cold | 0.677 | 0.584 | 0.562 | not run |
+
+The offset sigma of 20 samples is given in the following table (mV).
+
+| Corner | 0.3375 V | 0.6 V | 0.8625 V |
+|---|---|---|---|
+| ss_cold | 1.78 | 2.20 | 2.59 |
+| ss_hot | 2.21 | 2.35 | 3.22 |
+
+With mismatch off, the offset bisection gave -0.02 mV at ss_cold and
+0.3375 V and at ss_hot and 0.8625 V, and 0.05 mV at ss_hot and 0.3375 V.
+These runs moved the bracket by 0.03 mV, because at exactly zero input the
+symmetric schematic does not decide within the window and the bench then
+fails at its middle step (seen at ss_cold and 0.3375 V).
+
+The slice draws 120, 130 and 100 uW at tt with a steady input (0.3375, 0.6
+and 0.8625 V) and 136, 146 and 115 uW with the input alternating every
+cycle. The clock pins take 28 fC from CLK and 23 fC from CLKB an edge at tt.
+With that load the clock driver bench gives edges of 30 to 61 ps, a crossing
+skew of at most 6.4 ps and 1.36 mW at tt.
+
+The bias starts in every case. From the zero-current state at full vdd the
+tail currents settle within 5 % in 59 and 67 ns (ss_cold), 46 ns (tt),
+67 ns (ss_hot) and 35 ns (ff_cold). With a 1 us supply ramp they are within
+5 % before the ramp ends at every corner, and a DC sweep of vdd from 0 V
+ends at the same currents (24.8 and 18.9 uA at ss_cold, 36.8 and 40.0 uA at
+ff_cold, with the inputs at 0.5 V).
