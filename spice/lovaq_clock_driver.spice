@@ -18,7 +18,7 @@ XN3C c3  c2     vss vss sg13_lv_nmos w=30u   l=0.13u ng=6
 XP3C c3  c2     vdd vdd sg13_lv_pmos w=64u   l=0.13u ng=13
 * Sized first for the planned 2.3 pF a phase, with a pMOS ratio of 2.3 that
 * evens the rising edge with the falling one. The slices now load CLK with
-* 15 fF and CLKB with 38 fF each (0.42 and 0.76 pF with the line). A driver
+* 23 fF and CLKB with 19 fF each (0.55 and 0.49 pF with the line). A driver
 * of half this size met every clock row, but with it the top transition of
 * the ramp moved past full scale at ff_cold, so this size stays.
 XN4C clk c3     vss vss sg13_lv_nmos w=120u  l=0.13u ng=24
@@ -38,7 +38,7 @@ XN3B b3   b2     vss vss sg13_lv_nmos w=12u   l=0.13u ng=2
 XP3B b3   b2     vdd vdd sg13_lv_pmos w=25.4u l=0.13u ng=5
 XN4B b4   b3     vss vss sg13_lv_nmos w=44u   l=0.13u ng=9
 XP4B b4   b3     vdd vdd sg13_lv_pmos w=93u   l=0.13u ng=19
-* same final stage as CLK, although CLKB's load is now 1.8 times CLK's
+* same final stage as CLK, although CLKB's load is now 0.8 times CLK's
 XN5B clkb b4     vss vss sg13_lv_nmos w=120u  l=0.13u ng=24
 XP5B clkb b4     vdd vdd sg13_lv_pmos w=276u  l=0.13u ng=55
 
