@@ -45,9 +45,10 @@ XMN1  dp    inp   tn    vss sg13_lv_nmos  w=10u   l=1u    ng=2
 XMN2  dn    inn   tn    vss sg13_lv_nmos  w=10u   l=1u    ng=2
 * tail, 7.4 times XMB1 (about 25 uA at tt)
 XMN3  tn    vbn   vss   vss sg13_lv_nmos  w=21u   l=1u    ng=3
-* cascodes, wide for a low gate-source voltage at 1.08 V
-XMN4  fp    vdd   dp    vss sg13_lv_nmos  w=8u    l=0.13u ng=2
-XMN5  fn    vdd   dn    vss sg13_lv_nmos  w=8u    l=0.13u ng=2
+* Cascodes, wide for a low gate-source voltage, which leaves the input
+* devices 50 to 80 mV more drain voltage at 0.8625 V and ss_hot
+XMN4  fp    vdd   dp    vss sg13_lv_nmos  w=12u   l=0.13u ng=3
+XMN5  fn    vdd   dn    vss sg13_lv_nmos  w=12u   l=0.13u ng=3
 
 * precharge and early reset, each carrying the side's current in reset
 XMP1  fp    clk   vdd   vdd sg13_lv_pmos  w=1u    l=0.13u ng=1
@@ -98,9 +99,10 @@ XMN18 rn1   rn1s  vss   vss sg13_lv_nmos  w=0.5u  l=2u    ng=1
 * ----------------------------------------------------------------------------
 * Second stages
 * ----------------------------------------------------------------------------
-* nMOS path, 3 um to keep the load on fps small
-XMP21 rp    fps   sp    vdd sg13_lv_pmos  w=3u    l=0.2u  ng=1
-XMP22 rn    fns   sn    vdd sg13_lv_pmos  w=3u    l=0.2u  ng=1
+* nMOS path, 0.8 um2 a device, since its threshold reaches the input
+* divided by a gain of only about 2.7 at 0.8625 V
+XMP21 rp    fps   sp    vdd sg13_lv_pmos  w=4u    l=0.2u  ng=1
+XMP22 rn    fns   sn    vdd sg13_lv_pmos  w=4u    l=0.2u  ng=1
 XMP23 sp    clkb  vdd   vdd sg13_lv_pmos  w=4u    l=0.13u ng=1
 XMP24 sn    clkb  vdd   vdd sg13_lv_pmos  w=4u    l=0.13u ng=1
 * resets, 1 um to clear rp before the latch reset pulls through it
