@@ -96,12 +96,22 @@ falling q at 1 mV, power is the slice's own supply at 250 MS/s.
     A trial with 12 um cascodes, second-stage pMOS of 4 by 0.3 um and a
     0.9 by 0.45 um clamp lowered the second stage's share to 1.1 mV and the
     cascodes' to 0.8 mV, but took the decision at ss_cold and 0.4875 V from
-    1.055 to 1.141 ns, so it was not kept. The row stays open on this target.
+    1.055 to 1.141 ns, so it was not kept.
+13. 12 um cascodes and second-stage pMOS of 4 by 0.2 um. Sensitivities 0.38
+    (second stage) and 0.16 (cascode), 1.3 and 0.7 mV for the pairs, and the
+    kick at ss_hot and 0.8625 V fell from 8.2 to 6.3 mV. The decision at
+    ss_cold and 0.4875 V rose to 1.089 ns. The 20-sample sigma at ss_hot and
+    0.8625 V stayed at 3.24 mV, carried by one sample at -7.55 mV that is
+    also the lowest at ss_cold (-5.75 mV), so a device of the nMOS path that
+    this analysis did not rank (the current factors were not stepped) still
+    dominates. The offset target of 3.0 mV is missed at that one point. The
+    next step is a 100-sample run there and a current-factor step on the
+    nMOS pair, the cascodes and the second stage.
 
 ## Result
 
 Every figure below comes from `signoff sim signoff/lovaq.toml BENCH
---schematic` on the netlist of attempt 11, with the idle-slice clock load
+--schematic` on the netlist of attempt 13, with the idle-slice clock load
 of this slice.
 
 The kick on the worse input, with the differential kick in parentheses, is
@@ -109,43 +119,46 @@ given in the following table (mV).
 
 | Corner | 0.3375 V | 0.6 V | 0.8625 V |
 |---|---|---|---|
-| tt | 0.45 (0.23) | 1.31 (0.23) | 2.51 (0.42) |
-| ss_cold | 0.56 (0.16) | 1.21 (0.13) | 3.49 (0.48) |
-| ss_hot | 0.62 (0.21) | 1.98 (0.34) | 8.20 (1.29) |
-| ff_cold | 0.35 (0.25) | 1.01 (0.22) | 1.75 (0.23) |
+| tt | 0.33 (0.24) | 1.06 (0.20) | 2.23 (0.29) |
+| ss_cold | 0.59 (0.15) | 1.10 (0.13) | 2.79 (0.43) |
+| ss_hot | 0.48 (0.22) | 1.69 (0.26) | 6.35 (1.26) |
+| ff_cold | 0.31 (0.25) | 0.86 (0.22) | 1.54 (0.20) |
 
 The decision time at 1 mV is given in the following table (ns). The slow
-corners were run at all 15 thresholds, and the table gives their worst.
+corners were run at all 15 thresholds, and the last column gives their worst.
 
 | Corner | 0.3375 V | 0.6 V | 0.8625 V | Worst of 15 thresholds |
 |---|---|---|---|---|
-| tt | 0.838 | 0.750 | 0.728 | not run |
-| ss_cold | 1.025 | 0.999 | 0.943 | 1.055 (0.4875 V) |
-| ss_hot | 1.047 | 0.980 | 0.968 | 1.047 (0.3375 V) |
-| ff_cold | 0.677 | 0.584 | 0.562 | not run |
+| tt | 0.844 | 0.781 | 0.765 | not run |
+| ss_cold | 1.024 | 1.050 | 0.981 | 1.089 (0.4875 V) |
+| ss_hot | 1.051 | 1.025 | 1.003 | 1.051 (0.3375 V) |
+| ff_cold | 0.687 | 0.607 | 0.591 | not run |
 
 The offset sigma of 20 samples is given in the following table (mV).
 
 | Corner | 0.3375 V | 0.6 V | 0.8625 V |
 |---|---|---|---|
-| ss_cold | 1.78 | 2.20 | 2.59 |
-| ss_hot | 2.21 | 2.35 | 3.22 |
+| ss_cold | 1.78 | 2.13 | 2.44 |
+| ss_hot | 2.19 | 2.26 | 3.24 |
 
-With mismatch off, the offset bisection gave -0.02 mV at ss_cold and
-0.3375 V and at ss_hot and 0.8625 V, and 0.05 mV at ss_hot and 0.3375 V.
-These runs moved the bracket by 0.03 mV, because at exactly zero input the
-symmetric schematic does not decide within the window and the bench then
-fails at its middle step (seen at ss_cold and 0.3375 V).
+With mismatch off, the offset bisection of attempts 10 and 11 gave -0.02 mV
+at ss_cold and 0.3375 V and at ss_hot and 0.8625 V, and 0.05 mV at ss_hot
+and 0.3375 V. These runs moved the bracket by 0.03 mV, because at exactly
+zero input the symmetric schematic does not decide within the window and
+the bench then fails at its middle step (seen at ss_cold and 0.3375 V).
 
-The slice draws 120, 130 and 100 uW at tt with a steady input (0.3375, 0.6
-and 0.8625 V) and 136, 146 and 115 uW with the input alternating every
-cycle. The clock pins take 28 fC from CLK and 23 fC from CLKB an edge at tt.
-With that load the clock driver bench gives edges of 30 to 61 ps, a crossing
-skew of at most 6.4 ps and 1.36 mW at tt.
+The slice draws 120, 131 and 101 uW at tt with a steady input (0.3375, 0.6
+and 0.8625 V) and 136, 146 and 116 uW with the input alternating every
+cycle, which toggles the SR latch every cycle. The clock pins take 28 fC
+from CLK and 23 fC from CLKB an edge at tt. With that load the clock driver
+bench (15 slices) gives edges of 30 to 61 ps, a crossing skew of at most
+6.4 ps, a slice-to-slice skew of 0.1 ps and 1.36 mW at tt (netlist of
+attempt 11, whose clock pins are the same).
 
-The bias starts in every case. From the zero-current state at full vdd the
-tail currents settle within 5 % in 59 and 67 ns (ss_cold), 46 ns (tt),
-67 ns (ss_hot) and 35 ns (ff_cold). With a 1 us supply ramp they are within
-5 % before the ramp ends at every corner, and a DC sweep of vdd from 0 V
-ends at the same currents (24.8 and 18.9 uA at ss_cold, 36.8 and 40.0 uA at
-ff_cold, with the inputs at 0.5 V).
+The bias starts in every case (netlist of attempt 11, whose bias is the
+same). From the zero-current state at full vdd the tail currents settle
+within 5 % in 67 ns (ss_cold), 46 ns (tt), 67 ns (ss_hot) and 35 ns
+(ff_cold). With a 1 us supply ramp they are within 5 % before the ramp
+ends at every corner, and a DC sweep of vdd from 0 V ends at the same
+currents (24.8 and 18.9 uA at ss_cold, 36.8 and 40.0 uA at ff_cold, with
+the inputs at 0.5 V).
