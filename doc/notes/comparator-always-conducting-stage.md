@@ -162,3 +162,17 @@ within 5 % in 67 ns (ss_cold), 46 ns (tt), 67 ns (ss_hot) and 35 ns
 ends at every corner, and a DC sweep of vdd from 0 V ends at the same
 currents (24.8 and 18.9 uA at ss_cold, 36.8 and 40.0 uA at ff_cold, with
 the inputs at 0.5 V).
+
+## Open
+
+The FP clamp does not yet hold FP above the cascode's source plus a
+saturation voltage in a slow decision. With 0.1 mV of input (decision bench
+deck, vdiff = 0.1 mV) FP falls to 0.548 V at ss_hot and 0.8625 V, 21 mV above
+the cascode's source, which itself falls from 0.590 to 0.525 V. At ss_cold,
+tt and ff_cold the margin is 87, 50 and 84 mV. The kick bench at 10 mV and
+the decision bench at 1 mV decide before FP gets there. A clamp of 1 by
+0.3 um stopped FP at 0.625 V and one of 2 by 0.3 um at 0.71 V at ss_hot,
+but they took the decision at ss_cold and 0.4875 V to 1.15 ns and above,
+because at that threshold the nMOS tail is in triode and the clamp takes a
+large share of its small current. A clamp whose strength follows the tail
+current is the next step.
