@@ -12,9 +12,18 @@ ENCODER := build/rtl/lovaq_encoder.vvp
 SLICE   := build/gds/lovaq_comparator.gds
 PICTURE := doc/lovaq_comparator_layout.png
 
-.PHONY: all rtl gds rules plot plots test check ramp crossings ramp-mismatch overdrive pending clean
+.PHONY: all deps rtl gds rules plot plots test check ramp crossings ramp-mismatch overdrive pending clean
 
 all: rtl
+
+# ----------------------------------------------------------------------------
+# Python packages
+# ----------------------------------------------------------------------------
+
+# pip leaves requirements that are already met alone, so this costs a second
+# on a machine that has them.
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # ----------------------------------------------------------------------------
 # Logic for d_cosim
@@ -33,7 +42,7 @@ $(ENCODER): rtl/lovaq_encoder.sv
 gds: $(SLICE)
 
 $(SLICE): layout/lovaq_comparator.py layout/preamplifiers.py layout/input_stage.py layout/kit.py \
-          spice/lovaq_comparator.spice
+          spice/lovaq_comparator.spice | deps
 	mkdir -p $(dir $@)
 	$(LAYOUT_PYTHON) layout/lovaq_comparator.py $@
 
@@ -48,10 +57,10 @@ plot: $(SLICE)
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
-test: rtl
+test: deps rtl
 	$(PYTHON) -m pytest -q tests
 
-check: test $(SLICE)
+check: deps test $(SLICE)
 	@status=0; for config in $(CONFIGS); do \
 	    $(SIGNOFF) run $$config -j $(JOBS) || status=1; \
 	done; \
