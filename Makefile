@@ -23,7 +23,7 @@ all: rtl
 # pip leaves requirements that are already met alone, so this costs a second
 # on a machine that has them.
 deps:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 
 # ----------------------------------------------------------------------------
 # Logic for d_cosim
