@@ -2,6 +2,7 @@
 # bench.py : clocking and ngspice runs of the command benches
 # ============================================================================
 
+import os
 import re
 import subprocess
 from dataclasses import dataclass
@@ -11,6 +12,10 @@ SIMULATOR_FAULTS = re.compile(
     r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
     r"simulation interrupted|singular matrix|too many iterations",
     re.IGNORECASE | re.MULTILINE)
+
+# KLU for the transient decks of the command benches. It breaks .noise, which
+# none of them runs.
+SOLVER = ".options klu"
 
 
 @dataclass(frozen=True)
@@ -32,6 +37,20 @@ class Clocking:
     def edge(self, index):
         """Rising edge of clk_in number index, counted from 0."""
         return self.first_edge + index * self.period
+
+
+def parallel_runs(default, error, environment=os.environ):
+    """ngspice runs that one command bench keeps going at once.
+
+    LOVAQ_NGSPICE_RUNS lowers the bench's own count on a machine shared with
+    other work; it never raises it.
+    """
+    text = environment.get("LOVAQ_NGSPICE_RUNS", "").strip()
+    if not text:
+        return default
+    if not text.isdigit() or int(text) < 1:
+        raise error(f"LOVAQ_NGSPICE_RUNS is '{text}', not a positive integer")
+    return min(default, int(text))
 
 
 def mos_sections(header):

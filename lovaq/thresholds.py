@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from lovaq import codes
-from lovaq.bench import Clocking, run_batch
+from lovaq.bench import SOLVER, Clocking, run_batch
 from lovaq.raw import RawError, read
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -218,6 +218,7 @@ def _controls(plan):
 def _run(saved, stop, raw_name, start=""):
     return [
         "",
+        SOLVER,
         ".control",
         "set num_threads=1",
         "save " + " ".join(saved),
@@ -437,16 +438,31 @@ RESET_CONDUCTANCE  = 1e-2
 
 @dataclass(frozen=True)
 class Sequence:
+    """Thresholds first + 1 to first + count of one converter, bisected in turn.
+
+    A segment is one threshold's share of the run, numbered from 0 within the deck.
+    """
     plan: Plan
     decisions: int = SEQUENCE_DECISIONS
     first_step: float = SEQUENCE_STEP
+    first: int = 0
+    count: int = SLICES
+
+    def __post_init__(self):
+        if self.count < 1 or self.first < 0 or self.first + self.count > SLICES:
+            raise ThresholdError(f"thresholds {self.first + 1} to {self.first + self.count} "
+                                 f"lie outside 1 to {SLICES}")
 
     @property
     def segment_edges(self):
         return self.decisions + 1
 
+    def slice_of(self, segment):
+        """Slice (1 to 15) whose threshold segment bisects."""
+        return self.first + segment + 1
+
     def settle_edge(self, segment):
-        """Edge at which segment (0-based, threshold segment + 1) starts; its decision is not used."""
+        """Edge at which segment starts; its decision is not used."""
         return segment * self.segment_edges
 
     def window_start(self, segment, decision):
@@ -461,8 +477,16 @@ class Sequence:
 
     @property
     def stop(self):
-        last = self.window_start(SLICES - 1, self.decisions - 1)
+        last = self.window_start(self.count - 1, self.decisions - 1)
         return last + 2 * WINDOW_EDGE + WINDOW_FLAT + 0.2e-9
+
+
+def sequence_groups(decks):
+    """Sequences of nearly equal length that share the 15 thresholds out in order."""
+    if not 1 <= decks <= SLICES:
+        raise ThresholdError(f"{decks} decks for {SLICES} thresholds")
+    bounds = [round(SLICES * index / decks) for index in range(decks + 1)]
+    return [(bounds[index], bounds[index + 1] - bounds[index]) for index in range(decks)]
 
 
 def sequence_sources(sequence):
@@ -470,19 +494,21 @@ def sequence_sources(sequence):
     plan = sequence.plan
     window_length = 2 * WINDOW_EDGE + WINDOW_FLAT
     base, step, window, reset = [], [], [(0.0, 0.0)], [(0.0, 0.0)]
-    gates = {k: [(0.0, 1.0 if k == 1 else 0.0)] for k in range(1, SLICES + 1)}
-    for segment in range(SLICES):
+    gates = {k: [(0.0, 1.0 if k == sequence.slice_of(0) else 0.0)]
+             for k in range(1, SLICES + 1)}
+    for segment in range(sequence.count):
         change = plan.edge(sequence.settle_edge(segment)) + RESET_DELAY
-        threshold = codes.THRESHOLDS[segment]
+        k = sequence.slice_of(segment)
+        threshold = codes.THRESHOLDS[k - 1]
         if segment == 0:
             base.append((0.0, threshold))
             step.append((0.0, sequence.step(0)))
         else:
-            base += [(change, codes.THRESHOLDS[segment - 1]), (change + WINDOW_EDGE, threshold)]
+            base += [(change, codes.THRESHOLDS[k - 2]), (change + WINDOW_EDGE, threshold)]
             step += [(change, sequence.step(sequence.decisions - 1)),
                      (change + WINDOW_EDGE, sequence.step(0))]
-            gates[segment] += [(change, 1.0), (change + WINDOW_EDGE, 0.0)]
-            gates[segment + 1] += [(change, 0.0), (change + WINDOW_EDGE, 1.0)]
+            gates[k - 1] += [(change, 1.0), (change + WINDOW_EDGE, 0.0)]
+            gates[k] += [(change, 0.0), (change + WINDOW_EDGE, 1.0)]
             reset += [(change, 0.0), (change + WINDOW_EDGE, 1.0),
                       (change + RESET_LENGTH, 1.0), (change + RESET_LENGTH + WINDOW_EDGE, 0.0)]
         for decision in range(sequence.decisions):
@@ -556,16 +582,17 @@ def sequence_deck(header, netlist, cells, sequence, raw_name):
 
 
 def read_sequence(raw, sequence):
+    """Levels, taps and decisions of the deck's own thresholds, in order."""
     plan = sequence.plan
     instants, vector = waveforms(raw, sequence.stop)
 
     trial = vector("trial")
     window_length = 2 * WINDOW_EDGE + WINDOW_FLAT
-    levels = np.zeros((1, SLICES))
-    taps = np.zeros((1, SLICES))
-    decisions = np.zeros((1, SLICES, sequence.decisions), dtype=int)
-    for segment in range(SLICES):
-        k = segment + 1
+    levels = np.zeros((1, sequence.count))
+    taps = np.zeros((1, sequence.count))
+    decisions = np.zeros((1, sequence.count, sequence.decisions), dtype=int)
+    for segment in range(sequence.count):
+        k = sequence.slice_of(segment)
         starts = np.array([sequence.window_start(segment, decision)
                            for decision in range(sequence.decisions)])
         before = trial_at(instants, trial, starts - 10e-12)
@@ -578,7 +605,7 @@ def read_sequence(raw, sequence):
                                          [sequence.step(d) for d in range(sequence.decisions)])
         except ThresholdError as error:
             raise ThresholdError(f"threshold {k}: {error}") from None
-        threshold = codes.THRESHOLDS[segment]
+        threshold = codes.THRESHOLDS[k - 1]
         level = threshold + after[-1]
         check_bracket(signs, level, threshold, f"threshold {k}", sequence.reach(),
                       sequence.step(sequence.decisions - 1))
@@ -591,9 +618,32 @@ def read_sequence(raw, sequence):
     return Thresholds(levels=levels, taps=taps, decisions=decisions, delay=delay)
 
 
-def measure_sequence(folder, header, netlist, cells, plan, name="converter_thresholds"):
-    """The 15 thresholds of one converter, bisected in turn; the raw file is removed after."""
-    sequence = Sequence(plan)
+def join_sequences(parts):
+    """One set of 15 thresholds from (sequence, result) pairs in any order.
+
+    The decks must share the thresholds out exactly, each taken once. The
+    delay is the longest that any deck saw.
+    """
+    if not parts:
+        raise ThresholdError("no threshold decks to join")
+    ordered = sorted(parts, key=lambda part: part[0].first)
+    covered = [sequence.slice_of(segment) for sequence, _ in ordered
+               for segment in range(sequence.count)]
+    if covered != list(range(1, SLICES + 1)):
+        raise ThresholdError(f"the decks bisect thresholds {covered}, not 1 to {SLICES} once each")
+    for sequence, result in ordered:
+        if result.levels.shape != (1, sequence.count):
+            raise ThresholdError(f"deck from threshold {sequence.first + 1} gave levels of "
+                                 f"shape {result.levels.shape} for {sequence.count} thresholds")
+    return Thresholds(levels=np.hstack([result.levels for _, result in ordered]),
+                      taps=np.hstack([result.taps for _, result in ordered]),
+                      decisions=np.concatenate([result.decisions for _, result in ordered],
+                                               axis=1),
+                      delay=max(result.delay for _, result in ordered))
+
+
+def measure_sequence(folder, header, netlist, cells, sequence, name="converter_thresholds"):
+    """The thresholds of one sequence deck; the raw file is removed after."""
     return _measure(
         folder, lambda raw_name: sequence_deck(header, netlist, cells, sequence, raw_name), name,
         lambda raw: read_sequence(raw, sequence))

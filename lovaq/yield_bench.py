@@ -10,14 +10,14 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from lovaq import codes, thresholds
-from lovaq.bench import mos_sections
+from lovaq.bench import mos_sections, parallel_runs
 from lovaq.adc_ramp import RampError, settings_from_environment, standard_cells
 from lovaq.model import ModelError, model_yield, write_params
 from lovaq.raw import RawError
 
 ROWS             = 20
 DECKS            = 4
-PARALLEL         = 2
+PARALLEL         = 4
 DECK_SEED_STRIDE = 100003
 INSTANCES        = 1000
 PARAMS_NAME      = "yield_params.txt"
@@ -53,7 +53,7 @@ def deck_seeds(seed):
 
 
 def bisect_rows(folder, settings, plan, cells, seed):
-    """The rows in several decks, two at a time.
+    """The rows in several decks, run side by side.
 
     ngspice steps a deck at the union of its slices' switching times, which
     mismatch spreads apart, so one deck of 20 rows costs far more than four
@@ -61,7 +61,7 @@ def bisect_rows(folder, settings, plan, cells, seed):
     fixed seed of its own, derived from the sample's.
     """
     size = ROWS // DECKS
-    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+    with ThreadPoolExecutor(max_workers=parallel_runs(PARALLEL, YieldError)) as pool:
         runs = [pool.submit(thresholds.measure_slices, folder, settings.header, settings.netlist,
                             cells, plan, size, f"slice_thresholds_{index + 1}", deck_seed)
                 for index, deck_seed in enumerate(deck_seeds(seed))]

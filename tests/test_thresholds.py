@@ -229,3 +229,60 @@ def test_the_slice_deck_starts_from_a_power_up():
     text = thresholds.slice_deck("h.spice", "n.spice", "c.spice", PLAN, 1, "x.raw")
     assert any(line.startswith("tran ") and line.endswith(" uic") for line in text.splitlines())
     assert "Vvdd     vdd       0 pwl(0 0" in text
+
+
+# ----------------------------------------------------------------------------
+# Thresholds shared out over several decks
+# ----------------------------------------------------------------------------
+
+def test_groups_share_the_thresholds_out_in_order():
+    assert thresholds.sequence_groups(3) == [(0, 5), (5, 5), (10, 5)]
+    assert thresholds.sequence_groups(2) == [(0, 8), (8, 7)]
+    with pytest.raises(ThresholdError):
+        thresholds.sequence_groups(16)
+
+
+def test_a_later_deck_bisects_its_own_thresholds():
+    sequence = thresholds.Sequence(PLAN, first=5, count=5)
+    base, step, window, reset, gates = thresholds.sequence_sources(sequence)
+    for segment in range(sequence.count):
+        moment = sequence.window_start(segment, 0) + thresholds.WINDOW_EDGE
+        on = [k for k in gates if curve(gates[k], np.array([moment]))[0] > 0.999]
+        assert on == [6 + segment]
+        assert curve(base, np.array([moment]))[0] == pytest.approx(codes.THRESHOLDS[5 + segment])
+    assert sequence.stop < 0.4 * SEQUENCE.stop
+
+
+def found(first, count, delay):
+    levels = codes.THRESHOLDS[first:first + count][None, :] + 1e-3 * (first + 1)
+    return thresholds.Thresholds(levels=levels, taps=levels - 2e-3,
+                                 decisions=np.ones((1, count, 5), dtype=int), delay=delay)
+
+
+def test_decks_join_in_either_order():
+    groups = thresholds.sequence_groups(3)
+    parts = [(thresholds.Sequence(PLAN, first=first, count=count),
+              found(first, count, 0.6e-9 + 0.1e-9 * first)) for first, count in groups]
+    forward = thresholds.join_sequences(parts)
+    backward = thresholds.join_sequences(parts[::-1])
+    assert forward.levels.shape == (1, 15)
+    assert forward.levels[0, 4] == pytest.approx(codes.THRESHOLDS[4] + 1e-3)
+    assert forward.levels[0, 5] == pytest.approx(codes.THRESHOLDS[5] + 6e-3)
+    assert forward.delay == pytest.approx(1.6e-9)
+    assert backward.levels == pytest.approx(forward.levels)
+    assert backward.delay == forward.delay
+
+
+def test_a_missing_deck_fails_the_join():
+    parts = [(thresholds.Sequence(PLAN, first=first, count=count), found(first, count, 1e-9))
+             for first, count in thresholds.sequence_groups(3)]
+    with pytest.raises(ThresholdError, match="not 1 to 15"):
+        thresholds.join_sequences(parts[:1] + parts[2:])
+
+
+def test_a_short_deck_result_fails_the_join():
+    parts = [(thresholds.Sequence(PLAN, first=first, count=count), found(first, count, 1e-9))
+             for first, count in thresholds.sequence_groups(3)]
+    parts[1] = (parts[1][0], found(5, 4, 1e-9))
+    with pytest.raises(ThresholdError, match="shape"):
+        thresholds.join_sequences(parts)
