@@ -159,9 +159,8 @@ def deck(settings, cells, plan, raw_name):
     outputs = " ".join(f"q{k}" for k in slices)
     descending = list(reversed(slices))
     digital_in = " ".join(f"dq{k}" for k in descending)
-    saved = ["v(vramp)", "v(vin)", "v(vdd)", "i(vvdd)", "v(clk_logic)", "v(rst_n)"]
+    saved = ["v(vramp)", "v(vin)", "v(vdd)", "i(vvdd)", "v(clk_logic)"]
     saved += [f"v(code{bit})" for bit in range(codes.BITS)]
-    saved += [f"v(q{k})" for k in slices]
     saved += [f"v({TAP_NODE.format(k=k)})" for k in slices]
 
     last = plan.offset + plan.samples - 1
