@@ -94,9 +94,10 @@ crossings: rtl $(SLICE)
 	    --at vcm=$(TAPS) -j $(JOBS) --out build/signoff/decision_taps || status=1; \
 	exit $$status
 
-# The whole converter at ss_cold with three fixed mismatch draws
+# The whole converter at ss_cold with three fixed mismatch draws. Each sample
+# runs four ngspice processes, so two samples at a time fill eight cores.
 ramp-mismatch: rtl $(SLICE)
-	$(SIGNOFF) sim signoff/lovaq.toml ramp --corner ss_cold --samples 3 -j 3 \
+	$(SIGNOFF) sim signoff/lovaq.toml ramp --corner ss_cold --samples 3 -j 2 \
 	    --out build/signoff/ramp_mismatch
 
 # Decision time against the differential input at typical, first, middle and
