@@ -35,7 +35,7 @@ While a block is being designed, run one bench at one corner:
 
     signoff sim signoff/lovaq.toml decision --corner tt --at vcm=0.3375 -j 2
 
-adc_ramp simulates the ramp in four segments, each a whole converter from its own power-up and encoder reset, which overlap by three conversions. Each segment discards the conversions of its overlap, and the codes, tap errors and supply energy of the kept conversions are joined in order (lovaq/segments.py), so every figure keeps its meaning over the whole ramp. The overlap's codes are compared with those of the segment before and their differences printed as overlap_code_differences. The 15 thresholds of the model are bisected in three decks of five. The seven runs share four ngspice processes, and the yield bench runs its four decks at once. Every command deck uses KLU. Set LOVAQ_NGSPICE_RUNS to lower a command's number of ngspice processes on a machine shared with other work.
+adc_ramp simulates the ramp in four segments, each a whole converter from its own power-up and encoder reset, which overlap by three conversions. Each segment discards the conversions of its overlap, and the codes, tap errors and supply energy of the kept conversions are joined in order (lovaq/segments.py), so every figure keeps its meaning over the whole ramp. The overlap's codes are compared with those of the segment before and their differences printed as overlap_code_differences. The 15 thresholds of the model are bisected in three decks of five. The seven runs share four ngspice processes, and the yield bench runs its four decks at once. Every command deck uses KLU. Set LOVAQ_NGSPICE_RUNS to lower a command's number of ngspice processes on a machine shared with other work. The encoder's flow runs in adc_ramp at tt alone, where power_mw is judged, so at another corner adc_ramp prints power_analog_mw and no power_mw, and `signoff sim signoff/lovaq.toml adc_ramp --corner ss_cold` reports the power row as not measured. The ramp bench prints the same figures there and judges none.
 
 A whole `signoff run` takes tens of minutes, so start it in the background. Give each parallel run its own output folder (`--out build/signoff/NAME`), one ngspice thread a run and fixed seeds.
 
