@@ -42,7 +42,9 @@ Xdut   inp inn clk clkb q qb vdd vss lovaq_comparator
 * decision close to the offset is still resolved when it is read. Both
 * bracket ends are run first, then nine halvings take the +-25.6 mV bracket
 * down to 0.1 mV. Every step's input and q go to offset.raw, from which the
-* offset is taken and checked.
+* offset is taken and checked. The bracket is centred half a step above
+* zero, so that no trial falls at exactly zero input, where a slice without
+* mismatch never decides.
 * The search steps by 0.1 mV, which the default relative tolerance of 1e-3
 * does not resolve at a 0.6 V input, so this bench alone runs at 1e-4.
 .options reltol=1e-4
@@ -53,8 +55,8 @@ setplot const
 let bisect_vdiff = vector(11)
 let bisect_q     = vector(11)
 let bisect_vdd   = vector(11)
-let bracket_low  = -25.6m
-let bracket_high = 25.6m
+let bracket_low  = -25.55m
+let bracket_high = 25.65m
 let step = 0
 
 repeat 11
