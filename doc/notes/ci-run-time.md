@@ -69,6 +69,16 @@ missing code, non-monotonic step or sparkle, transition errors of 0.51, 0.41,
 power_analog_mw of 2.604 mW (2.85 mW less the encoder's 0.244 mW), a settled
 tap error of 7.72 mV at tap 6 and level_error_lsb of 0.1.
 
+At ff_cold the segments took 4.8 to 5.4 minutes and the threshold decks 3.9 to
+4.0 minutes, and the figures again equalled those of the single run: no code
+error, transition errors from -0.19 to 0.71 LSB (the top transition 0.71 LSB
+late), power_analog_mw of 4.965 mW (5.21 mW less 0.244 mW), an edge tap error
+of 8.48 mV at tap 15 and level_error_lsb of 0.1. At ss_hot the segments took
+4.4 to 5.5 minutes and the threshold decks 3.6 to 3.8 minutes, with no code
+error, transition errors from -0.09 to 0.31 LSB as before, power_analog_mw of
+2.813 mW (3.06 mW less 0.244 mW) and level_error_lsb of 0.1. No overlap
+conversion differed at any of the four corners.
+
 With mismatch on (make ramp-mismatch), every segment of a sample must be the
 same converter. A segment's deck differs from the others only in the ramp
 source's end points and the stop time, which draw no random numbers. This was
