@@ -83,8 +83,8 @@ def _check_part(part):
     for name in ("codes", "inputs", "edges"):
         values = np.asarray(getattr(part, name))
         if values.shape != (segment.samples,):
-            raise SegmentError(f"segment {segment.index + 1} holds {values.shape[0] if values.ndim else 0} "
-                               f"{name} for {segment.samples} conversions")
+            raise SegmentError(f"segment {segment.index + 1} holds {name} of shape {values.shape} "
+                               f"for {segment.samples} conversions")
     for name in ("at_edge", "settled"):
         rows = np.asarray(getattr(part, name)).shape[0]
         if rows != segment.samples:
@@ -125,6 +125,9 @@ def stitch(parts, segments):
     previous = None
     for segment in planned:
         part = found[segment]
+        if previous is not None and segment.start < previous.segment.start:
+            raise SegmentError(f"the overlap of segment {segment.index + 1} reaches past the "
+                               "segment before it")
         if previous is not None and segment.overlap:
             shared = slice(segment.start - previous.segment.start,
                            segment.keep - previous.segment.start)
