@@ -10,8 +10,15 @@ from pathlib import Path
 
 SIMULATOR_FAULTS = re.compile(
     r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
-    r"simulation interrupted|singular matrix|too many iterations",
+    r"simulation interrupted|too many iterations",
     re.IGNORECASE | re.MULTILINE)
+
+# ngspice warns of a singular matrix when the first Newton step of an
+# operating point meets nodes that only off devices and capacitors reach,
+# and then solves it by gmin or source stepping. Such a warning is accepted
+# only as often as a stepping run is reported complete.
+SINGULAR = re.compile(r"singular matrix", re.IGNORECASE)
+STEPPING_DONE = re.compile(r"(gmin|source) stepping completed", re.IGNORECASE)
 
 # KLU for the transient decks of the command benches. It breaks .noise, which
 # none of them runs.
@@ -59,6 +66,16 @@ def mos_sections(header):
             if line.lower().startswith(".lib") and "cornermos" in line.lower()]
 
 
+def simulator_fault(text):
+    """The first fault that an ngspice log reports, or None."""
+    fault = SIMULATOR_FAULTS.search(text)
+    if fault:
+        return fault.group(0).strip()
+    if len(SINGULAR.findall(text)) > len(STEPPING_DONE.findall(text)):
+        return "singular matrix"
+    return None
+
+
 def run_batch(folder, deck_name, raw_name, log_name, timeout, error):
     """Run one deck in folder; any failure raises error with the log's name."""
     folder = Path(folder)
@@ -74,9 +91,9 @@ def run_batch(folder, deck_name, raw_name, log_name, timeout, error):
     text = log.read_text(errors="replace")
     if result.returncode != 0:
         raise error(f"ngspice exited with {result.returncode}, see {log}")
-    fault = SIMULATOR_FAULTS.search(text)
+    fault = simulator_fault(text)
     if fault:
-        raise error(f"ngspice reported '{fault.group(0).strip()}', see {log}")
+        raise error(f"ngspice reported '{fault}', see {log}")
     if not raw.is_file():
         raise error(f"ngspice wrote no {raw_name}, see {log}")
     return raw
