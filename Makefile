@@ -12,7 +12,7 @@ ENCODER := build/rtl/lovaq_encoder.vvp
 SLICE   := build/gds/lovaq_comparator.gds
 PICTURE := doc/lovaq_comparator_layout.png
 
-.PHONY: all deps rtl gds rules plot plots test check ramp crossings ramp-mismatch overdrive pending clean
+.PHONY: all deps rtl gds rules plot plots test check ramp crossings ramp-mismatch offset-100 overdrive pending clean
 
 all: rtl
 
@@ -99,6 +99,12 @@ crossings: rtl $(SLICE)
 ramp-mismatch: rtl $(SLICE)
 	$(SIGNOFF) sim signoff/lovaq.toml ramp --corner ss_cold --samples 3 -j 2 \
 	    --out build/signoff/ramp_mismatch
+
+# Offset sigma of the extracted slice over 100 fixed mismatch draws at both
+# slow corners and the row's three thresholds
+offset-100: rtl $(SLICE)
+	$(SIGNOFF) sim signoff/lovaq.toml offset --corner ss_cold,ss_hot --samples 100 \
+	    --at vcm=0.3375,0.6,0.8625 -j $(JOBS) --out build/signoff/offset_100
 
 # Decision time against the differential input at typical, first, middle and
 # last thresholds. Below 0.5 mV the systematic offset at 0.3375 V can flip a
