@@ -65,7 +65,9 @@ Xtailp rdp  rgp rsp vdd sg13_lv_pmos w=28u l=1u ng=4
 * 1.1 us after the ramp (or from the start) leaves room for a settling time
 * past the 1 us limit.
 * The DC sweep of vdd starts from 0 V, one point from the last, so a bias
-* that stays off there ends off.
+* that stays off there ends off. It runs with start = 0, since the initial
+* conditions of a start at full vdd hold vbp at vdd, which the sweep's first
+* points cannot meet.
 .csparam tstop={ramp*(1-start)+1.1u}
 .csparam vfull={vdd}
 
@@ -73,6 +75,7 @@ Xtailp rdp  rgp rsp vdd sg13_lv_pmos w=28u l=1u ng=4
 save v(vdd) v(clk) i(vsn) i(vsp)
 tran 0.1n $&tstop
 write startup.raw v(vdd) v(clk) i(vsn) i(vsp)
+alterparam start = 0
 reset
 save v(vdd) i(vsn) i(vsp)
 dc Vdd 0 $&vfull 5m
