@@ -1,0 +1,413 @@
+# ============================================================================
+# primitives.py : devices, ties, wires and arrays for the slice layout
+# ============================================================================
+
+import contextlib
+
+import klayout.db as db
+
+import kit
+
+# ----------------------------------------------------------------------------
+# Construction values (um, kit rule in brackets)
+# ----------------------------------------------------------------------------
+
+CONT      = 0.16
+VIA       = 0.19
+VIA_END   = 0.05       # (V1.c1, V2.c1)
+PAD       = VIA + 2 * VIA_END
+LINE      = 0.21       # Metal1 strip that holds a Via1
+POLY_ENC  = 0.07       # (Cnt.d)
+PAD_LIFT  = 0.16       # active edge to the gate's contact pad
+BAR       = 0.26       # Metal1 gate bar over the pad's contacts
+TRACK     = 0.22       # Metal2 and Metal3 lines
+TIE       = 0.4        # tie strip's active height
+RAIL      = 0.8        # Metal1 rail over a tie strip
+WELL_OVER = 0.31       # (NW.c, NW.d)
+PSD_OVER  = 0.3        # beyond a pMOS gate end (pSD.i)
+DUMMY_GAP = 0.6        # dummy to array
+CASCODE_GAP = 0.8      # input row to cascode row, room for the cascode gate bar
+
+METALS = {1: "Metal1", 2: "Metal2", 3: "Metal3", 4: "Metal4", 5: "Metal5", 6: "TopMetal1"}
+CUTS = {1: "Via1", 2: "Via2", 3: "Via3", 4: "Via4", 5: "TopVia1"}
+
+
+def box(x0, y0, x1, y1):
+    return db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
+
+
+def micron(text):
+    if not str(text).endswith("u"):
+        raise ValueError(f"size {text} is not in um")
+    return float(str(text)[:-1])
+
+
+# ----------------------------------------------------------------------------
+# Drawing
+# ----------------------------------------------------------------------------
+
+class Drawing:
+    """Top cell with wiring kept by net, drawn through one or two views.
+
+    Inside mirrored(), every shape is drawn as given and again as its mirror
+    image about the axis, with its net renamed to its partner.
+    """
+
+    def __init__(self, cell_name, axis=0.0):
+        kit.load_pcells()
+        self.layers = kit.layer_map()
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.layout.technology_name = "sg13g2"
+        self.top = self.layout.create_cell(cell_name)
+        self.axis = axis
+        self.views = [(db.DTrans(), {})]
+        self.pcells = {}
+        self.wiring = {}
+
+    def layer(self, name):
+        number, datatype = self.layers[name]
+        return self.layout.layer(number, datatype)
+
+    @contextlib.contextmanager
+    def mirrored(self, partners):
+        mirror = db.DTrans(db.DTrans.M90, db.DVector(2 * self.axis, 0))
+        saved = self.views
+        self.views = [view for trans, names in saved
+                      for view in ((trans, names), (mirror * trans, {**names, **partners}))]
+        try:
+            yield
+        finally:
+            self.views = saved
+
+    @contextlib.contextmanager
+    def flipped(self, y):
+        """Local y grows downward from y, so one function draws both halves of a stack."""
+        flip = db.DTrans(db.DTrans.M0, db.DVector(0, 2 * y))
+        saved = self.views
+        self.views = [(trans * flip, names) for trans, names in saved]
+        try:
+            yield
+        finally:
+            self.views = saved
+
+    def rect(self, name, shape, net=None):
+        for trans, names in self.views:
+            placed = trans * shape
+            self.top.shapes(self.layer(name)).insert(placed)
+            if net and name.split(".")[0] in METALS.values():
+                key = (name, names.get(net, net))
+                self.wiring.setdefault(key, db.Region()).insert(placed.to_itype(self.layout.dbu))
+
+    def pcell(self, kind, **params):
+        key = (kind, tuple(sorted(params.items())))
+        if key not in self.pcells:
+            cell = self.layout.create_cell(kind, "SG13_dev", params)
+            if cell is None:
+                raise RuntimeError(f"PCell {kind} {params} failed")
+            self.pcells[key] = cell
+        return self.pcells[key]
+
+    def instance(self, cell, trans):
+        for view, _ in self.views:
+            self.top.insert(db.DCellInstArray(cell.cell_index(), view * trans))
+
+    def wire(self, net, metal, points, width=TRACK):
+        half = width / 2
+        for (x0, y0), (x1, y1) in zip(points, points[1:]):
+            if x0 != x1 and y0 != y1:
+                raise ValueError(f"{net}: wire on Metal{metal} is not Manhattan")
+            self.rect(f"{METALS[metal]}.drawing",
+                      box(min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half), net)
+
+    def via(self, net, x, y, low, high, pads=(PAD, PAD)):
+        """Via stack from Metal<low> to Metal<high>, with a pad on every level."""
+        for level in range(low, high):
+            self.rect(f"{CUTS[level]}.drawing", box(x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2))
+        across, up = pads
+        for level in range(low, high + 1):
+            self.rect(f"{METALS[level]}.drawing", box(x - across / 2, y - up / 2, x + across / 2, y + up / 2), net)
+
+    def label(self, metal, text, shape):
+        """Pin and label on the pin purpose (Magic's port) and on the text purpose (kit LVS)."""
+        self.rect(f"{metal}.pin", shape)
+        for trans, _ in self.views:
+            centre = (trans * shape).center()
+            for purpose in ("pin", "text"):
+                self.top.shapes(self.layer(f"{metal}.{purpose}")).insert(db.DText(text, centre.x, centre.y))
+
+    def shorts(self):
+        """Pairs of nets whose wiring touches on one metal."""
+        found = []
+        keys = sorted(self.wiring)
+        for index, (metal, net) in enumerate(keys):
+            for other_metal, other in keys[index + 1:]:
+                if other_metal == metal and not self.wiring[(metal, net)].interacting(
+                        self.wiring[(metal, other)]).is_empty():
+                    found.append((metal, net, other))
+        return found
+
+
+# ----------------------------------------------------------------------------
+# Transistor
+# ----------------------------------------------------------------------------
+
+class Mos:
+    """A PCell transistor whose active area starts at (x, y).
+
+    Its strips are numbered from the left, and nets names the net of every
+    strip. Gates are contacted on a poly bar below ('down') or above ('up').
+    """
+
+    def __init__(self, drawing, kind, w, l, ng, x, y, nets, gate):
+        self.drawing = drawing
+        self.kind = kind
+        self.ng = int(ng)
+        self.w = micron(w) / self.ng
+        self.x, self.y = x, y
+        cell = drawing.pcell(kind, w=w, l=l, ng=str(self.ng))
+        dbu = drawing.layout.dbu
+        strips = sorted({(s.bbox().left * dbu, s.bbox().right * dbu)
+                         for s in cell.shapes(drawing.layer("Metal1.drawing")).each()})
+        polys = sorted({(s.bbox().left * dbu, s.bbox().right * dbu)
+                        for s in cell.shapes(drawing.layer("GatPoly.drawing")).each()})
+        if len(strips) != self.ng + 1 or len(polys) != self.ng or len(nets) != self.ng + 1:
+            raise ValueError(f"{kind} w={w} ng={ng}: {len(strips)} strips for {len(nets)} nets")
+        self.width = cell.bbox_per_layer(drawing.layer("Activ.drawing")).width() * dbu
+        self.strips = [x + (left + right) / 2 for left, right in strips]
+        self.polys = [(x + left, x + right) for left, right in polys]
+        self.nets = list(nets)
+        self.gate_net = gate
+        drawing.instance(cell, db.DTrans(x, y))
+
+    @property
+    def top(self):
+        return self.y + self.w
+
+    def edge(self, side):
+        return self.top if side == "up" else self.y
+
+    def gate(self, side="down"):
+        """Poly bar joining every finger beyond one edge, with a Metal1 bar; returns the bar's y."""
+        return gate_bar(self.drawing, self.polys, self.edge(side), side, self.gate_net)
+
+    def tap(self, index, y, up=2):
+        """Via stack from strip index up to Metal<up> at height y."""
+        x = self.strips[index]
+        net = self.nets[index]
+        self.drawing.rect("Metal1.drawing", box(x - LINE / 2, y - PAD / 2, x + LINE / 2, y + PAD / 2), net)
+        self.drawing.via(net, x, y, 1, up, pads=(PAD, PAD))
+        return x
+
+    def extend(self, index, y):
+        """Strip index carried on Metal1 past the active area to height y."""
+        x = self.strips[index]
+        edge = self.top if y > self.top else self.y
+        self.drawing.rect("Metal1.drawing", box(x - 0.08, edge, x + 0.08, y), self.nets[index])
+        return x
+
+    def strips_of(self, net):
+        return [index for index, name in enumerate(self.nets) if name == net]
+
+
+def gate_bar(drawing, polys, edge, side, net):
+    away = 1 if side == "up" else -1
+    near = edge + away * PAD_LIFT
+    far = near + away * (CONT + 2 * POLY_ENC)
+    middle = (near + far) / 2
+    centres = [(left + right) / 2 for left, right in polys]
+    left = min(polys[0][0], centres[0] - CONT / 2 - POLY_ENC)
+    right = max(polys[-1][1], centres[-1] + CONT / 2 + POLY_ENC)
+    for a, b in polys:
+        drawing.rect("GatPoly.drawing", box(a, edge, b, near))
+    drawing.rect("GatPoly.drawing", box(left, near, right, far))
+    for centre in centres:
+        drawing.rect("Cont.drawing", box(centre - CONT / 2, middle - CONT / 2, centre + CONT / 2, middle + CONT / 2))
+    drawing.rect("Metal1.drawing", box(centres[0] - 0.13, middle - BAR / 2, centres[-1] + 0.13, middle + BAR / 2), net)
+    return middle
+
+
+# ----------------------------------------------------------------------------
+# Ties, rails and wells
+# ----------------------------------------------------------------------------
+
+def tie_row(drawing, x0, x1, y, net, well):
+    """Tie strip with a Metal1 rail of height RAIL centred on y: ntap in a well, else ptap."""
+    drawing.rect("Activ.drawing", box(x0, y - TIE / 2, x1, y + TIE / 2))
+    if well:
+        drawing.rect("NWell.drawing", box(x0 - 0.24, y - TIE / 2 - 0.24, x1 + 0.24, y + TIE / 2 + 0.24))
+    else:
+        drawing.rect("pSD.drawing", box(x0 - 0.03, y - 0.3, x1 + 0.03, y + 0.3))
+    pitch = CONT + 0.24
+    count = int((x1 - x0 - 0.14 - CONT) / pitch) + 1
+    start = (x0 + x1) / 2 - (count - 1) * pitch / 2
+    for index in range(count):
+        x = start + index * pitch
+        drawing.rect("Cont.drawing", box(x - CONT / 2, y - CONT / 2, x + CONT / 2, y + CONT / 2))
+    rail = box(x0 - 0.07, y - RAIL / 2, x1 + 0.07, y + RAIL / 2)
+    drawing.rect("Metal1.drawing", rail, net)
+    return rail
+
+
+def tap(drawing, net, x, y, up=2):
+    """Metal1 pad on a strip at (x, y) with a via stack up to Metal<up>."""
+    drawing.rect("Metal1.drawing", box(x - LINE / 2, y - PAD / 2, x + LINE / 2, y + PAD / 2), net)
+    drawing.via(net, x, y, 1, up)
+
+
+def cap(drawing, cell, x, y, plus, minus, side):
+    """MIM capacitor with its lower left MIM corner at (x, y), both plates brought down to Metal3.
+
+    The top plate leaves on a TopMetal1 strap to side (+1 right, -1 left),
+    the bottom plate through the Metal5 margin on the other side. Returns the
+    Metal3 landings of plus and minus.
+    """
+    size = cell.dbbox().width() - 1.2
+    drawing.instance(cell, db.DTrans(x, y))
+    middle = y + size / 2
+    near = x + size + 0.6 if side > 0 else x - 0.6
+    landing = near + side * 1.2
+    strap = (x + size / 2, landing + side * 0.6)
+    drawing.rect("TopMetal1.drawing", box(strap[0], middle - 0.82, strap[1], middle + 0.82), plus)
+    drawing.rect("TopVia1.drawing", box(landing - 0.21, middle - 0.21, landing + 0.21, middle + 0.21))
+    drawing.rect("Metal5.drawing", box(landing - 0.31, middle - 0.31, landing + 0.31, middle + 0.31), plus)
+    drawing.via(plus, landing, middle, 3, 5)
+    bottom = (x - 0.3) if side > 0 else (x + size + 0.3)
+    drawing.via(minus, bottom, middle, 3, 5)
+    return (landing, middle), (bottom, middle)
+
+
+def p_region(drawing, x0, y0, x1, y1):
+    """NWell and pSD over the pMOS active areas in the box, with their enclosures."""
+    drawing.rect("NWell.drawing", box(x0 - WELL_OVER, y0 - WELL_OVER, x1 + WELL_OVER, y1 + WELL_OVER))
+    drawing.rect("pSD.drawing", box(x0 - 0.18, y0 - PSD_OVER, x1 + 0.18, y1 + PSD_OVER))
+
+
+# ----------------------------------------------------------------------------
+# Common-centroid pair with its cascodes
+# ----------------------------------------------------------------------------
+# The array lies in local y above y, its gates contacted below, facing the
+# input lines. The cascode row sits directly above the drain strips.
+
+def active_width(drawing, kind, w, l, ng):
+    cell = drawing.pcell(kind, w=w, l=l, ng=str(ng))
+    return cell.bbox_per_layer(drawing.layer("Activ.drawing")).width() * drawing.layout.dbu
+
+
+def centroid_order(fingers):
+    quarter = fingers // 2
+    return ["a"] * quarter + ["b"] * fingers + ["a"] * quarter
+
+
+def centroid_pair(drawing, kind, pair, cascodes, centre, y, rail, cascode_gate, reach, b_stub):
+    """Draws the pair A A B B B B A A between shorted dummies, with its cascodes directly above
+    the drain strips, and the two cascode outputs as matched Metal2 lines.
+
+    pair and cascodes map 'a' and 'b' to netlist entries. Each drain strip
+    carries one cascode finger (source on the strip, drain outward) or two
+    (drains either side). The output lines change heights at the centre, a
+    on a Metal3 bridge and b on a Metal2 step, so that each runs half the
+    array at either height, and both leave at the upper height, a at
+    reach beyond the cascode contacts. The gate bars of b are reached at their
+    b_stub end ('inner' or 'outer'), those of a at their middle. Returns the
+    pins that the routes need.
+    """
+    a, b = pair["a"], pair["b"]
+    fingers = int(a["ng"])
+    if fingers % 2 or b["ng"] != a["ng"] or (a["w"], a["l"], a["s"]) != (b["w"], b["l"], b["s"]):
+        raise ValueError("a common-centroid pair needs matched devices with a common source and an even ng")
+    per_strip = int(cascodes["a"]["ng"]) * 2 // fingers
+    for side in "ab":
+        if cascodes[side]["s"] != pair[side]["d"] or (cascodes[side]["w"], cascodes[side]["l"], cascodes[side]["ng"]) \
+                != (cascodes["a"]["w"], cascodes["a"]["l"], cascodes["a"]["ng"]):
+            raise ValueError(f"the cascode of {side} is not a matched cascode on its device's drain")
+    if per_strip not in (1, 2) or per_strip * fingers != 2 * int(cascodes["a"]["ng"]):
+        raise ValueError("a cascode needs one or two fingers on every drain strip of its device")
+    order = centroid_order(fingers)
+    per = micron(a["w"]) / fingers
+    total = f"{per * 2 * fingers:.3f}u"
+    width = active_width(drawing, kind, total, a["l"], 2 * fingers)
+    x = centre - width / 2
+    strip_nets = [a["s"] if index % 2 == 0 else pair[order[index]]["d"] for index in range(2 * fingers + 1)]
+    array = Mos(drawing, kind, total, a["l"], 2 * fingers, x, y, strip_nets, None)
+    pins = [("strip", a["s"], array.strips[index], y, array.top) for index in array.strips_of(a["s"])]
+
+    # dummies on the rail, gate, source and drain under one Metal1 plate
+    dummy_width = active_width(drawing, kind, f"{per:.3f}u", a["l"], 1)
+    for left in (x - DUMMY_GAP - dummy_width, x + width + DUMMY_GAP):
+        dummy = Mos(drawing, kind, f"{per:.3f}u", a["l"], 1, left, y, [rail, rail], rail)
+        bar = dummy.gate("down")
+        drawing.rect("Metal1.drawing", box(dummy.strips[0] - 0.08, bar, dummy.strips[1] + 0.08, dummy.top), rail)
+        pins.append(("bar", rail, (dummy.strips[0] + dummy.strips[1]) / 2, bar, bar))
+
+    # one gate bar for every run of fingers of one device
+    runs = []
+    for index, span in enumerate(array.polys):
+        if runs and runs[-1][0] == order[index] and (index != fingers):
+            runs[-1][1].append(span)
+        else:
+            runs.append((order[index], [span]))
+    for side, spans in runs:
+        bar = gate_bar(drawing, spans, y, "down", pair[side]["g"])
+        ends = sorted([(spans[0][0] + spans[0][1]) / 2, (spans[-1][0] + spans[-1][1]) / 2],
+                      key=lambda end: abs(end - centre))
+        stub = sum(ends) / 2 if side == "a" else ends[0] if b_stub == "inner" else ends[1]
+        pins.append(("bar", pair[side]["g"], stub, bar, bar))
+
+    # cascodes over the drain strips
+    c_l = cascodes["a"]["l"]
+    c_per = micron(cascodes["a"]["w"]) / int(cascodes["a"]["ng"])
+    c_total = f"{per_strip * c_per:.3f}u"
+    c_width = active_width(drawing, kind, c_total, c_l, per_strip)
+    c_y = y + per + CASCODE_GAP
+    high, low = c_y + 0.7 * c_per, c_y + 0.3 * c_per
+    taps = {"a": [], "b": []}
+    rows = []
+    for index in range(1, 2 * fingers, 2):
+        side = order[index]
+        strip_x = array.strips[index]
+        device = cascodes[side]
+        if per_strip == 2:
+            left, nets = strip_x - c_width / 2, [device["d"], device["s"], device["d"]]
+        elif strip_x < centre:
+            left, nets = strip_x - c_width + 0.15, [device["d"], device["s"]]
+        else:
+            left, nets = strip_x - 0.15, [device["s"], device["d"]]
+        row = Mos(drawing, kind, c_total, c_l, per_strip, left, c_y, nets, cascode_gate)
+        drawing.rect("Metal1.drawing", box(strip_x - 0.08, array.top, strip_x + 0.08, c_y), device["s"])
+        on_left = strip_x < centre
+        height = high if (side == "a") == on_left else low
+        for strip in row.strips_of(device["d"]):
+            row.tap(strip, height)
+            taps[side].append((row.strips[strip], height))
+        rows.append(row)
+
+    # cascode gates on one poly bar below the row, contacted beyond both ends
+    bar_top, bar_bottom = c_y - 0.1, c_y - 0.4
+    for row in rows:
+        for left, right in row.polys:
+            drawing.rect("GatPoly.drawing", box(left, bar_top, right, c_y))
+    ends = (x - DUMMY_GAP - 0.3, x + width + DUMMY_GAP + 0.3)
+    drawing.rect("GatPoly.drawing", box(ends[0] - 0.25, bar_bottom, ends[1] + 0.25, bar_top))
+    middle = (bar_top + bar_bottom) / 2
+    for end in ends:
+        drawing.rect("Cont.drawing", box(end - CONT / 2, middle - CONT / 2, end + CONT / 2, middle + CONT / 2))
+        drawing.rect("Metal1.drawing", box(end - 0.18, middle - BAR / 2, end + 0.18, middle + BAR / 2), cascode_gate)
+        pins.append(("bar", cascode_gate, end, middle, middle))
+
+    # output lines, changing heights at the centre
+    swap, half = 0.5, TRACK / 2
+    a_out, b_out = cascodes["a"]["d"], cascodes["b"]["d"]
+    exits = (ends[0] - reach, ends[1] + reach)
+    a_xs = [tap[0] for tap in taps["a"]]
+    b_xs = [tap[0] for tap in taps["b"]]
+    drawing.rect("Metal2.drawing", box(exits[0], high - half, centre - swap + PAD / 2, high + half), a_out)
+    drawing.rect("Metal2.drawing", box(centre + swap - PAD / 2, low - half, max(a_xs) + PAD / 2, low + half), a_out)
+    drawing.via(a_out, centre - swap, high, 2, 3)
+    drawing.via(a_out, centre + swap, low, 2, 3)
+    drawing.wire(a_out, 3, [(centre - swap, high), (centre + swap, high), (centre + swap, low)], PAD)
+    drawing.rect("Metal2.drawing", box(min(b_xs) - PAD / 2, low - half, centre + half, low + half), b_out)
+    drawing.rect("Metal2.drawing", box(centre - half, low, centre + half, high), b_out)
+    drawing.rect("Metal2.drawing", box(centre - half, high - half, exits[1], high + half), b_out)
+    pins += [("end", a_out, exits[0], high, high), ("end", b_out, exits[1], high, high)]
+    return {"pins": pins, "top": c_y + c_per, "ends": ends, "cascode_y": c_y, "width": width}
