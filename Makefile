@@ -32,7 +32,7 @@ $(ENCODER): rtl/lovaq_encoder.sv
 
 gds: $(SLICE)
 
-$(SLICE): layout/lovaq_comparator.py layout/preamplifiers.py layout/input_stage.py layout/kit.py \
+$(SLICE): layout/lovaq_comparator.py layout/primitives.py layout/kit.py \
           spice/lovaq_comparator.spice
 	mkdir -p $(dir $@)
 	$(LAYOUT_PYTHON) layout/lovaq_comparator.py $@

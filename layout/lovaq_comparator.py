@@ -1,10 +1,9 @@
 # ============================================================================
 # lovaq_comparator.py : layout of the comparator slice
 # ============================================================================
-# $PYTHON_EXE layout/lovaq_comparator.py OUT.gds, or
-# klayout -zz -r layout/lovaq_comparator.py -rd out=OUT.gds
+# $PYTHON_EXE layout/lovaq_comparator.py OUT.gds
 
-import math
+import contextlib
 import os
 import sys
 
@@ -13,843 +12,579 @@ sys.path.insert(0, HERE)
 
 import klayout.db as db  # noqa: E402
 
-import kit  # noqa: E402
+import primitives as p  # noqa: E402
+from primitives import box  # noqa: E402
 
 NETLIST = os.path.join(HERE, "..", "spice", "lovaq_comparator.spice")
-CELL = "lovaq_comparator"
+CELL    = "lovaq_comparator"
+PORTS   = ["inp", "inn", "clk", "clkb", "q", "qb", "vdd", "vss"]
 
 # ----------------------------------------------------------------------------
-# Slice frame (um)
+# Frame (um)
 # ----------------------------------------------------------------------------
 
-SLICE_WIDTH = 30.0
-RAIL        = 0.8      # Metal1 rail over its tie strip
-RAIL_GAP    = 0.85     # rail edge to the row's active edge
-TRACK_PITCH = 0.75
-CLOCK_GAP   = 0.5      # added between a clock track and its neighbours
-CLOCK_NETS  = ("clk", "clkb")
-TWIST       = 0.4      # centre line to the vias where a twisted pair swaps tracks
-TRACK_WIDTH = 0.22
-TRACK_GAP   = 0.6      # between two tracks' pin spans on one line
-MIN_TRACK   = 0.7      # shortest Metal2 track, for M2.d (0.144 um2)
-CHANNEL_GAP = 0.9      # tallest device edge to the first or last track
-VSS_STRAP   = (0.4, 1.2)
+WIDTH   = 36.0
+AXIS    = WIDTH / 2
+Y_IN    = 22.2         # between the two input lines
+THROUGH = [("inp", "ncc"), ("clk", "latch"), ("clkb", "latch")]
+
+# The nMOS cascodes' gate connection; the route of this net reaches the two
+# contacts at the ends of their poly bar.
+NMOS_CASCODE_GATE = "vdd"
+
+# Right-hand partner of every left-hand net
+PARTNERS = {"fp": "fn", "dp": "dn", "fps": "fns", "ep": "en", "rp1": "rn1", "rp1s": "rn1s", "rp": "rn",
+            "sp": "sn", "fp1": "fn1", "sp1": "sn1", "outn": "outp", "xn": "xp", "ea": "eb", "bn": "bp",
+            "nor1": "nor2", "q": "qb"}
+LEFT = set(PARTNERS)
+PARTNERS.update({right: left for left, right in PARTNERS.items()})
 
 # ----------------------------------------------------------------------------
-# Construction values (kit rule in brackets)
+# Rows
 # ----------------------------------------------------------------------------
+# y is the gate edge of every device in the row, and away the side on which
+# the active areas lie (+1 above). Rail rows hold a tie strip and its rail.
 
-GRID     = 0.005
-CONT     = 0.16
-VIA      = 0.19
-VIA_END  = 0.05        # Via1 and Via2 end enclosure (V1.c1, Vn.c1)
-LINE     = 0.21        # Metal1 that holds a Via1
-M1_SPACE = 0.18        # (M1.b)
-POLY_ENC = 0.07        # (Cnt.d)
-PAD_LIFT = 0.16        # gate pad above the active edge (Gat.d, Cnt.e)
-JUMPER   = (-0.45, -0.24)
-
-# ----------------------------------------------------------------------------
-# Placement of the back end
-# ----------------------------------------------------------------------------
-# One line per mirrored pair: the first device is placed at x (left edge of
-# its active area) in the left half, its partner at the mirror image about
-# the slice's centre line. Orientation m90 swaps the source and drain sides.
-# up names the strip ('d' or 's') that goes into the routing channel; the
-# other strip goes to the rail or to a jumper on the rail side.
-
-DEVICES = [
-    # name    partner  type    w       l        ng  row   x      orient  up
-    ("XMN28", "XMN30", "nmos", "0.3u", "0.13u", 1, "n1",  1.6,  "r0",   ""),
-    ("XMN27", "XMN29", "nmos", "0.3u", "0.13u", 1, "n1",  3.0,  "r0",   "d"),
-    ("XMN23", "XMN24", "nmos", "4u",   "0.2u",  1, "n1",  4.8,  "r0",   "d"),
-    ("XMN21", "XMN22", "nmos", "3u",   "0.26u", 1, "n1",  6.3,  "r0",   "d"),
-    ("XMN25", "XMN26", "nmos", "8u",   "0.2u",  1, "n1",  7.9,  "m90",  ""),
-    ("XMP25", "XMP26", "pmos", "0.5u", "0.13u", 1, "p1",  9.9,  "r0",   "d"),
-    ("XMP23", "XMP24", "pmos", "0.5u", "0.13u", 1, "p1", 11.3,  "r0",   "d"),
-    ("XMP21", "XMP22", "pmos", "2u",   "0.13u", 1, "p1", 12.7,  "r0",   "d"),
-    ("XMN31", "XMN32", "nmos", "0.4u", "0.13u", 1, "n2",  1.6,  "r0",   "d"),
-    ("XMN33", "XMN34", "nmos", "1.2u", "0.13u", 1, "n2",  3.0,  "r0",   "d"),
-    ("XMN35", "XMN37", "nmos", "2u",   "0.13u", 1, "n2",  4.4,  "m90",  "d"),
-    ("XMN36", "XMN38", "nmos", "2u",   "0.13u", 1, "n2",  5.8,  "m90",  ""),
-    ("XMP27", "XMP28", "pmos", "0.6u", "0.13u", 1, "p2",  7.6,  "r0",   "d"),
-    ("XMP29", "XMP30", "pmos", "1.8u", "0.13u", 1, "p2",  9.0,  "r0",   "d"),
-    ("XMP31", "XMP33", "pmos", "1.5u", "0.13u", 1, "p2", 10.6,  "r0",   "d"),
-    ("XMP32", "XMP34", "pmos", "1.5u", "0.13u", 1, "p2", 12.2,  "m90",  "d"),
-]
-
-# Rows from bottom to top, each with the side its gates face
 ROWS = {
-    "n1": {"type": "nmos", "rail": "vss", "gates_up": True},
-    "p1": {"type": "pmos", "rail": "vdd", "gates_up": False},
-    "p2": {"type": "pmos", "rail": "vdd", "gates_up": True},
-    "n2": {"type": "nmos", "rail": "vss", "gates_up": False},
+    # name      y               away  rail
+    "vss0":    (0.4,            0,    ("vss", False)),
+    "res":     (1.6,            0,    None),
+    "ntail":   (4.0,            1,    None),
+    "nside":   (11.5,           1,    None),
+    "ncc":     (Y_IN - 1.6,    -1,    None),
+    "pcc":     (Y_IN + 1.6,     1,    None),
+    "pside":   (28.6,           1,    None),
+    "ptail":   (36.4,          -1,    None),
+    "vdd1":    (38.6,           0,    ("vdd", True)),
+    "latchp":  (43.6,          -1,    None),
+    "latchn":  (48.6,           1,    None),
+    "vss2":    (53.4,           0,    ("vss", False)),
+    "logicn":  (56.4,          -1,    None),
+    "logicp":  (61.1,           1,    None),
+    "vdd2":    (64.9,           0,    ("vdd", True)),
 }
 
-# The gate drop of a device that takes its drain up steps away from the
-# drain drop, which would otherwise run next to it across the whole channel.
-GATE_JOG = 0.4
+# Channels between two rows, whose lines reach the pins of both; heights
+# count from the first row
+CHANNELS = {"latch": ["latchp", "latchn"], "logic": ["logicn", "logicp"]}
 
-# Series nodes joined on Metal1 on the rail side of a row
-JUMPERS = {"n1": ["xn", "xp", "ep", "en"], "n2": ["nq", "nqb"]}
+# NWell beyond the devices' own: the pMOS pair's column joined to the band
+# of its tail and the latch's pMOS row
+WELLS = [(12.0, 23.4, 24.0, 31.2), (0.0, 31.0, WIDTH, 44.0), (0.0, 60.4, WIDTH, 65.6),
+         (0.7, 11.19, 12.12, 13.3), (WIDTH - 12.12, 11.19, WIDTH - 0.7, 13.3), (0.9, 3.6, 12.2, 5.8)]
 
-# Nets that leave channel 1 downwards on Metal3 for the preamplifiers, in mirrored pairs
-INPUT_STUBS = ["fp1", "fn1", "rp1", "rn1", "rp", "rn"]
+# pSD joining the pMOS pair's implant to its tail's (pSD.b)
+IMPLANTS = [(12.2, 30.7, 23.8, 31.3)]
 
-# Mirrored nets of the back end, on one track a pair where their spans allow
-BACK_MATCHED = [("xn", "xp"), ("bn1", "bp1"), ("bn2", "bp2"), ("ep", "en"), ("nq", "nqb")]
+# Tie strips inside the rows: net, left end, right end, row, height; drawn
+# with their mirror images
+TIES = [
+    ("vdd", 1.0, 5.8, "nside", 1.3),
+    ("vss", 1.0, 4.6, "pside", 1.3),
+]
+HEIGHT = 65.6
 
-# Latch outputs in channel 1 and SR outputs in channel 2, which cross and swap tracks at the centre line
-TWISTED = [("outn", "outp")]
-TWISTED_2 = [("q", "qb")]
+# ----------------------------------------------------------------------------
+# Placement
+# ----------------------------------------------------------------------------
+# name, right-hand partner, row, left edge of the active area, strip nets
+# (s or d from the left), and for one finger the side of its gate pad. The
+# partner is drawn as the mirror image; a device without one is centred on
+# the axis when x is None.
 
-# Nets carried on Metal3 from channel 1 to channel 2, at these columns
-CROSSINGS = {"outn": 14.0, "outp": 16.0}
+DEVICES = [
+    # nMOS tail, start-up and the nMOS half of the bias
+    ("XMN3",  None,    "ntail",  None,   "dsds"),
+    ("XMS1",  None,    "ntail",   1.2,   "sd"),
+    ("XMB1",  None,    "ntail",  21.0,   "sd"),
+    ("XMB2",  None,    "ntail",  23.3,   "sd"),
+    ("XMS2",  None,    "ntail",  25.1,   "sd"),
+    ("XMS3",  None,    "ntail",  26.9,   "sd"),
+    ("XMR3",  None,    "ntail",  28.7,   "sd"),
+    ("XMR4",  None,    "ntail",  31.0,   "sd",   1),
+    ("XMR5",  None,    "ntail",  32.5,   "ds"),
 
-# Full-width Metal2 lines of channel 1 that abut from slice to slice
-THROUGH_LINES = ["clk"]
+    # precharge, early reset, restore and clamp of fp
+    ("XMP5",  "XMP6",  "nside",   6.1,   "sd"),
+    ("XMP7",  "XMP8",  "nside",   7.6,   "sd"),
+    ("XMP3",  "XMP4",  "nside",   9.5,   "sd"),
+    ("XMP1",  "XMP2",  "nside",  11.0,   "sd"),
 
-# Internal nets labelled for the kit's LVS
-NAMED_NETS = ["nand1", "nand2", "nor1", "nor2"]
+    # pre-discharge, early reset, restore and clamp of rp1
+    ("XMN15", "XMN16", "pside",   5.4,   "ds",   1),
+    ("XMN17", "XMN18", "pside",   6.9,   "sd"),
+    ("XMN13", "XMN14", "pside",   8.8,   "sd"),
+    ("XMN11", "XMN12", "pside",  10.3,   "sd"),
 
-METALS = {1: "Metal1", 2: "Metal2", 3: "Metal3"}
-CUTS = {1: "Via1", 2: "Via2"}
+    # pMOS tail and the pMOS half of the bias
+    ("XMP13", None,    "ptail",  None,   "dsdsd"),
+    ("XMB3",  None,    "ptail",  21.6,   "sd"),
+    ("XMB4",  None,    "ptail",  23.8,   "sd"),
+    ("XMR1",  None,    "ptail",  26.0,   "sd",   1),
+    ("XMR6",  None,    "ptail",  29.47,  "sd"),
+    ("XMR2",  None,    "ptail",  31.75,  "ds"),
 
+    # latch pMOS, resets and both second stages' pMOS
+    ("XMP31", "XMP32", "latchp", 16.4,   "sd",  -1),
+    ("XMP33", "XMP34", "latchp", 14.9,   "sd",  -1),
+    ("XMP35", "XMP36", "latchp", 13.4,   "sd",  -1),
+    ("XMP25", "XMP26", "latchp", 11.9,   "sd",  -1),
+    ("XMP21", "XMP22", "latchp", 10.3,   "sd",  -1),
+    ("XMP23", "XMP24", "latchp",  8.8,   "sd",  -1),
 
-def box(x0, y0, x1, y1):
-    return db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
+    # latch nMOS, its input pairs, extra paths and both second stages' nMOS
+    ("XMN31", "XMN32", "latchn", 16.4,   "sd",  -1),
+    ("XMN33", "XMN34", "latchn", 14.8,   "sd"),
+    ("XMN35", "XMN36", "latchn", 13.2,   "sd",  -1),
+    ("XMN38", "XMN40", "latchn", 11.7,   "sd",  -1),
+    ("XMN39", "XMN41", "latchn", 10.2,   "sd"),
+    ("XMN23", "XMN24", "latchn",  8.6,   "sd",  -1),
+    ("XMN25", "XMN26", "latchn",  7.1,   "sd"),
+    ("XMN21", "XMN22", "latchn",  5.6,   "sd",  -1),
 
+    # decision, early reset logic and SR latch
+    ("XMN55", None,    "logicn", None,   "sd",  -1),
+    ("XMN53", "XMN54", "logicn", 15.8,   "sd",  -1),
+    ("XMN51", "XMN52", "logicn", 14.3,   "sd",  -1),
+    ("XMN61", "XMN62", "logicn", 12.8,   "sd",  -1),
+    ("XMN65", "XMN66", "logicn", 11.0,   "sd",  -1),
+    ("XMP57", None,    "logicp", None,   "sd",  -1),
+    ("XMP54", "XMP56", "logicp", 15.2,   "sd",  -1),
+    ("XMP53", "XMP55", "logicp", 13.35,  "ds"),
+    ("XMP51", "XMP52", "logicp", 11.85,  "ds",   1),
+    ("XMP61", "XMP62", "logicp", 10.5,   "ds",   1),
+    ("XMP65", "XMP66", "logicp",  8.9,   "ds",   1),
+]
 
-def micron(text):
-    if not text.endswith("u"):
-        raise ValueError(f"size {text} is not in um")
-    return float(text[:-1])
+# Common-centroid pairs: half, a, b, cascode of a, of b, row, row of the
+# outputs' loads, dummy rail, cascode gate
+PAIRS = [
+    ("n", "XMN1", "XMN2", "XMN4", "XMN5", "ncc", "nside", "vss", NMOS_CASCODE_GATE),
+    ("p", "XMP11", "XMP12", "XMP14", "XMP15", "pcc", "pside", "vdd", "vss"),
+]
 
+# name, left end, height, row whose lines reach its heads
+RESISTORS = [("XRB", 0.39, 1.6, "ntail")]
+
+# name, right-hand partner, lower left corner of the MIM, side of the top
+# plate's strap, x of the bottom plate's via
+CAPACITORS = [
+    ("XCS1", "XCS2", 3.0,  13.0,  1,  8.0),
+    ("XCS3", "XCS4", 9.1,  30.5, -1,  9.6),
+    ("XCR1", None,   30.0,  6.0, -1, 34.95),
+    ("XCR2", None,   0.75,  6.0,  1,  0.45),
+]
+
+# Tie strips inside the rows: net, left end, right end, row, height, with a mirror image
+TIES = [
+    ("vdd", 1.2, 11.9, "ntail", 1.5, False),
+    ("vdd", 1.0, 5.8,  "nside", 1.3, True),
+    ("vss", 1.0, 4.6,  "pside", 1.3, True),
+]
+
+# ----------------------------------------------------------------------------
+# Routes
+# ----------------------------------------------------------------------------
+# net, Metal2 lines as (row, height into the row's devices, or 'g' on the
+# gate bars, and 'halves' for a line drawn apart on each side), Metal3
+# columns. A left-hand net's partner is routed as its mirror image.
+
+CASCODE_GATE_N = (NMOS_CASCODE_GATE, [("ncc", 5.55), ("nside", 1.3, "halves")], [12.2, 23.8])
+
+ROUTES = [
+    CASCODE_GATE_N,
+
+    # supplies, with a spine on either side
+    ("vss",   [("vss0", 0), ("ntail", "g", "halves"), ("ntail", 0.5, "halves"), ("ncc", "g", "halves"),
+               ("pcc", 2.55), ("pside", 1.3, "halves"), ("ptail", "g", "halves"), ("latchn", 4.8), ("vss2", 0),
+               ("logicn", 3.0)],
+     [0.45, 35.55]),
+    ("vdd",   [("ntail", 1.5, "halves"), ("ntail", -1.31, "halves"), ("nside", 1.3, "halves"),
+               ("pcc", "g", "halves"), ("ptail", 0.3), ("vdd1", 0), ("latchp", 5.0), ("logicp", 3.8), ("vdd2", 0)],
+     [1.05, 34.95]),
+
+    # inputs, tails and bias
+    ("inp",   [("ncc", -1.3), ("pcc", -1.9)], []),
+    ("inn",   [("ncc", -1.9), ("pcc", -1.3)], []),
+    ("tn",    [("ncc", 2.5), ("ntail", 5.0)], [16.24, 19.76]),
+    ("tp",    [("pcc", 1.0), ("ptail", 4.0)], [16.24, 19.76]),
+    ("vbn",   [("ntail", "g")], []),
+    ("vref",  [("ntail", -0.81), ("ptail", 1.5)], [24.3]),
+    ("vbp",   [("ntail", 2.0), ("ptail", "g")], [24.9]),
+    ("start", [("ntail", -1.31)], []),
+    ("vrp",   [("ntail", 2.5), ("ntail", 1.0, (29.75,)), ("nside", 0.75, "halves", (6.25, 29.75)),
+               ("ptail", -0.81, (25.5,))], [6.25, 29.75, 25.5, 28.2]),
+    ("vrt",   [("ntail", 1.0)], []),
+    ("vrs",   [("ptail", 0.9)], []),
+    ("vrn",   [("ntail", 3.0), ("ntail", -0.81, (31.0,)), ("pside", 0.75, "halves", (5.0, 31.0)),
+               ("ptail", 2.0, (31.0,))], [5.0, 31.0, 7.55]),
+
+    # preamplifier outputs and their level shifters
+    ("fp",    [("nside", 0.5)], [9.8]),
+    ("fps",   [("nside", 0.25), ("nside", -0.81), ("latch", -1.81)], [8.0]),
+    ("rp1",   [("pside", 0.8)], [7.3]),
+    ("rp1s",  [("pside", -0.81), ("latch", -4.31)], [9.6]),
+
+    # clocks and early reset
+    ("clk",   [("nside", "g", "halves"), ("latch", -0.81)], [2.0, 34.0]),
+    ("clkb",  [("pside", "g", "halves"), ("latch", -1.31)], [2.7, 33.3]),
+    ("ndone", [("nside", -1.31, "halves"), ("logic", -3.31)], [3.4, 32.6]),
+    ("done",  [("pside", -1.31, "halves"), ("logic", -3.81)], [4.1, 31.9]),
+
+    # second stages, latch and logic
+    ("sp",    [("latchp", 2.0)], []),
+    ("rp",    [("latch", -3.31)], []),
+    ("fp1",   [("latch", -2.31)], []),
+    ("sp1",   [("latchn", 0.5)], []),
+    ("xn",    [("latch", -1.81), ("latchn", 2.5)], [13.9]),
+    ("ea",    [("latchn", 0.4)], []),
+    ("outn",  [("logic", -1.81)], [14.45]),
+    ("nor1",  [("logicp", 0.5)], []),
+]
+
+# Port labels on Metal1 rails and Metal2 lines: net, row, height, x span
+LABELS = [
+    ("vss",  "vss0",   0,     (0.0, WIDTH)),
+    ("vdd",  "vdd1",   0,     (0.0, WIDTH)),
+    ("inp",  "ncc",   -1.3,   (0.0, WIDTH)),
+    ("inn",  "ncc",   -1.9,   (16.0, 20.0)),
+    ("clk",  "latch", -0.81, (0.0, WIDTH)),
+    ("clkb", "latch", -1.31, (0.0, WIDTH)),
+    ("q",    "logic", -1.31, (10.0, 12.0)),
+    ("qb",   "logic", -1.31, (WIDTH - 12.0, WIDTH - 10.0)),
+]
+
+# Mirrored pairs with pins on both sides: left-hand net, row, its height on
+# the left, on the right, Metal3 columns
+CROSSINGS = [
+    ("outn", "latch", -2.81, -3.31, [14.45]),
+    ("q",    "logic", -1.31, -0.81, []),
+    ("bn",   "logic", -2.81, -2.31, []),
+]
 
 # ----------------------------------------------------------------------------
 # Netlist
 # ----------------------------------------------------------------------------
 
 def read_netlist(path=NETLIST):
-    """Instance name to terminals, type and sizes, from the slice's subcircuit."""
+    """Instance name to terminals and sizes, from the slice's subcircuit."""
     devices = {}
-    kinds = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
+    inside = False
     with open(path) as handle:
         for line in handle:
             fields = line.split()
-            if not fields or not fields[0].upper().startswith("XM"):
+            if not fields or fields[0].startswith("*"):
                 continue
-            params = dict(field.split("=") for field in fields[6:] if "=" in field)
-            devices[fields[0]] = {
-                "d": fields[1], "g": fields[2], "s": fields[3], "b": fields[4],
-                "type": kinds[fields[5]], "w": params["w"], "l": params["l"], "ng": params.get("ng", "1"),
-            }
+            if fields[0].lower() == ".subckt" and fields[1] == CELL:
+                inside = True
+                continue
+            if fields[0].lower() == ".ends":
+                inside = False
+                continue
+            if not inside:
+                continue
+            params = dict(field.split("=") for field in fields if "=" in field)
+            terms = [field for field in fields[1:] if "=" not in field]
+            if terms[-1] in ("sg13_lv_nmos", "sg13_lv_pmos") and len(terms) == 5:
+                devices[fields[0]] = {"d": terms[0], "g": terms[1], "s": terms[2], "b": terms[3],
+                                      "type": terms[4][8:], "w": params["w"], "l": params["l"],
+                                      "ng": params.get("ng", "1")}
+            elif terms[-1] == "cap_cmim" and len(terms) == 3:
+                devices[fields[0]] = {"plus": terms[0], "minus": terms[1], "type": "cmim",
+                                      "w": params["w"], "l": params["l"]}
+            elif terms[-1] == "rhigh" and len(terms) == 4:
+                devices[fields[0]] = {"plus": terms[0], "minus": terms[1], "type": "rhigh",
+                                      "w": params["w"], "l": params["l"], "b": params.get("b", "0")}
+            else:
+                raise ValueError(f"{path}: no layout for the line '{line.strip()}'")
+    if not devices:
+        raise ValueError(f"{path}: no subcircuit {CELL}")
     return devices
 
 
-# ----------------------------------------------------------------------------
-# Drawing context and routing helpers
-# ----------------------------------------------------------------------------
-
-class Drawing:
-    def __init__(self):
-        kit.load_pcells()
-        self.layers = kit.layer_map()
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.layout.technology_name = "sg13g2"
-        self.top = self.layout.create_cell(CELL)
-        self.pcells = {}
-        self.wiring = {}
-
-    def layer(self, name):
-        number, datatype = self.layers[name]
-        return self.layout.layer(number, datatype)
-
-    def rect(self, name, shape, net=None):
-        self.top.shapes(self.layer(name)).insert(shape)
-        if net and name.startswith("Metal"):
-            self.wiring.setdefault((name, net), db.Region()).insert(
-                shape.to_itype(self.layout.dbu))
-
-    def pcell(self, kind, params):
-        key = (kind, tuple(sorted(params.items())))
-        if key not in self.pcells:
-            cell = self.layout.create_cell(kind, "SG13_dev", params)
-            if cell is None:
-                raise RuntimeError(f"PCell {kind} {params} failed")
-            self.pcells[key] = cell
-        return self.pcells[key]
-
-    def wire(self, net, metal, points, width):
-        """Manhattan wire on Metal1, 2 or 3 through points (um)."""
-        half = width / 2
-        for (x0, y0), (x1, y1) in zip(points, points[1:]):
-            if x0 != x1 and y0 != y1:
-                raise ValueError(f"{net}: wire segment on Metal{metal} is not Manhattan")
-            self.rect(f"{METALS[metal]}.drawing", box(min(x0, x1) - half, min(y0, y1) - half,
-                                                      max(x0, x1) + half, max(y0, y1) + half), net)
-
-    def via(self, net, x, y, low, high, pad=0.0):
-        """Via stack between Metal<low> and Metal<high> at (x, y), with square pads if pad is given."""
-        half = VIA / 2
-        for level in range(low, high):
-            self.rect(f"{CUTS[level]}.drawing", box(x - half, y - half, x + half, y + half))
-        if pad:
-            for level in range(low, high + 1):
-                self.rect(f"{METALS[level]}.drawing", box(x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2), net)
-
-    def label(self, metal, text, shape):
-        """Pin shape and label on the pin purpose (Magic's port) and the text purpose (kit LVS)."""
-        self.rect(f"{metal}.pin", shape)
-        centre = shape.center()
-        for purpose in ("pin", "text"):
-            self.top.shapes(self.layer(f"{metal}.{purpose}")).insert(db.DText(text, centre.x, centre.y))
-
-    def name_net(self, net, metal="Metal2"):
-        """Text label, no pin, on the first drawn piece of an internal net."""
-        pieces = self.wiring.get((f"{metal}.drawing", net))
-        if pieces is None or pieces.is_empty():
-            raise RuntimeError(f"{net}: nothing drawn on {metal} to label")
-        centre = next(iter(pieces.each())).bbox().to_dtype(self.layout.dbu).center()
-        self.top.shapes(self.layer(f"{metal}.text")).insert(db.DText(net, centre.x, centre.y))
-
-    def shorts(self):
-        """Pairs of nets whose own wiring touches on one metal."""
-        found = []
-        keys = sorted(self.wiring)
-        for index, (metal, net) in enumerate(keys):
-            for other_metal, other in keys[index + 1:]:
-                if other_metal == metal and not self.wiring[(metal, net)].interacting(
-                        self.wiring[(metal, other)]).is_empty():
-                    found.append((metal, net, other))
-        return found
+def mirror_nets(nets):
+    return [PARTNERS.get(net, net) for net in nets]
 
 
 # ----------------------------------------------------------------------------
-# Single-finger devices
+# Drawing
 # ----------------------------------------------------------------------------
 
-class Device:
-    """A PCell transistor whose gate contact and terminal wires are drawn in its own frame.
+class Slice:
+    def __init__(self, netlist):
+        self.netlist = netlist
+        self.drawing = p.Drawing(CELL, AXIS)
+        self.pins = {row: [] for row in ROWS}
+        self.landings = {}
+        self.taps = {}
+        self.placed = []
+        self.wells = []
 
-    Local x runs across the device from its source strip, local y away from
-    the row's rail, with the active area from 0 to w.
-    """
+    def members(self, row):
+        """The rows whose pins a line in row (or in a channel) reaches, each with its pins."""
+        return [(member, pin) for member in CHANNELS.get(row, [row]) for pin in self.pins[member]]
 
-    def __init__(self, drawing, name, nets, x, orient, up, row, gates_up=None):
-        if nets["ng"] != "1":
-            raise ValueError(f"{name}: only single-finger devices are placed by Device")
-        self.drawing = drawing
-        self.name = name
-        self.nets = nets
-        self.w = micron(nets["w"])
-        self.x = x
-        self.orient = orient
-        self.up = up
-        self.row = row
-        self.cell = drawing.pcell(nets["type"], {"w": nets["w"], "l": nets["l"], "ng": "1"})
-        dbu = drawing.layout.dbu
-        strips = sorted({(s.bbox().left * dbu, s.bbox().right * dbu)
-                         for s in self.cell.shapes(drawing.layer("Metal1.drawing")).each()})
-        poly = next(iter(self.cell.shapes(drawing.layer("GatPoly.drawing")).each())).bbox()
-        self.active_width = self.cell.bbox_per_layer(drawing.layer("Activ.drawing")).width() * dbu
-        self.finger = (poly.left * dbu, poly.right * dbu)
-        self.strip = {"s": strips[0], "d": strips[-1]}
-        self.gate_end = self.w + PAD_LIFT + POLY_ENC - VIA_END
-        self.gates_up = ROWS[row]["gates_up"] if gates_up is None else gates_up
-        self.jog = GATE_JOG if up == "d" else 0.0
-        self.frame(0.0, self.gates_up)
+    def row_y(self, row, height):
+        y, away, _ = ROWS[CHANNELS.get(row, [row])[0]]
+        if height == "g":
+            return y - away * (p.PAD_LIFT + p.CONT / 2 + p.POLY_ENC)
+        return y + (away or 1) * height
 
-    def frame(self, base, gates_up):
-        """Puts the active edge that faces the rail at y = base."""
-        mirrored = self.orient == "m90"
-        rotation = 2 if mirrored else 0
-        flip = mirrored == gates_up
-        dx = self.x + self.active_width if mirrored else self.x
-        self.trans = db.DTrans(rotation, flip, dx, base)
+    def device(self, name, x, row, nets, shift=0):
+        nets_of = self.netlist[name]
+        y, away, _ = ROWS[row]
+        ng = int(nets_of["ng"])
+        finger = max(p.micron(nets_of["w"]) / ng, 0.3)
+        bottom = y if away > 0 else y - finger
+        mos = p.Mos(self.drawing, nets_of["type"], nets_of["w"], nets_of["l"], ng, x, bottom, nets, nets_of["g"])
+        bar, span = mos.gate("down" if away > 0 else "up", shift)
+        self.pins[row] += [("strip", net, strip, *mos.strip_y, None) for net, strip in zip(nets, mos.strips)]
+        self.pins[row].append(("bar", nets_of["g"], (span[0] + span[1]) / 2, bar, bar, span))
+        if nets_of["type"] == "pmos":
+            self.wells.append((row, x, bottom, x + mos.width, bottom + finger))
+        self.placed.append(name)
 
-    def place(self, base):
-        self.frame(base, self.gates_up)
-        self.drawing.top.insert(db.DCellInstArray(self.cell.cell_index(), self.trans))
+    def place(self, name, partner, row, x, pattern, shift=0):
+        nets_of = self.netlist[name]
+        ng = int(nets_of["ng"])
+        if len(pattern) != ng + 1 or set(pattern) - {"s", "d"}:
+            raise ValueError(f"{name}: strips '{pattern}' do not fit {ng} fingers")
+        width = p.active_width(self.drawing, nets_of["type"], nets_of["w"], nets_of["l"], ng)
+        nets = [nets_of[terminal] for terminal in pattern]
+        if x is None:
+            x = AXIS - width / 2
+        self.device(name, x, row, nets, shift)
+        if partner:
+            other = self.netlist[partner]
+            mirrored = [other[terminal] for terminal in reversed(pattern)]
+            if mirrored != mirror_nets(reversed(nets)) or mirror_nets([nets_of["g"]]) != [other["g"]] or \
+                    any(other[key] != nets_of[key] for key in ("type", "w", "l", "ng")):
+                raise ValueError(f"{partner} is not the mirror image of {name}")
+            self.device(partner, WIDTH - x - width, row, mirrored, -shift)
 
-    def to_global(self, x, y):
-        point = self.trans * db.DPoint(x, y)
-        return point.x, point.y
+    def pair(self, half, names, row, loads, rail, gate):
+        a, b, cascode_a, cascode_b = (self.netlist[name] for name in names)
+        y, away, _ = ROWS[row]
+        kind = a["type"]
+        frame = self.drawing.flipped(y) if away < 0 else contextlib.nullcontext()
+        with frame:
+            geometry = p.centroid_pair(self.drawing, kind, {"a": a, "b": b}, {"a": cascode_a, "b": cascode_b},
+                                       AXIS, y, rail, gate, 0.6, "outer" if half == "n" else "inner")
+            if kind == "pmos":
+                p.p_region(self.drawing, geometry["extent"][0], y, geometry["extent"][1], geometry["top"])
+        for kind_of, net, x, y0, y1, span in geometry["pins"]:
+            if away < 0:
+                y0, y1 = 2 * y - y1, 2 * y - y0
+            self.pins[loads if kind_of == "end" else row].append((kind_of, net, x, y0, y1, span))
+        self.placed += names
 
-    def local_rect(self, name, x0, y0, x1, y1, net=None):
-        a = self.to_global(x0, y0)
-        b = self.to_global(x1, y1)
-        self.drawing.rect(name, box(a[0], a[1], b[0], b[1]), net)
+    def resistor(self, name, x, y, row):
+        nets_of = self.netlist[name]
+        cell = self.drawing.pcell("rhigh", w=nets_of["w"], l=nets_of["l"], b=nets_of["b"])
+        length = p.micron(nets_of["l"])
+        self.drawing.instance(cell, db.DTrans(1, False, x + length + 0.61, y - 0.25))
+        for net, end in ((nets_of["minus"], x + 0.33), (nets_of["plus"], x + length + 0.89)):
+            self.pins[row].append(("pad", net, end, y, y, None))
+        self.placed.append(name)
 
-    def centre(self, terminal):
-        left, right = self.strip[terminal]
-        return (left + right) / 2
+    def capacitor(self, name, partner, x, y, side, bottom):
+        nets_of = self.netlist[name]
+        cell = self.drawing.pcell("cmim", w=nets_of["w"], l=nets_of["l"])
+        views = self.drawing.mirrored(PARTNERS) if partner else contextlib.nullcontext()
+        with views:
+            plus, minus = p.cap(self.drawing, cell, x, y, nets_of["plus"], nets_of["minus"], side, bottom)
+        landings = [(nets_of["plus"], plus), (nets_of["minus"], minus)]
+        if partner:
+            other = self.netlist[partner]
+            if [other["plus"], other["minus"]] != mirror_nets([nets_of["plus"], nets_of["minus"]]) or \
+                    (other["w"], other["l"]) != (nets_of["w"], nets_of["l"]):
+                raise ValueError(f"{partner} is not the mirror image of {name}")
+            landings += [(PARTNERS.get(net, net), (WIDTH - point[0], point[1])) for net, point in landings]
+        for net, point in landings:
+            self.landings.setdefault(net, []).append(point)
+        self.placed += [name] + ([partner] if partner else [])
 
-    def gate_column(self):
-        """Local x range of the gate's Metal1, beside the strip that goes up."""
-        if self.up == "s":
-            left = self.centre("s") + LINE / 2 + M1_SPACE
-            return left, left + LINE
-        right = self.centre("d") - LINE / 2 - M1_SPACE
-        return right - LINE, right
+    def rail(self, row, net, well):
+        y = ROWS[row][0]
+        p.tie_row(self.drawing, 0.3, WIDTH - 0.3, y, net, well)
+        self.drawing.rect("Metal1.drawing", box(0.0, y - p.RAIL / 2, WIDTH, y + p.RAIL / 2), net)
+        self.pins[row].append(("rail", net, None, y, y, None))
 
-    def draw_gate_contact(self):
-        w = self.w
-        g0, g1 = self.gate_column()
-        middle = (g0 + g1) / 2
-        self.local_rect("Cont.drawing", middle - CONT / 2, w + PAD_LIFT + POLY_ENC,
-                        middle + CONT / 2, w + PAD_LIFT + POLY_ENC + CONT)
-        pad0 = min(middle - CONT / 2 - POLY_ENC - 0.005, self.finger[0])
-        pad1 = max(middle + CONT / 2 + POLY_ENC + 0.005, self.finger[1])
-        self.local_rect("GatPoly.drawing", pad0, w + PAD_LIFT, pad1, w + PAD_LIFT + CONT + 2 * POLY_ENC)
-        if self.jog:
-            self.local_rect("Metal1.drawing", g0 - self.jog, self.gate_end, g1, self.gate_end + 0.26, self.nets["g"])
+    def tie(self, net, x0, x1, row, height, mirrored):
+        y = self.row_y(row, height)
+        well = net == "vdd"
+        for left, right in ((x0, x1), (WIDTH - x1, WIDTH - x0))[:2 if mirrored else 1]:
+            p.tie_row(self.drawing, left, right, y, net, well)
+            self.pins[row].append(("pad", net, (left + right) / 2, y, y, None))
 
-    def pins(self):
-        """Channel pins as (net, x0, x1, y where the Metal1 drop starts), in slice coordinates."""
-        g0, g1 = self.gate_column()
-        local = [(self.nets["g"], g0 - self.jog, g1 - self.jog, self.gate_end)]
-        if self.up:
-            middle = self.centre(self.up)
-            local.append((self.nets[self.up], middle - LINE / 2, middle + LINE / 2, self.w - 0.3))
-        pins = []
-        for net, x0, x1, y in local:
-            a = self.to_global(x0, y)
-            b = self.to_global(x1, y)
-            pins.append((net, min(a[0], b[0]), max(a[0], b[0]), a[1]))
-        return pins
+    # ------------------------------------------------------------------------
+    # Routes
+    # ------------------------------------------------------------------------
 
-    def down_pin(self):
-        """The strip that is neither taken up nor on a rail, as a pin on the rail side, or None."""
-        terminal = {"d": "s", "s": "d"}.get(self.up)
-        if terminal is None:
-            return None
-        middle = self.centre(terminal)
-        a = self.to_global(middle - LINE / 2, 0.3)
-        b = self.to_global(middle + LINE / 2, 0.3)
-        return (self.nets[terminal], min(a[0], b[0]), max(a[0], b[0]), a[1])
-
-    def rail_side(self, terminal, depth):
-        """Strip continued on Metal1 past the rail-side edge, to local y = depth."""
-        left, right = self.strip[terminal]
-        self.local_rect("Metal1.drawing", left, depth, right, 0.3, self.nets[terminal])
-
-    def rail_x(self, terminal):
-        return self.to_global(self.centre(terminal), 0.0)[0]
-
-
-# ----------------------------------------------------------------------------
-# Common-centroid pair
-# ----------------------------------------------------------------------------
-# Line heights over the array, from its far edge (um)
-PAIR_SOURCE = 0.45     # common source, nearest the channel
-PAIR_HIGH   = 1.05     # drain line next to the source line
-PAIR_LOW    = 1.65     # drain line nearer the gates
-PAIR_SWAP   = 0.5      # centre line to the Via2 of the drain that crosses on Metal3
-PAIR_EXIT   = 0.6      # array edge to the inner end of a drain's exit piece
-DUMMY_SPACE = 0.6      # dummy to array
-
-
-def centroid_order(fingers):
-    """Device of every finger of the array, 'a' or 'b', in the order A..A B..B B..B A..A."""
-    quarter = fingers // 2
-    return ["a"] * quarter + ["b"] * fingers + ["a"] * quarter
-
-
-def place_pair_common_centroid(drawing, nets_a, nets_b, x, base, dummy_net, gates_up=True, reach_out=0.0):
-    """Finger array of a matched pair in the order A A B B B B A A, with one shorted dummy
-    at each end.
-
-    The strips run S dA S dB S dB S dA S, so each drain strip is shared by two
-    fingers of its own device and both devices have their centroid on the
-    array's centre. The source line lies nearest the far edge, the two drain
-    lines below it change heights at the centre, and each drain leaves the
-    array on the upper height, A to the left and B to the right. The dummies
-    are separate diffusions of one finger whose gate, source and drain are
-    joined to dummy_net (a rail, never a clock). Returns net to the via
-    points, the source line and each drain's exit piece as (x0, x1, y), and
-    the gate centres of the array from left to right with the y of the gate
-    bars.
-    """
-    fingers = int(nets_a["ng"])
-    if fingers % 4 or nets_b["ng"] != nets_a["ng"]:
-        raise ValueError("a common-centroid pair needs the same number of fingers a side, a multiple of four")
-    if nets_a["s"] != nets_b["s"] or nets_a["w"] != nets_b["w"] or nets_a["l"] != nets_b["l"]:
-        raise ValueError("not a matched pair with a common source")
-    w = micron(nets_a["w"]) / fingers
-    array = drawing.pcell(nets_a["type"], {"w": f"{w * 2 * fingers:.3f}u", "l": nets_a["l"],
-                                           "ng": str(2 * fingers)})
-    dummy = drawing.pcell(nets_a["type"], {"w": f"{w:.3f}u", "l": nets_a["l"], "ng": "1"})
-    dbu = drawing.layout.dbu
-
-    def strips_of(cell):
-        return sorted({(s.bbox().left * dbu, s.bbox().right * dbu)
-                       for s in cell.shapes(drawing.layer("Metal1.drawing")).each()})
-
-    # the pMOS PCell draws some shapes twice, hence the sets
-    def poly_of(cell):
-        return sorted({(s.bbox().left * dbu, s.bbox().right * dbu)
-                       for s in cell.shapes(drawing.layer("GatPoly.drawing")).each()})
-
-    # array between the two dummies
-    dummy_width = dummy.bbox_per_layer(drawing.layer("Activ.drawing")).width() * dbu
-    array_width = array.bbox_per_layer(drawing.layer("Activ.drawing")).width() * dbu
-    array_x = x + dummy_width + DUMMY_SPACE
-    array_end = array_x + array_width
-    centre = array_x + array_width / 2
-    dummy_xs = (x, array_end + DUMMY_SPACE)
-    away = 1 if gates_up else -1
-    drawing.top.insert(db.DCellInstArray(array.cell_index(), db.DTrans(0, not gates_up, array_x, base)))
-    for left in dummy_xs:
-        drawing.top.insert(db.DCellInstArray(dummy.cell_index(), db.DTrans(0, not gates_up, left, base)))
-    if nets_a["type"] == "pmos":
-        right_end = dummy_xs[1] + dummy_width
-        drawing.rect("NWell.drawing", box(x - 0.31, base - away * 0.31, right_end + 0.31, base + away * (w + 0.31)))
-        drawing.rect("pSD.drawing", box(x - 0.18, base - away * 0.3, right_end + 0.18, base + away * (w + 0.3)))
-
-    # even strips are the common source, an odd strip the drain of both its fingers
-    order = centroid_order(fingers)
-    nets = {"a": nets_a, "b": nets_b}
-    source, drain_a, drain_b = nets_a["s"], nets_a["d"], nets_b["d"]
-    strips = strips_of(array)
-    strip_nets = [source if index % 2 == 0 else nets[order[index]]["d"] for index in range(len(strips))]
-    high = base + away * (w - PAIR_HIGH)
-    low = base + away * (w - PAIR_LOW)
-    source_y = base + away * (w - PAIR_SOURCE)
-    reach = {}
-    for (left, right), net in zip(strips, strip_nets):
-        middle = array_x + (left + right) / 2
-        if net == source:
-            y = source_y
+    def connect(self, row, pin, y):
+        """Joins one pin of a row to the Metal2 line at y; returns the x that the line must reach."""
+        drawing = self.drawing
+        kind, net, x, y0, y1, _ = pin
+        away = ROWS[row][1]
+        if kind == "end":
+            return x
+        if kind == "strip" and not y0 - 1e-6 <= y <= y1 + 1e-6:
+            edge = y1 if y > y1 else y0
+            if away * (y - edge) < 0:
+                for other in self.pins[row]:
+                    if other[0] == "bar" and other[1] != net and other[5][0] - 0.26 < x < other[5][1] + 0.26 \
+                            and min(edge, y) < other[3] < max(edge, y):
+                        raise ValueError(f"{net}: its strip at x {x:.2f} would cross a gate bar in row {row}")
+            drawing.rect("Metal1.drawing", box(x - 0.08, edge, x + 0.08, y), net)
+        elif kind in ("bar", "pad") and abs(y - y0) > 1e-6:
+            if kind == "bar" and away * (y - y0) > 0:
+                raise ValueError(f"{net}: a stub from its gate bar in row {row} would cross the row")
+            drawing.rect("Metal1.drawing", box(x - p.LINE / 2, y0, x + p.LINE / 2, y), net)
+        near = [point for point in self.taps.get((net, round(y, 3)), []) if abs(point - x) < 0.45]
+        if not near:
+            p.tap(drawing, net, x, y)
+            self.taps.setdefault((net, round(y, 3)), []).append(x)
         else:
-            y = high if (net == drain_a) == (middle < centre) else low
-        drawing.rect("Metal1.drawing", box(middle - LINE / 2, y - 0.145, middle + LINE / 2, y + 0.145), net)
-        drawing.via(net, middle, y, 1, 2)
-        reach.setdefault(net, []).append((middle, y))
+            drawing.rect("Metal1.drawing", box(min(x, near[0]) - 0.08, y - 0.08, max(x, near[0]) + 0.08, y + 0.08), net)
+        return x
 
-    # source line over the array
-    half = TRACK_WIDTH / 2
-    xs = [p[0] for p in reach[source]]
-    lines = {source: (min(xs) - 0.2, max(xs) + 0.2, source_y)}
-    drawing.rect("Metal2.drawing", box(min(xs) - 0.2, source_y - half, max(xs) + 0.2, source_y + half), source)
-
-    # B rises from the lower to the upper line on a Metal2 step at the
-    # centre, and A falls on a Metal3 bridge over it. The bridge on A gave
-    # the smaller extracted offset of the two ways round, in both pairs.
-    inner = (min(xs) - 0.2, max(xs) + 0.2)
-    outer = (array_x - reach_out, array_end + reach_out)
-    swap = PAIR_SWAP
-    pad = VIA / 2 + VIA_END
-    drawing.rect("Metal2.drawing", box(outer[0], high - half, centre - swap + pad, high + half), drain_a)
-    drawing.rect("Metal2.drawing", box(centre + swap - pad, low - half, inner[1], low + half), drain_a)
-    drawing.via(drain_a, centre - swap, high, 2, 3)
-    drawing.via(drain_a, centre + swap, low, 2, 3)
-    drawing.wire(drain_a, 3, [(centre - swap, high), (centre + swap, high), (centre + swap, low)], 2 * pad)
-    drawing.rect("Metal2.drawing", box(inner[0], low - half, centre + half, low + half), drain_b)
-    drawing.rect("Metal2.drawing", box(centre - half, low, centre + half, high), drain_b)
-    drawing.rect("Metal2.drawing", box(centre - half, high - half, outer[1], high + half), drain_b)
-    lines[drain_a] = (outer[0], array_x - PAIR_EXIT, high)
-    lines[drain_b] = (array_end + PAIR_EXIT, outer[1], high)
-
-    # every gate contacted beyond the near edge, one bar a device and half
-    gates = []
-    bars = {}
-    edge = base - away * PAD_LIFT
-    c0 = edge - away * POLY_ENC
-    c1 = c0 - away * CONT
-    bar_y = (c0 + c1) / 2
-    for index, (left, right) in enumerate(poly_of(array)):
-        middle = array_x + (left + right) / 2
-        net = nets[order[index]]["g"]
-        drawing.rect("GatPoly.drawing", box(middle - CONT / 2 - POLY_ENC, edge, middle + CONT / 2 + POLY_ENC,
-                                            c1 - away * POLY_ENC))
-        drawing.rect("GatPoly.drawing", box(array_x + left, base, array_x + right, edge))
-        drawing.rect("Cont.drawing", box(middle - CONT / 2, c0, middle + CONT / 2, c1))
-        drawing.rect("Metal1.drawing", box(middle - 0.13, c0 + away * VIA_END, middle + 0.13, c1 - away * VIA_END), net)
-        reach.setdefault(net, []).append((middle, bar_y))
-        gates.append(middle)
-        bars.setdefault((order[index], middle < centre), []).append(middle)
-    for (device, _), points in bars.items():
-        drawing.wire(nets[device]["g"], 1, [(min(points), bar_y), (max(points), bar_y)], 0.26)
-
-    # dummies: gate, source and drain on one Metal1 plate beyond the far edge
-    far = base + away * (w + PAD_LIFT)
-    gate = poly_of(dummy)[0]
-    dummy_strips = strips_of(dummy)
-    for left in dummy_xs:
-        for s0, s1 in dummy_strips:
-            drawing.rect("Metal1.drawing", box(left + s0, base + away * (w - 0.3), left + s1, far + away * 0.44),
-                         dummy_net)
-        drawing.rect("Metal1.drawing", box(left + dummy_strips[0][0], far + away * 0.02,
-                                           left + dummy_strips[-1][1], far + away * 0.44), dummy_net)
-        middle = left + (gate[0] + gate[1]) / 2
-        drawing.rect("GatPoly.drawing", box(middle - 0.15, far, middle + 0.15, far + away * 0.3))
-        drawing.rect("GatPoly.drawing", box(left + gate[0], base + away * w, left + gate[1], far))
-        drawing.rect("Cont.drawing", box(middle - CONT / 2, far + away * POLY_ENC,
-                                         middle + CONT / 2, far + away * (POLY_ENC + CONT)))
-        reach.setdefault(dummy_net, []).append((middle, far + away * 0.23))
-    return reach, lines, (gates, bar_y)
-
-
-# ----------------------------------------------------------------------------
-# Channel router
-# ----------------------------------------------------------------------------
-
-def assign_tracks(pins, landings, through, matched=()):
-    """Left-edge track assignment with vertical constraints.
-
-    pins are (net, x0, x1, y, side) with side 'low' or 'high', landings map a
-    net to its Metal3 columns, and through nets span the slice. The two nets
-    of a matched pair are then put on one track where the constraints allow.
-    Returns the track index of each net, counted from the low side, and its span.
-    """
-    spans = {}
-    for net, x0, x1, _, _ in pins:
-        lo, hi = spans.get(net, (x0, x1))
-        spans[net] = (min(lo, x0), max(hi, x1))
-    for net, columns in landings.items():
+    def route(self, net, lines, columns):
+        drawing = self.drawing
+        heights = {}
+        halves = set()
+        reach = {}
+        for row, height, *options in lines:
+            y = self.row_y(row, height)
+            heights.setdefault(row, []).append(y)
+            if "halves" in options:
+                halves.add((row, y))
+            reach[(row, y)] = next((list(option) for option in options if isinstance(option, tuple)), columns)
+        spans = {}
+        choices = {}
+        for row, ys in heights.items():
+            for member, pin in self.members(row):
+                if pin[1] == net:
+                    choices.setdefault((member, pin), []).extend((row, y) for y in ys)
+        for (member, pin), lines_of in choices.items():
+            kind, _, x, y0, y1, _ = pin
+            row, y = min(lines_of, key=lambda line: 0 if y0 <= line[1] <= y1 else
+                         min(abs(line[1] - y0), abs(line[1] - y1)))
+            if kind == "rail":
+                for column in columns:
+                    p.tap(drawing, net, column, y)
+                continue
+            spans.setdefault((row, y), []).append(self.connect(member, pin, y))
+        drawn = []
+        for row, ys in heights.items():
+            for y in ys:
+                pins = spans.get((row, y), [])
+                xs = pins + reach[(row, y)]
+                if not pins and not reach[(row, y)]:
+                    raise ValueError(f"{net}: its line at {y:.2f} in row {row} reaches nothing")
+                parts = [xs]
+                if (row, y) in halves:
+                    parts = [[x for x in xs if (x < AXIS) == left] for left in (True, False)
+                             if any((x < AXIS) == left for x in pins)]
+                for part in parts:
+                    left, right = min(part) - p.PAD / 2, max(part) + p.PAD / 2
+                    if right - left < 0.7:
+                        left, right = (left + right) / 2 - 0.35, (left + right) / 2 + 0.35
+                    if (net, row) in THROUGH:
+                        left, right = 0.0, WIDTH
+                    drawing.rect("Metal2.drawing", box(left, y - p.PAD / 2, right, y + p.PAD / 2), net)
+                    drawn += [(y, column) for column in reach[(row, y)] if left < column < right]
         for column in columns:
-            lo, hi = spans.get(net, (column, column))
-            spans[net] = (min(lo, column - TRACK_WIDTH / 2), max(hi, column + TRACK_WIDTH / 2))
-    for net, (lo, hi) in spans.items():
-        if hi - lo < MIN_TRACK:
-            middle = (lo + hi) / 2
-            spans[net] = (middle - MIN_TRACK / 2, middle + MIN_TRACK / 2)
-    for net in through:
-        spans[net] = (0.0, SLICE_WIDTH)
+            served = [y for y, x in drawn if x == column]
+            ys = served + [y for x, y in self.landings.get(net, []) if abs(x - column) < 1e-6]
+            if not ys:
+                raise ValueError(f"{net}: its column at {column} reaches nothing")
+            drawing.wire(net, 3, [(column, min(ys)), (column, max(ys))])
+            for y in served:
+                drawing.via(net, column, y, 2, 3)
 
-    # a drop from below must end under a drop from above in the same column
-    below = {net: set() for net in spans}
-    for low in (p for p in pins if p[4] == "low"):
-        for high in (p for p in pins if p[4] == "high"):
-            if low[0] != high[0] and low[1] < high[2] + M1_SPACE and high[1] < low[2] + M1_SPACE:
-                below[high[0]].add(low[0])
-
-    tracks = {}
-    index = 0
-    while len(tracks) < len(spans):
-        ready = sorted((spans[net][0], net) for net in spans
-                       if net not in tracks and below[net] <= set(tracks))
-        if not ready:
-            raise RuntimeError(f"cyclic vertical constraints among {sorted(set(spans) - set(tracks))}")
-        end = None
-        for start, net in ready:
-            if end is None or start > end + TRACK_GAP:
-                tracks[net] = index
-                end = spans[net][1]
-        index += 1
-
-    def fits(pair, track, placed):
-        return all(lower in pair or placed[lower] < track for net in pair for lower in below[net]) and all(
-            upper in pair or placed[upper] > track for upper in spans for net in pair if net in below[upper]) and all(
-            other in pair or placed[other] != track or spans[other][1] + TRACK_GAP < spans[net][0]
-            or spans[net][1] + TRACK_GAP < spans[other][0] for other in placed for net in pair)
-
-    # a matched pair takes a track of its own when it shares none
-    for pair in matched:
-        if not set(pair) <= set(tracks) or tracks[pair[0]] == tracks[pair[1]]:
-            continue
-        a, b = (spans[net] for net in pair)
-        if not (a[1] + TRACK_GAP < b[0] or b[1] + TRACK_GAP < a[0]):
-            continue
-        nearest = sorted(set(tracks.values()), key=lambda t: min(abs(t - tracks[net]) for net in pair))
-        chosen = next((t for t in nearest if fits(pair, t, tracks)), None)
-        if chosen is None:
-            for gap in sorted(range(max(tracks.values()) + 2), key=lambda t: min(abs(t - tracks[net]) for net in pair)):
-                shifted = {net: track + (track >= gap) for net, track in tracks.items()}
-                if fits(pair, gap, shifted):
-                    tracks, chosen = shifted, gap
-                    break
-        if chosen is not None:
-            for net in pair:
-                tracks[net] = chosen
-    return tracks, spans
-
-
-class Channel:
-    """Metal2 tracks between two rows, reached by Metal1 drops and Metal3 columns."""
-
-    def __init__(self, pins, landings, through=(), matched=(), twisted=(), pitch=TRACK_PITCH):
-        self.landings = landings
-        self.through = list(through)
-        self.tracks, self.spans = assign_tracks(pins, landings, self.through, matched)
-        # tracks emptied by matching are closed up
-        used = sorted(set(self.tracks.values()))
-        self.tracks = {net: used.index(track) for net, track in self.tracks.items()}
-
-        # a clock track keeps a wider gap to its neighbours
-        clocked = [any(net in CLOCK_NETS for net, t in self.tracks.items() if t == track)
-                   for track in range(len(used))]
-        self.offsets = [0.0]
-        for track in range(1, len(used)):
-            gap = CLOCK_GAP if clocked[track] != clocked[track - 1] else 0.0
-            self.offsets.append(self.offsets[-1] + pitch + gap)
-        self.height = self.offsets[-1]
-        self.y0 = None
-
-        # the two nets of a twisted pair swap tracks at the centre line
-        self.partner = {}
-        for a, b in twisted:
-            self.partner[a], self.partner[b] = b, a
-
-    def y(self, net, x=None):
-        if net in self.partner and x is not None and x > SLICE_WIDTH / 2:
-            net = self.partner[net]
-        return self.y0 + self.offsets[self.tracks[net]]
-
-    def draw(self, drawing, pins):
-        middle = SLICE_WIDTH / 2
-        end = VIA / 2 + VIA_END
-        for net in self.tracks:
-            lo, hi = (0.0, SLICE_WIDTH) if net in self.through else (self.spans[net][0] - 0.06,
-                                                                       self.spans[net][1] + 0.06)
-            lo, hi = math.floor(lo / GRID + 1e-6) * GRID, math.ceil(hi / GRID - 1e-6) * GRID
-            pieces = [(lo, hi)]
-            if net in self.partner:
-                pieces = [(lo, middle - TWIST + end), (middle + TWIST - end, hi)]
-            for x0, x1 in pieces:
-                y = self.y(net, (x0 + x1) / 2)
-                drawing.rect("Metal2.drawing", box(x0, y - TRACK_WIDTH / 2, x1, y + TRACK_WIDTH / 2), net)
-        for net, x0, x1, y, side in pins:
-            reach = VIA / 2 + VIA_END if side == "low" else -VIA / 2 - VIA_END
-            track_y = self.y(net, (x0 + x1) / 2)
-            drawing.rect("Metal1.drawing", box(x0, y, x1, track_y + reach), net)
-            drawing.via(net, (x0 + x1) / 2, track_y, 1, 2)
-        for net, columns in self.landings.items():
-            for column in columns:
-                drawing.via(net, column, self.y(net, column), 2, 3)
-
-        # crossovers, the net that rises to the right on Metal3, the other on Metal1
-        for net in sorted(self.partner):
-            left_y, right_y = self.y(net, 0.0), self.y(net, SLICE_WIDTH)
-            if right_y < left_y:
-                continue
-            other = self.partner[net]
-            left, right = middle - TWIST, middle + TWIST
-            drawing.via(net, left, left_y, 2, 3)
-            drawing.via(net, right, right_y, 2, 3)
-            drawing.wire(net, 3, [(left, left_y), (left, right_y), (right, right_y)], 2 * end)
-            drawing.via(other, left, right_y, 1, 2)
-            drawing.via(other, right, left_y, 1, 2)
-            drawing.wire(other, 1, [(left, right_y), (right, right_y), (right, left_y)], 2 * end)
-
-
-# ----------------------------------------------------------------------------
-# Rails and ties
-# ----------------------------------------------------------------------------
-
-def draw_rail(drawing, y0, net, well, tie=0.4):
-    """Metal1 rail across the slice over a tie strip: ptap outside the well, ntap inside."""
-    # The tie's active area stops short of the sides, so that the implant
-    # (ptap) or the well (ntap) encloses it in a lone slice too.
-    y1 = y0 + RAIL
-    middle = (y0 + y1) / 2
-    rail = box(0.0, y0, SLICE_WIDTH, y1)
-    drawing.rect("Metal1.drawing", rail, net)
-    inset = 0.3 if well else 0.15
-    drawing.rect("Activ.drawing", box(inset, middle - tie / 2, SLICE_WIDTH - inset, middle + tie / 2))
-    if not well:
-        drawing.rect("pSD.drawing", box(0.0, middle - 0.3, SLICE_WIDTH, middle + 0.3))
-    pitch = CONT + 0.24
-    count = int((SLICE_WIDTH - 2 * inset - 0.3 - CONT) / pitch) + 1
-    start = (SLICE_WIDTH - (count - 1) * pitch) / 2
-    for index in range(count):
-        x = start + index * pitch
-        drawing.rect("Cont.drawing", box(x - CONT / 2, middle - CONT / 2, x + CONT / 2, middle + CONT / 2))
-    return rail
-
-
-# ----------------------------------------------------------------------------
-# Slice
-# ----------------------------------------------------------------------------
-
-def make_devices(drawing, netlist):
-    """Both halves of the placement table, checked against the netlist."""
-    devices = {}
-    for name, partner, kind, w, l, ng, row, x, orient, up in DEVICES:
-        if ROWS[row]["type"] != kind:
-            raise ValueError(f"{name} is a {kind}, not a device of row {row}")
-        for instance in (name, partner):
-            nets = netlist[instance]
-            if (nets["type"], nets["w"], nets["l"], nets["ng"]) != (kind, w, l, str(ng)):
-                raise ValueError(f"{instance} differs from the netlist: {nets}")
-        first = Device(drawing, name, netlist[name], x, orient, up, row)
-        mirror_x = SLICE_WIDTH - x - first.active_width
-        second = Device(drawing, partner, netlist[partner], mirror_x, "r0" if orient == "m90" else "m90", up, row)
-        devices[name] = first
-        devices[partner] = second
-    return devices
-
-
-def channel_pins(rows, low_row, high_row):
-    return [(net, x0, x1, y, side)
-            for row, side in ((low_row, "low"), (high_row, "high"))
-            for device in rows[row]
-            for net, x0, x1, y in device.pins()]
-
-
-def stub_columns(pins, taken):
-    """Metal3 columns for the input nets, over their pins, mirrored pair by pair and clear of the other columns."""
-    columns = {}
-    for first, second in zip(INPUT_STUBS[0::2], INPUT_STUBS[1::2]):
-        own = {net: sorted(round((p[1] + p[2]) / 2, 3) for p in pins if p[0] == net) for net in (first, second)}
-        for candidate in own[first]:
-            mirror = round(SLICE_WIDTH - candidate, 3)
-            if mirror in own[second] and all(abs(x - other) > 1.0 for x in (candidate, mirror) for other in taken):
-                columns[first], columns[second] = candidate, mirror
-                taken += [candidate, mirror]
-                break
-        else:
-            raise RuntimeError(f"no mirrored Metal3 columns for {first} and {second}")
-    return columns
-
-
-def draw_rail_side(drawing, rows):
-    """Sources to the rail, series nodes joined by jumpers."""
-    for row, members in rows.items():
-        rail_net = ROWS[row]["rail"]
-        ends = {}
-        for device in members:
-            for terminal in ("s", "d"):
-                net = device.nets[terminal]
-                if net == rail_net:
-                    device.rail_side(terminal, -(RAIL_GAP + 0.1))
-                elif net in JUMPERS.get(row, []):
-                    device.rail_side(terminal, JUMPER[0])
-                    ends.setdefault(net, []).append(device.rail_x(terminal))
-        for net, xs in ends.items():
-            if len(xs) < 2:
-                raise RuntimeError(f"jumper {net} in row {row} has one end")
-            y0 = members[0].to_global(0.0, JUMPER[0])[1]
-            y1 = members[0].to_global(0.0, JUMPER[1])[1]
-            drawing.rect("Metal1.drawing", box(min(xs) - 0.08, y0, max(xs) + 0.08, y1), net)
+    def cross(self, net, row, high, low, columns):
+        """A mirrored pair whose pins lie on both sides, on two lines that change heights at the axis."""
+        partner = PARTNERS[net]
+        ys = {net: (self.row_y(row, high), self.row_y(row, low)), partner: (self.row_y(row, low), self.row_y(row, high))}
+        reach = {}
+        for name, (left_y, right_y) in ys.items():
+            points = [(pin[2], left_y if pin[2] < AXIS else right_y) for _, pin in self.members(row) if pin[1] == name]
+            mirrored = columns if name == net else [WIDTH - column for column in columns]
+            points += [(column, left_y if column < AXIS else right_y) for column in mirrored]
+            for member, pin in self.members(row):
+                if pin[1] == name:
+                    self.connect(member, pin, left_y if pin[2] < AXIS else right_y)
+            for x, y in points[len(points) - len(mirrored):]:
+                self.drawing.via(name, x, y, 2, 3)
+                self.landings.setdefault(name, []).append((x, y))
+            xs = [x for x, _ in points]
+            reach[name] = (min(xs + [AXIS]) - p.PAD / 2, max(xs + [AXIS]) + p.PAD / 2)
+        p.crossing(self.drawing, net, partner, AXIS, ys[net][0], ys[net][1], reach[net][0], reach[net][1],
+                   reach[partner][0], reach[partner][1])
 
 
 def build(out_path, netlist_path=NETLIST):
-    """Draws the slice and returns its height."""
-    import preamplifiers
-
     netlist = read_netlist(netlist_path)
-    drawing = Drawing()
-    devices = make_devices(drawing, netlist)
-    rows = {row: [d for d in devices.values() if d.row == row] for row in ROWS}
-    height = {row: max(d.w for d in members) for row, members in rows.items()}
+    piece = Slice(netlist)
+    for row, (_, _, rail) in ROWS.items():
+        if rail:
+            piece.rail(row, *rail)
+    for half, a, b, cascode_a, cascode_b, row, loads, rail, gate in PAIRS:
+        piece.pair(half, (a, b, cascode_a, cascode_b), row, loads, rail, gate)
+    for name, partner, row, x, pattern, *shift in DEVICES:
+        piece.place(name, partner, row, x, pattern, *shift)
+    for net, x0, x1, row, height, mirrored in TIES:
+        piece.tie(net, x0, x1, row, height, mirrored)
+    for name, x, y, row in RESISTORS:
+        piece.resistor(name, x, y, row)
+    for name, partner, x, y, side, bottom in CAPACITORS:
+        piece.capacitor(name, partner, x, y, side, bottom)
 
-    # every device of the netlist is placed exactly once
-    region = preamplifiers.InputRegion(drawing, netlist)
-    missing = set(netlist) - set(devices) - region.names
-    twice = set(devices) & region.names
+    # one well over every group of pMOS devices of a row
+    groups = []
+    for row, x0, y0, x1, y1 in sorted(piece.wells):
+        if groups and groups[-1][0] == row and x0 - groups[-1][3] < 1.5:
+            groups[-1] = (row, groups[-1][1], min(y0, groups[-1][2]), x1, max(y1, groups[-1][4]))
+        else:
+            groups.append((row, x0, y0, x1, y1))
+    for _, x0, y0, x1, y1 in groups:
+        p.p_region(piece.drawing, x0, y0, x1, y1)
+    for x0, y0, x1, y1 in WELLS:
+        piece.drawing.rect("NWell.drawing", box(x0, y0, x1, y1))
+    for x0, y0, x1, y1 in IMPLANTS:
+        piece.drawing.rect("pSD.drawing", box(x0, y0, x1, y1))
+
+    missing = sorted(set(netlist) - set(piece.placed))
+    twice = sorted({name for name in piece.placed if piece.placed.count(name) > 1})
     if missing or twice:
-        raise ValueError(f"devices not placed: {sorted(missing)}, placed twice: {sorted(twice)}")
+        raise ValueError(f"devices not placed: {missing}, placed twice: {twice}")
 
-    # columns and channels first, since their track counts set the rows' heights
-    strap_x = (VSS_STRAP[0] + VSS_STRAP[1]) / 2
-    stubs = stub_columns(channel_pins(rows, "n1", "p1"), [strap_x] + list(CROSSINGS.values()))
-    clocks = region.plan(stubs, list(CROSSINGS.items()))
-    landings_1 = {net: [column] for net, column in stubs.items()}
-    for net, column in list(CROSSINGS.items()) + clocks:
-        landings_1.setdefault(net, []).append(column)
-    channel_1 = Channel(channel_pins(rows, "n1", "p1"), landings_1, THROUGH_LINES,
-                        preamplifiers.MATCHED + BACK_MATCHED, TWISTED)
-    channel_2 = Channel(channel_pins(rows, "p2", "n2"), {net: [column] for net, column in CROSSINGS.items()},
-                        matched=BACK_MATCHED, twisted=TWISTED_2)
+    for net, row, high, low, columns in CROSSINGS:
+        piece.cross(net, row, high, low, columns)
+    for net, lines, columns in ROUTES:
+        piece.route(net, lines, columns)
+        if net in PARTNERS and net in LEFT:
+            piece.route(PARTNERS[net], lines, [WIDTH - column for column in columns])
 
-    # input region, then the back end's rows and rails from its vss rail up
-    rails, input_high = region.draw()
-    rail_a = rails["n:rail_C"]
-    base = {"n1": rail_a.top + RAIL_GAP}
-    channel_1.y0 = base["n1"] + height["n1"] + CHANNEL_GAP
-    base["p1"] = channel_1.y0 + channel_1.height + CHANNEL_GAP + height["p1"]
-    rail_b_y = base["p1"] + RAIL_GAP
-    base["p2"] = rail_b_y + RAIL + RAIL_GAP
-    channel_2.y0 = base["p2"] + height["p2"] + CHANNEL_GAP
-    base["n2"] = channel_2.y0 + channel_2.height + CHANNEL_GAP + height["n2"]
-    rail_c_y = base["n2"] + RAIL_GAP
-    slice_height = rail_c_y + RAIL
-
-    rail_b = draw_rail(drawing, rail_b_y, "vdd", well=True)
-    rail_c = draw_rail(drawing, rail_c_y, "vss", well=False)
-    drawing.rect("NWell.drawing", box(0.0, base["p1"] - height["p1"] - 0.6, SLICE_WIDTH,
-                                      base["p2"] + height["p2"] + 0.6))
-
-    for row, members in rows.items():
-        for device in members:
-            device.place(base[row])
-            device.draw_gate_contact()
-
-    # one implant over each pMOS row, since the PCells' own lie too close (pSD.b)
-    for row in ("p1", "p2"):
-        away = 1 if ROWS[row]["gates_up"] else -1
-        left = min(d.x for d in rows[row]) - 0.18
-        right = max(d.x + d.active_width for d in rows[row]) + 0.18
-        drawing.rect("pSD.drawing", box(left, base[row] - away * 0.3, right, base[row] + away * (height[row] + 0.3)))
-
-    draw_rail_side(drawing, rows)
-    channel_1.draw(drawing, channel_pins(rows, "n1", "p1"))
-    channel_2.draw(drawing, channel_pins(rows, "p2", "n2"))
-
-    # Metal3 columns from the region's top into channel 1, and between the channels
-    for net, column in list(stubs.items()) + clocks:
-        drawing.wire(net, 3, [(column, input_high), (column, channel_1.y(net, column) + 0.04)], TRACK_WIDTH)
-    for net, column in CROSSINGS.items():
-        drawing.wire(net, 3, [(column, channel_1.y(net, column) - 0.04), (column, channel_2.y(net, column) + 0.04)],
-                     TRACK_WIDTH)
-
-    # vss rails joined at the left side, vdd rails at the right
-    straps = [("vss", VSS_STRAP, [rails["n:rail_A"], rail_a, rail_c]),
-              ("vdd", (SLICE_WIDTH - VSS_STRAP[1], SLICE_WIDTH - VSS_STRAP[0]),
-               [rails["p:rail_C"], rails["p:rail_A"], rail_b])]
-    # both straps run the full height, so that the two halves of the slice see alike
-    every = [rail for _, _, strapped in straps for rail in strapped]
-    low = min(rail.center().y for rail in every) - 0.3
-    high = max(rail.center().y for rail in every) + 0.3
-    for net, (left, right), strapped in straps:
-        drawing.rect("Metal3.drawing", box(left, low, right, high), net)
-        for rail in strapped:
-            middle = rail.center().y
-            drawing.rect("Metal2.drawing", box(left, middle - 0.3, right, middle + 0.3), net)
-            for offset in (-0.25, 0.25):
-                drawing.via(net, (left + right) / 2 + offset, middle, 1, 3)
-
-    # The split stacks of the swing limits are symmetric, so the kit's LVS
-    # pairs their middle nodes at random unless the nodes carry their names.
-    for net in NAMED_NETS:
-        drawing.name_net(net)
-
-    # ports
-    drawing.label("Metal1", "vss", rail_a)
-    drawing.label("Metal1", "vdd", rail_b)
-    drawing.label("Metal2", "inp", region.ports["inp"])
-    drawing.label("Metal2", "inn", region.ports["inn"])
-    drawing.label("Metal2", "clkb", region.ports["clkb"])
-    for net in THROUGH_LINES:
-        drawing.label("Metal2", net, box(0.0, channel_1.y(net) - TRACK_WIDTH / 2,
-                                         SLICE_WIDTH, channel_1.y(net) + TRACK_WIDTH / 2))
-    for net in ("q", "qb"):
-        lo = channel_2.spans[net][0]
-        hi = SLICE_WIDTH / 2 - TWIST
-        y = channel_2.y(net, lo)
-        drawing.label("Metal2", net, box(lo, y - TRACK_WIDTH / 2, hi, y + TRACK_WIDTH / 2))
-    drawing.rect("prBoundary.drawing", box(0.0, 0.0, SLICE_WIDTH, slice_height))
-
+    drawing = piece.drawing
+    for net, row, height, (x0, x1) in LABELS:
+        y = piece.row_y(row, height)
+        rail = row in ROWS and ROWS[row][2]
+        metal = "Metal1" if rail else "Metal2"
+        half = p.RAIL / 2 if rail else p.TRACK / 2
+        drawing.label(metal, net, box(x0, y - half, x1, y + half))
+    drawing.rect("prBoundary.drawing", box(0.0, 0.0, WIDTH, HEIGHT))
     shorts = drawing.shorts()
     if shorts:
+        drawing.layout.write(out_path + ".shorts.gds")
         raise RuntimeError(f"wires of different nets touch: {shorts}")
     os.makedirs(os.path.dirname(os.path.abspath(out_path)), exist_ok=True)
     drawing.layout.write(out_path)
-    return slice_height
-
-
-def output_path():
-    if len(sys.argv) > 1 and sys.argv[-1].endswith(".gds"):
-        return sys.argv[-1]
-    if globals().get("out"):
-        return globals()["out"]
-    raise SystemExit("usage: lovaq_comparator.py OUT.gds")
+    return drawing.top.dbbox()
 
 
 if __name__ == "__main__":
-    path = output_path()
-    height = build(path)
-    print(f"{CELL}: {SLICE_WIDTH:.1f} um x {height:.2f} um written to {path}")
+    if len(sys.argv) != 2 or not sys.argv[1].endswith(".gds"):
+        raise SystemExit("usage: lovaq_comparator.py OUT.gds")
+    size = build(sys.argv[1], os.environ.get("LOVAQ_NETLIST", NETLIST))
+    print(f"{CELL}: {WIDTH:.2f} um x {size.top:.2f} um written to {sys.argv[1]}")

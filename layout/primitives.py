@@ -19,7 +19,7 @@ PAD       = VIA + 2 * VIA_END
 LINE      = 0.21       # Metal1 strip that holds a Via1
 POLY_ENC  = 0.07       # (Cnt.d)
 PAD_LIFT  = 0.16       # active edge to the gate's contact pad
-BAR       = 0.26       # Metal1 gate bar over the pad's contacts
+BAR       = 0.2        # Metal1 gate bar over the pad's contacts
 TRACK     = 0.22       # Metal2 and Metal3 lines
 TIE       = 0.4        # tie strip's active height
 RAIL      = 0.8        # Metal1 rail over a tie strip
@@ -137,14 +137,17 @@ class Drawing:
                 self.top.shapes(self.layer(f"{metal}.{purpose}")).insert(db.DText(text, centre.x, centre.y))
 
     def shorts(self):
-        """Pairs of nets whose wiring touches on one metal."""
+        """Pairs of nets whose wiring touches on one metal, with a point where they do."""
         found = []
         keys = sorted(self.wiring)
         for index, (metal, net) in enumerate(keys):
             for other_metal, other in keys[index + 1:]:
-                if other_metal == metal and not self.wiring[(metal, net)].interacting(
-                        self.wiring[(metal, other)]).is_empty():
-                    found.append((metal, net, other))
+                if other_metal != metal:
+                    continue
+                touch = (self.wiring[(metal, net)].sized(1) & self.wiring[(metal, other)].sized(1))
+                if not touch.is_empty():
+                    centre = touch.bbox().to_dtype(self.layout.dbu).center()
+                    found.append((metal.split(".")[0], net, other, round(centre.x, 2), round(centre.y, 2)))
         return found
 
 
@@ -167,13 +170,16 @@ class Mos:
         self.x, self.y = x, y
         cell = drawing.pcell(kind, w=w, l=l, ng=str(self.ng))
         dbu = drawing.layout.dbu
-        strips = sorted({(s.bbox().left * dbu, s.bbox().right * dbu)
-                         for s in cell.shapes(drawing.layer("Metal1.drawing")).each()})
+        metal = [s.bbox() for s in cell.shapes(drawing.layer("Metal1.drawing")).each()]
+        strips = sorted({(shape.left * dbu, shape.right * dbu) for shape in metal})
         polys = sorted({(s.bbox().left * dbu, s.bbox().right * dbu)
                         for s in cell.shapes(drawing.layer("GatPoly.drawing")).each()})
+        self.strip_y = (y + min(shape.bottom for shape in metal) * dbu, y + max(shape.top for shape in metal) * dbu)
         if len(strips) != self.ng + 1 or len(polys) != self.ng or len(nets) != self.ng + 1:
             raise ValueError(f"{kind} w={w} ng={ng}: {len(strips)} strips for {len(nets)} nets")
-        self.width = cell.bbox_per_layer(drawing.layer("Activ.drawing")).width() * dbu
+        active = cell.bbox_per_layer(drawing.layer("Activ.drawing"))
+        self.width = active.width() * dbu
+        self.height = active.height() * dbu
         self.strips = [x + (left + right) / 2 for left, right in strips]
         self.polys = [(x + left, x + right) for left, right in polys]
         self.nets = list(nets)
@@ -182,14 +188,19 @@ class Mos:
 
     @property
     def top(self):
-        return self.y + self.w
+        return self.y + self.height
 
     def edge(self, side):
         return self.top if side == "up" else self.y
 
-    def gate(self, side="down"):
-        """Poly bar joining every finger beyond one edge, with a Metal1 bar; returns the bar's y."""
-        return gate_bar(self.drawing, self.polys, self.edge(side), side, self.gate_net)
+    def gate(self, side="down", shift=0):
+        """Poly bar joining every finger beyond one edge, with a Metal1 bar; returns its y and x extent.
+
+        A single finger's pad can be shifted over the strip on side shift
+        (-1 or 1), so that the other strip passes the pad on Metal1.
+        """
+        offset = shift * (self.strips[1] - self.strips[0]) / 2 if self.ng == 1 else 0.0
+        return gate_bar(self.drawing, self.polys, self.edge(side), side, self.gate_net, offset)
 
     def tap(self, index, y, up=2):
         """Via stack from strip index up to Metal<up> at height y."""
@@ -210,12 +221,12 @@ class Mos:
         return [index for index, name in enumerate(self.nets) if name == net]
 
 
-def gate_bar(drawing, polys, edge, side, net):
+def gate_bar(drawing, polys, edge, side, net, offset=0.0):
     away = 1 if side == "up" else -1
     near = edge + away * PAD_LIFT
     far = near + away * (CONT + 2 * POLY_ENC)
     middle = (near + far) / 2
-    centres = [(left + right) / 2 for left, right in polys]
+    centres = [(left + right) / 2 + offset for left, right in polys]
     left = min(polys[0][0], centres[0] - CONT / 2 - POLY_ENC)
     right = max(polys[-1][1], centres[-1] + CONT / 2 + POLY_ENC)
     for a, b in polys:
@@ -223,8 +234,10 @@ def gate_bar(drawing, polys, edge, side, net):
     drawing.rect("GatPoly.drawing", box(left, near, right, far))
     for centre in centres:
         drawing.rect("Cont.drawing", box(centre - CONT / 2, middle - CONT / 2, centre + CONT / 2, middle + CONT / 2))
-    drawing.rect("Metal1.drawing", box(centres[0] - 0.13, middle - BAR / 2, centres[-1] + 0.13, middle + BAR / 2), net)
-    return middle
+    # drawn 0.35 deep for the Metal1 area rule (M1.d)
+    drawing.rect("Metal1.drawing", box(centres[0] - 0.13, middle - away * BAR / 2, centres[-1] + 0.13,
+                                       middle + away * (BAR / 2 + 0.15)), net)
+    return middle, (centres[0] - 0.13, centres[-1] + 0.13)
 
 
 # ----------------------------------------------------------------------------
@@ -249,32 +262,48 @@ def tie_row(drawing, x0, x1, y, net, well):
     return rail
 
 
+def crossing(drawing, a, b, centre, high, low, a_left, a_right, b_left, b_right):
+    """Two Metal2 lines that change heights at the centre: a from high on the left to low on the
+    right over a Metal3 bridge, b from low to high on a Metal2 step."""
+    swap, half = 0.5, PAD / 2
+    drawing.rect("Metal2.drawing", box(a_left, high - half, centre - swap + PAD / 2, high + half), a)
+    drawing.rect("Metal2.drawing", box(centre + swap - PAD / 2, low - half, a_right, low + half), a)
+    drawing.via(a, centre - swap, high, 2, 3)
+    drawing.via(a, centre + swap, low, 2, 3)
+    drawing.wire(a, 3, [(centre - swap, high), (centre + swap, high), (centre + swap, low)], PAD)
+    drawing.rect("Metal2.drawing", box(b_left, low - half, centre + half, low + half), b)
+    drawing.rect("Metal2.drawing", box(centre - half, min(low, high), centre + half, max(low, high)), b)
+    drawing.rect("Metal2.drawing", box(centre - half, high - half, b_right, high + half), b)
+
+
 def tap(drawing, net, x, y, up=2):
     """Metal1 pad on a strip at (x, y) with a via stack up to Metal<up>."""
     drawing.rect("Metal1.drawing", box(x - LINE / 2, y - PAD / 2, x + LINE / 2, y + PAD / 2), net)
     drawing.via(net, x, y, 1, up)
 
 
-def cap(drawing, cell, x, y, plus, minus, side):
+def cap(drawing, cell, x, y, plus, minus, side, bottom):
     """MIM capacitor with its lower left MIM corner at (x, y), both plates brought down to Metal3.
 
     The top plate leaves on a TopMetal1 strap to side (+1 right, -1 left),
-    the bottom plate through the Metal5 margin on the other side. Returns the
-    Metal3 landings of plus and minus.
+    the bottom plate through the Metal5 margin below the MIM at x = bottom.
+    Returns the Metal3 landings of plus and minus.
     """
     size = cell.dbbox().width() - 1.2
     drawing.instance(cell, db.DTrans(x, y))
     middle = y + size / 2
     near = x + size + 0.6 if side > 0 else x - 0.6
     landing = near + side * 1.2
-    strap = (x + size / 2, landing + side * 0.6)
+    strap = (x + size / 2, landing + side * 0.65)
     drawing.rect("TopMetal1.drawing", box(strap[0], middle - 0.82, strap[1], middle + 0.82), plus)
     drawing.rect("TopVia1.drawing", box(landing - 0.21, middle - 0.21, landing + 0.21, middle + 0.21))
     drawing.rect("Metal5.drawing", box(landing - 0.31, middle - 0.31, landing + 0.31, middle + 0.31), plus)
     drawing.via(plus, landing, middle, 3, 5)
-    bottom = (x - 0.3) if side > 0 else (x + size + 0.3)
-    drawing.via(minus, bottom, middle, 3, 5)
-    return (landing, middle), (bottom, middle)
+    if not x - 0.3 <= bottom <= x + size + 0.3:
+        raise ValueError(f"the bottom plate's via at x {bottom} lies outside the plate")
+    corner = (bottom, y - 0.3)
+    drawing.via(minus, corner[0], corner[1], 3, 5)
+    return (landing, middle), corner
 
 
 def p_region(drawing, x0, y0, x1, y1):
@@ -330,15 +359,15 @@ def centroid_pair(drawing, kind, pair, cascodes, centre, y, rail, cascode_gate, 
     x = centre - width / 2
     strip_nets = [a["s"] if index % 2 == 0 else pair[order[index]]["d"] for index in range(2 * fingers + 1)]
     array = Mos(drawing, kind, total, a["l"], 2 * fingers, x, y, strip_nets, None)
-    pins = [("strip", a["s"], array.strips[index], y, array.top) for index in array.strips_of(a["s"])]
+    pins = [("strip", a["s"], array.strips[index], y, array.top, None) for index in array.strips_of(a["s"])]
 
     # dummies on the rail, gate, source and drain under one Metal1 plate
     dummy_width = active_width(drawing, kind, f"{per:.3f}u", a["l"], 1)
     for left in (x - DUMMY_GAP - dummy_width, x + width + DUMMY_GAP):
         dummy = Mos(drawing, kind, f"{per:.3f}u", a["l"], 1, left, y, [rail, rail], rail)
-        bar = dummy.gate("down")
+        bar, span = dummy.gate("down")
         drawing.rect("Metal1.drawing", box(dummy.strips[0] - 0.08, bar, dummy.strips[1] + 0.08, dummy.top), rail)
-        pins.append(("bar", rail, (dummy.strips[0] + dummy.strips[1]) / 2, bar, bar))
+        pins.append(("bar", rail, (dummy.strips[0] + dummy.strips[1]) / 2, bar, bar, span))
 
     # one gate bar for every run of fingers of one device
     runs = []
@@ -348,11 +377,21 @@ def centroid_pair(drawing, kind, pair, cascodes, centre, y, rail, cascode_gate, 
         else:
             runs.append((order[index], [span]))
     for side, spans in runs:
-        bar = gate_bar(drawing, spans, y, "down", pair[side]["g"])
+        bar, span = gate_bar(drawing, spans, y, "down", pair[side]["g"])
         ends = sorted([(spans[0][0] + spans[0][1]) / 2, (spans[-1][0] + spans[-1][1]) / 2],
                       key=lambda end: abs(end - centre))
         stub = sum(ends) / 2 if side == "a" else ends[0] if b_stub == "inner" else ends[1]
-        pins.append(("bar", pair[side]["g"], stub, bar, bar))
+        pins.append(("bar", pair[side]["g"], stub, bar, bar, span))
+
+    # drain lines of equal length across the array, a below the source line and b above
+    if per < 1.5:
+        raise ValueError("the pair's fingers are too narrow for its three lines")
+    lines = {"a": y + per / 2 - 0.5, "b": y + per / 2 + 0.5}
+    for index in range(1, 2 * fingers, 2):
+        array.tap(index, lines[order[index]])
+    extent = (array.strips[1] - PAD / 2, array.strips[-2] + PAD / 2)
+    for side, height in lines.items():
+        drawing.rect("Metal2.drawing", box(extent[0], height - PAD / 2, extent[1], height + PAD / 2), pair[side]["d"])
 
     # cascodes over the drain strips
     c_l = cascodes["a"]["l"]
@@ -393,21 +432,13 @@ def centroid_pair(drawing, kind, pair, cascodes, centre, y, rail, cascode_gate, 
     for end in ends:
         drawing.rect("Cont.drawing", box(end - CONT / 2, middle - CONT / 2, end + CONT / 2, middle + CONT / 2))
         drawing.rect("Metal1.drawing", box(end - 0.18, middle - BAR / 2, end + 0.18, middle + BAR / 2), cascode_gate)
-        pins.append(("bar", cascode_gate, end, middle, middle))
+        pins.append(("bar", cascode_gate, end, middle, middle, (end - 0.18, end + 0.18)))
 
     # output lines, changing heights at the centre
-    swap, half = 0.5, TRACK / 2
     a_out, b_out = cascodes["a"]["d"], cascodes["b"]["d"]
     exits = (ends[0] - reach, ends[1] + reach)
-    a_xs = [tap[0] for tap in taps["a"]]
-    b_xs = [tap[0] for tap in taps["b"]]
-    drawing.rect("Metal2.drawing", box(exits[0], high - half, centre - swap + PAD / 2, high + half), a_out)
-    drawing.rect("Metal2.drawing", box(centre + swap - PAD / 2, low - half, max(a_xs) + PAD / 2, low + half), a_out)
-    drawing.via(a_out, centre - swap, high, 2, 3)
-    drawing.via(a_out, centre + swap, low, 2, 3)
-    drawing.wire(a_out, 3, [(centre - swap, high), (centre + swap, high), (centre + swap, low)], PAD)
-    drawing.rect("Metal2.drawing", box(min(b_xs) - PAD / 2, low - half, centre + half, low + half), b_out)
-    drawing.rect("Metal2.drawing", box(centre - half, low, centre + half, high), b_out)
-    drawing.rect("Metal2.drawing", box(centre - half, high - half, exits[1], high + half), b_out)
-    pins += [("end", a_out, exits[0], high, high), ("end", b_out, exits[1], high, high)]
-    return {"pins": pins, "top": c_y + c_per, "ends": ends, "cascode_y": c_y, "width": width}
+    crossing(drawing, a_out, b_out, centre, high, low, exits[0], max(tap[0] for tap in taps["a"]) + PAD / 2,
+             min(tap[0] for tap in taps["b"]) - PAD / 2, exits[1])
+    pins += [("end", a_out, exits[0], high, high, None), ("end", b_out, exits[1], high, high, None)]
+    extent = (x - DUMMY_GAP - dummy_width, x + width + DUMMY_GAP + dummy_width)
+    return {"pins": pins, "top": c_y + c_per, "extent": extent}

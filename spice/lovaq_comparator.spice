@@ -157,28 +157,4 @@ XMN65 q     qb    vss   vss sg13_lv_nmos  w=0.15u l=0.5u  ng=1
 XMP66 qb    q     vdd   vdd sg13_lv_pmos  w=0.15u l=0.5u  ng=1
 XMN66 qb    q     vss   vss sg13_lv_nmos  w=0.15u l=0.5u  ng=1
 
-* ----------------------------------------------------------------------------
-* Estimated wire loads
-* ----------------------------------------------------------------------------
-XW1   fp    vss cparasitic c=3f
-XW2   fn    vss cparasitic c=3f
-XW3   rp1   vss cparasitic c=3f
-XW4   rn1   vss cparasitic c=3f
-XW5   fps   vss cparasitic c=1f
-XW6   fns   vss cparasitic c=1f
-XW7   rp1s  vss cparasitic c=2f
-XW8   rn1s  vss cparasitic c=2f
-XW9   rp    vss cparasitic c=3f
-XW10  rn    vss cparasitic c=3f
-XW11  fp1   vss cparasitic c=2f
-XW12  fn1   vss cparasitic c=2f
-XW13  outp  vss cparasitic c=2f
-XW14  outn  vss cparasitic c=2f
-XW15  dp    vss cparasitic c=1f
-XW16  dn    vss cparasitic c=1f
-XW17  ep    vss cparasitic c=1f
-XW18  en    vss cparasitic c=1f
-XW19  tn    vss cparasitic c=2f
-XW20  tp    vss cparasitic c=2f
-
 .ends lovaq_comparator
