@@ -129,7 +129,7 @@ DEVICES = [
     ("XMP33", "XMP34", "latchp", 14.9,   "sd",  -1),
     ("XMP35", "XMP36", "latchp", 13.4,   "sd",  -1),
     ("XMP25", "XMP26", "latchp", 11.9,   "sd",  -1),
-    ("XMP21", "XMP22", "latchp", 10.3,   "sd",  -1),
+    ("XMP21", "XMP22", "latchp", 10.4,   "sd",  -1),
     ("XMP23", "XMP24", "latchp",  8.8,   "sd",  -1),
 
     # latch nMOS, its input pairs, extra paths and both second stages' nMOS
@@ -199,7 +199,7 @@ ROUTES = [
                ("pcc", 2.55), ("pside", 1.3, "halves"), ("ptail", "g", "halves"), ("latchn", 4.8), ("vss2", 0),
                ("logicn", 3.0)],
      [0.45, 35.55]),
-    ("vdd",   [("ntail", 1.5, "halves"), ("ntail", -1.31, "halves"), ("nside", 1.3, "halves"),
+    ("vdd",   [("ntail", 1.5, "halves"), ("ntail", -1.36, "halves"), ("nside", 1.3, "halves"),
                ("pcc", "g", "halves"), ("ptail", 0.3), ("vdd1", 0), ("latchp", 5.0), ("logicp", 3.8), ("vdd2", 0)],
      [1.05, 34.95]),
 
@@ -209,36 +209,36 @@ ROUTES = [
     ("tn",    [("ncc", 2.5), ("ntail", 5.0)], [16.24, 19.76]),
     ("tp",    [("pcc", 1.0), ("ptail", 4.0)], [16.24, 19.76]),
     ("vbn",   [("ntail", "g")], []),
-    ("vref",  [("ntail", -0.81), ("ptail", 1.5)], [24.3]),
+    ("vref",  [("ntail", -0.86), ("ptail", 1.5)], [24.3]),
     ("vbp",   [("ntail", 2.0), ("ptail", "g")], [24.9]),
-    ("start", [("ntail", -1.31)], []),
+    ("start", [("ntail", -1.36)], []),
     ("vrp",   [("ntail", 2.5), ("ntail", 1.0, (29.75,)), ("nside", 0.75, "halves", (6.25, 29.75)),
-               ("ptail", -0.81, (25.5,))], [6.25, 29.75, 25.5, 28.2]),
+               ("ptail", -0.86, (25.5,))], [6.25, 29.75, 25.5, 28.2]),
     ("vrt",   [("ntail", 1.0)], []),
     ("vrs",   [("ptail", 0.9)], []),
-    ("vrn",   [("ntail", 3.0), ("ntail", -0.81, (31.0,)), ("pside", 0.75, "halves", (5.0, 31.0)),
+    ("vrn",   [("ntail", 3.0), ("ntail", -0.86, (31.0,)), ("pside", 0.75, "halves", (5.0, 31.0)),
                ("ptail", 2.0, (31.0,))], [5.0, 31.0, 7.55]),
 
     # preamplifier outputs and their level shifters
     ("fp",    [("nside", 0.5)], [9.8]),
-    ("fps",   [("nside", 0.25), ("nside", -0.81), ("latch", -1.81)], [8.0]),
+    ("fps",   [("nside", 0.25), ("nside", -0.86), ("latch", -1.86)], [8.0]),
     ("rp1",   [("pside", 0.8)], [7.3]),
-    ("rp1s",  [("pside", -0.81), ("latch", -4.31)], [9.6]),
+    ("rp1s",  [("pside", -0.86), ("latch", -4.36)], [9.6]),
 
     # clocks and early reset
-    ("clk",   [("nside", "g", "halves"), ("latch", -0.81)], [2.0, 34.0]),
-    ("clkb",  [("pside", "g", "halves"), ("latch", -1.31)], [2.7, 33.3]),
-    ("ndone", [("nside", -1.31, "halves"), ("logic", -3.31)], [3.4, 32.6]),
-    ("done",  [("pside", -1.31, "halves"), ("logic", -3.81)], [4.1, 31.9]),
+    ("clk",   [("nside", "g", "halves"), ("latch", -0.86)], [2.0, 34.0]),
+    ("clkb",  [("pside", "g", "halves"), ("latch", -1.36)], [2.7, 33.3]),
+    ("ndone", [("nside", -1.36, "halves"), ("logic", -3.36)], [3.4, 32.6]),
+    ("done",  [("pside", -1.36, "halves"), ("logic", -3.86)], [4.1, 31.9]),
 
     # second stages, latch and logic
     ("sp",    [("latchp", 2.0)], []),
-    ("rp",    [("latch", -3.31)], []),
-    ("fp1",   [("latch", -2.31)], []),
+    ("rp",    [("latch", -3.36)], []),
+    ("fp1",   [("latch", -2.36)], []),
     ("sp1",   [("latchn", 0.5)], []),
-    ("xn",    [("latch", -1.81), ("latchn", 2.5)], [13.9]),
+    ("xn",    [("latch", -1.86), ("latchn", 2.5)], [13.9]),
     ("ea",    [("latchn", 0.4)], []),
-    ("outn",  [("logic", -1.81)], [14.45]),
+    ("outn",  [("logic", -1.86)], [14.45]),
     ("nor1",  [("logicp", 0.5)], []),
 ]
 
@@ -248,18 +248,18 @@ LABELS = [
     ("vdd",  "vdd1",   0,     (0.0, WIDTH)),
     ("inp",  "ncc",   -1.3,   (0.0, WIDTH)),
     ("inn",  "ncc",   -1.9,   (16.0, 20.0)),
-    ("clk",  "latch", -0.81, (0.0, WIDTH)),
-    ("clkb", "latch", -1.31, (0.0, WIDTH)),
-    ("q",    "logic", -1.31, (10.0, 12.0)),
-    ("qb",   "logic", -1.31, (WIDTH - 12.0, WIDTH - 10.0)),
+    ("clk",  "latch", -0.86, (0.0, WIDTH)),
+    ("clkb", "latch", -1.36, (0.0, WIDTH)),
+    ("q",    "logic", -1.36, (10.0, 12.0)),
+    ("qb",   "logic", -1.36, (WIDTH - 12.0, WIDTH - 10.0)),
 ]
 
 # Mirrored pairs with pins on both sides: left-hand net, row, its height on
 # the left, on the right, Metal3 columns
 CROSSINGS = [
-    ("outn", "latch", -2.81, -3.31, [14.45]),
-    ("q",    "logic", -1.31, -0.81, []),
-    ("bn",   "logic", -2.81, -2.31, []),
+    ("outn", "latch", -2.86, -3.36, [14.45]),
+    ("q",    "logic", -1.36, -0.86, []),
+    ("bn",   "logic", -2.86, -2.36, []),
 ]
 
 # ----------------------------------------------------------------------------
@@ -327,7 +327,7 @@ class Slice:
     def row_y(self, row, height):
         y, away, _ = ROWS[CHANNELS.get(row, [row])[0]]
         if height == "g":
-            return y - away * (p.PAD_LIFT + p.CONT / 2 + p.POLY_ENC)
+            return y - away * (p.PAD_LIFT + p.CONT / 2 + p.POLY_ENC + 0.05)
         return y + (away or 1) * height
 
     def device(self, name, x, row, nets, shift=0):

@@ -120,12 +120,12 @@ class Drawing:
             self.rect(f"{METALS[metal]}.drawing",
                       box(min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half), net)
 
-    def via(self, net, x, y, low, high, pads=(PAD, PAD)):
+    def via(self, net, x, y, low, high, pads=(PAD, PAD), bottom_pad=True):
         """Via stack from Metal<low> to Metal<high>, with a pad on every level."""
         for level in range(low, high):
             self.rect(f"{CUTS[level]}.drawing", box(x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2))
         across, up = pads
-        for level in range(low, high + 1):
+        for level in range(low if bottom_pad else low + 1, high + 1):
             self.rect(f"{METALS[level]}.drawing", box(x - across / 2, y - up / 2, x + across / 2, y + up / 2), net)
 
     def label(self, metal, text, shape):
@@ -206,8 +206,7 @@ class Mos:
         """Via stack from strip index up to Metal<up> at height y."""
         x = self.strips[index]
         net = self.nets[index]
-        self.drawing.rect("Metal1.drawing", box(x - LINE / 2, y - PAD / 2, x + LINE / 2, y + PAD / 2), net)
-        self.drawing.via(net, x, y, 1, up, pads=(PAD, PAD))
+        tap(self.drawing, net, x, y, up)
         return x
 
     def extend(self, index, y):
@@ -234,10 +233,10 @@ def gate_bar(drawing, polys, edge, side, net, offset=0.0):
     drawing.rect("GatPoly.drawing", box(left, near, right, far))
     for centre in centres:
         drawing.rect("Cont.drawing", box(centre - CONT / 2, middle - CONT / 2, centre + CONT / 2, middle + CONT / 2))
-    # drawn 0.35 deep for the Metal1 area rule (M1.d)
-    drawing.rect("Metal1.drawing", box(centres[0] - 0.13, middle - away * BAR / 2, centres[-1] + 0.13,
-                                       middle + away * (BAR / 2 + 0.15)), net)
-    return middle, (centres[0] - 0.13, centres[-1] + 0.13)
+    # 0.3 by 0.3 at least for the Metal1 area rule (M1.d)
+    drawing.rect("Metal1.drawing", box(centres[0] - 0.15, middle - away * BAR / 2, centres[-1] + 0.15,
+                                       middle + away * (BAR / 2 + 0.1)), net)
+    return middle, (centres[0] - 0.15, centres[-1] + 0.15)
 
 
 # ----------------------------------------------------------------------------
@@ -279,7 +278,7 @@ def crossing(drawing, a, b, centre, high, low, a_left, a_right, b_left, b_right)
 def tap(drawing, net, x, y, up=2):
     """Metal1 pad on a strip at (x, y) with a via stack up to Metal<up>."""
     drawing.rect("Metal1.drawing", box(x - LINE / 2, y - PAD / 2, x + LINE / 2, y + PAD / 2), net)
-    drawing.via(net, x, y, 1, up)
+    drawing.via(net, x, y, 1, up, bottom_pad=False)
 
 
 def cap(drawing, cell, x, y, plus, minus, side, bottom):
@@ -299,10 +298,12 @@ def cap(drawing, cell, x, y, plus, minus, side, bottom):
     drawing.rect("TopVia1.drawing", box(landing - 0.21, middle - 0.21, landing + 0.21, middle + 0.21))
     drawing.rect("Metal5.drawing", box(landing - 0.31, middle - 0.31, landing + 0.31, middle + 0.31), plus)
     drawing.via(plus, landing, middle, 3, 5)
+    drawing.rect("Metal4.drawing", box(landing - PAD / 2, middle - 0.3, landing + PAD / 2, middle + 0.3), plus)
     if not x - 0.3 <= bottom <= x + size + 0.3:
         raise ValueError(f"the bottom plate's via at x {bottom} lies outside the plate")
     corner = (bottom, y - 0.3)
     drawing.via(minus, corner[0], corner[1], 3, 5)
+    drawing.rect("Metal4.drawing", box(bottom - PAD / 2, corner[1] - 0.3, bottom + PAD / 2, corner[1] + 0.3), minus)
     return (landing, middle), corner
 
 
