@@ -306,6 +306,22 @@ def mirror_nets(nets):
     return [PARTNERS.get(net, net) for net in nets]
 
 
+def check_placement(netlist, placed):
+    """Every device of the netlist drawn exactly once, at its own w, l and ng."""
+    names = [entry[0] for entry in placed]
+    missing = sorted(set(netlist) - set(names))
+    twice = sorted({name for name in names if names.count(name) > 1})
+    if missing or twice:
+        raise ValueError(f"devices not placed: {missing}, placed twice: {twice}")
+    for name, kind, w, l, ng in placed:
+        nets_of = netlist[name]
+        wanted = (nets_of["type"], p.micron(nets_of["w"]), nets_of["l"], int(nets_of.get("ng", 1)))
+        if kind == "rhigh":
+            wanted = ("rhigh", p.micron(nets_of["l"]), nets_of["w"], 1)
+        if (kind, round(w, 6), l, int(ng)) != (wanted[0], round(wanted[1], 6), wanted[2], wanted[3]):
+            raise ValueError(f"{name} drawn as {kind} w={w:g}u l={l} ng={ng}, not as in the netlist")
+
+
 # ----------------------------------------------------------------------------
 # Drawing
 # ----------------------------------------------------------------------------
@@ -320,6 +336,11 @@ class Slice:
         self.placed = []
         self.wells = []
 
+    def entry(self, name):
+        if name not in self.netlist:
+            raise ValueError(f"{name} is in the placement table but not in the netlist")
+        return self.netlist[name]
+
     def members(self, row):
         """The rows whose pins a line in row (or in a channel) reaches, each with its pins."""
         return [(member, pin) for member in CHANNELS.get(row, [row]) for pin in self.pins[member]]
@@ -331,7 +352,7 @@ class Slice:
         return y + (away or 1) * height
 
     def device(self, name, x, row, nets, shift=0):
-        nets_of = self.netlist[name]
+        nets_of = self.entry(name)
         y, away, _ = ROWS[row]
         ng = int(nets_of["ng"])
         finger = max(p.micron(nets_of["w"]) / ng, 0.3)
@@ -342,10 +363,10 @@ class Slice:
         self.pins[row].append(("bar", nets_of["g"], (span[0] + span[1]) / 2, bar, bar, span))
         if nets_of["type"] == "pmos":
             self.wells.append((row, x, bottom, x + mos.width, bottom + finger))
-        self.placed.append(name)
+        self.placed.append((name, nets_of["type"], p.micron(nets_of["w"]), nets_of["l"], ng))
 
     def place(self, name, partner, row, x, pattern, shift=0):
-        nets_of = self.netlist[name]
+        nets_of = self.entry(name)
         ng = int(nets_of["ng"])
         if len(pattern) != ng + 1 or set(pattern) - {"s", "d"}:
             raise ValueError(f"{name}: strips '{pattern}' do not fit {ng} fingers")
@@ -355,7 +376,7 @@ class Slice:
             x = AXIS - width / 2
         self.device(name, x, row, nets, shift)
         if partner:
-            other = self.netlist[partner]
+            other = self.entry(partner)
             mirrored = [other[terminal] for terminal in reversed(pattern)]
             if mirrored != mirror_nets(reversed(nets)) or mirror_nets([nets_of["g"]]) != [other["g"]] or \
                     any(other[key] != nets_of[key] for key in ("type", "w", "l", "ng")):
@@ -363,7 +384,7 @@ class Slice:
             self.device(partner, WIDTH - x - width, row, mirrored, -shift)
 
     def pair(self, half, names, row, loads, rail, gate):
-        a, b, cascode_a, cascode_b = (self.netlist[name] for name in names)
+        a, b, cascode_a, cascode_b = (self.entry(name) for name in names)
         y, away, _ = ROWS[row]
         kind = a["type"]
         frame = self.drawing.flipped(y) if away < 0 else contextlib.nullcontext()
@@ -376,33 +397,36 @@ class Slice:
             if away < 0:
                 y0, y1 = 2 * y - y1, 2 * y - y0
             self.pins[loads if kind_of == "end" else row].append((kind_of, net, x, y0, y1, span))
-        self.placed += names
+        for key, name in zip(("a", "b", "ca", "cb"), names):
+            w, l, ng = geometry["drawn"][key]
+            self.placed.append((name, kind, w, l, ng))
 
     def resistor(self, name, x, y, row):
-        nets_of = self.netlist[name]
+        nets_of = self.entry(name)
         cell = self.drawing.pcell("rhigh", w=nets_of["w"], l=nets_of["l"], b=nets_of["b"])
         length = p.micron(nets_of["l"])
         self.drawing.instance(cell, db.DTrans(1, False, x + length + 0.61, y - 0.25))
         for net, end in ((nets_of["minus"], x + 0.33), (nets_of["plus"], x + length + 0.89)):
             self.pins[row].append(("pad", net, end, y, y, None))
-        self.placed.append(name)
+        self.placed.append((name, "rhigh", length, nets_of["w"], 1))
 
     def capacitor(self, name, partner, x, y, side, bottom):
-        nets_of = self.netlist[name]
+        nets_of = self.entry(name)
         cell = self.drawing.pcell("cmim", w=nets_of["w"], l=nets_of["l"])
         views = self.drawing.mirrored(PARTNERS) if partner else contextlib.nullcontext()
         with views:
             plus, minus = p.cap(self.drawing, cell, x, y, nets_of["plus"], nets_of["minus"], side, bottom)
         landings = [(nets_of["plus"], plus), (nets_of["minus"], minus)]
         if partner:
-            other = self.netlist[partner]
+            other = self.entry(partner)
             if [other["plus"], other["minus"]] != mirror_nets([nets_of["plus"], nets_of["minus"]]) or \
                     (other["w"], other["l"]) != (nets_of["w"], nets_of["l"]):
                 raise ValueError(f"{partner} is not the mirror image of {name}")
             landings += [(PARTNERS.get(net, net), (WIDTH - point[0], point[1])) for net, point in landings]
         for net, point in landings:
             self.landings.setdefault(net, []).append(point)
-        self.placed += [name] + ([partner] if partner else [])
+        for placed in [name] + ([partner] if partner else []):
+            self.placed.append((placed, "cmim", p.micron(nets_of["w"]), nets_of["l"], 1))
 
     def rail(self, row, net, well):
         y = ROWS[row][0]
@@ -554,10 +578,7 @@ def build(out_path, netlist_path=NETLIST):
     for x0, y0, x1, y1 in IMPLANTS:
         piece.drawing.rect("pSD.drawing", box(x0, y0, x1, y1))
 
-    missing = sorted(set(netlist) - set(piece.placed))
-    twice = sorted({name for name in piece.placed if piece.placed.count(name) > 1})
-    if missing or twice:
-        raise ValueError(f"devices not placed: {missing}, placed twice: {twice}")
+    check_placement(netlist, piece.placed)
 
     for net, row, high, low, columns in CROSSINGS:
         piece.cross(net, row, high, low, columns)
@@ -580,11 +601,11 @@ def build(out_path, netlist_path=NETLIST):
         raise RuntimeError(f"wires of different nets touch: {shorts}")
     os.makedirs(os.path.dirname(os.path.abspath(out_path)), exist_ok=True)
     drawing.layout.write(out_path)
-    return drawing.top.dbbox()
+    return piece
 
 
 if __name__ == "__main__":
     if len(sys.argv) != 2 or not sys.argv[1].endswith(".gds"):
         raise SystemExit("usage: lovaq_comparator.py OUT.gds")
-    size = build(sys.argv[1], os.environ.get("LOVAQ_NETLIST", NETLIST))
-    print(f"{CELL}: {WIDTH:.2f} um x {size.top:.2f} um written to {sys.argv[1]}")
+    piece = build(sys.argv[1])
+    print(f"{CELL}: {WIDTH:.2f} um x {HEIGHT:.2f} um written to {sys.argv[1]}")

@@ -29,9 +29,10 @@ MISMATCH = "Netlists don't match"
 # ----------------------------------------------------------------------------
 
 def schematic(text, cell=CELL):
-    """The slice subcircuit with every XM line as an M element.
+    """The slice subcircuit with every MOS, cap_cmim and rhigh instance as a primitive element.
 
-    The kit's LVS reader takes MOS devices only as M elements.
+    The kit's LVS reader takes MOS devices only as M elements, and its own
+    resistor and capacitor forms only as R and C elements.
     """
     lines = []
     inside = False
@@ -48,6 +49,10 @@ def schematic(text, cell=CELL):
             break
         elif inside and fields[0].upper().startswith("XM"):
             lines.append("M" + fields[0][1:] + " " + " ".join(fields[1:]))
+        elif inside and len(fields) == 6 and fields[3] == "cap_cmim":
+            lines.append("C" + fields[0][1:] + " " + " ".join(fields[1:]) + " m=1")
+        elif inside and len(fields) == 7 and fields[4] == "rhigh":
+            lines.append("R" + fields[0][1:] + " " + " ".join(fields[1:]) + " m=1")
         elif inside:
             raise ValueError(f"unexpected line in {cell}: {line}")
     if not inside or not lines[-1].startswith(".ends"):

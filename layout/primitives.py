@@ -442,4 +442,8 @@ def centroid_pair(drawing, kind, pair, cascodes, centre, y, rail, cascode_gate, 
              min(tap[0] for tap in taps["b"]) - PAD / 2, exits[1])
     pins += [("end", a_out, exits[0], high, high, None), ("end", b_out, exits[1], high, high, None)]
     extent = (x - DUMMY_GAP - dummy_width, x + width + DUMMY_GAP + dummy_width)
-    return {"pins": pins, "top": c_y + c_per, "extent": extent}
+    counts = {side: order.count(side) for side in "ab"}
+    cells = {side: sum(1 for index in range(1, 2 * fingers, 2) if order[index] == side) for side in "ab"}
+    drawn = {side: (per * counts[side], a["l"], counts[side]) for side in "ab"}
+    drawn.update({"c" + side: (c_per * per_strip * cells[side], c_l, per_strip * cells[side]) for side in "ab"})
+    return {"pins": pins, "top": c_y + c_per, "extent": extent, "drawn": drawn, "order": order}
