@@ -195,12 +195,13 @@ ROUTES = [
     CASCODE_GATE_N,
 
     # supplies, with a spine on either side
-    ("vss",   [("vss0", 0), ("ntail", "g", "halves"), ("ntail", 0.5, "halves"), ("ncc", "g", "halves"),
-               ("pcc", 2.55), ("pside", 1.3, "halves"), ("ptail", "g", "halves"), ("latchn", 4.8), ("vss2", 0),
-               ("logicn", 3.0)],
+    ("vss",   [("vss0", 0, "rail"), ("ntail", "g", "halves"), ("ntail", 0.5, "halves"), ("ncc", "g", "halves"),
+               ("pcc", 2.55), ("pside", 1.3, "halves"), ("ptail", "g", "halves"), ("latchn", 4.8, "rail"),
+               ("vss2", 0, "rail"), ("logicn", 3.0, "rail")],
      [0.45, 35.55]),
     ("vdd",   [("ntail", 1.5, "halves"), ("ntail", -1.36, "halves"), ("nside", 1.3, "halves"),
-               ("pcc", "g", "halves"), ("ptail", 0.3), ("vdd1", 0), ("latchp", 5.0), ("logicp", 3.8), ("vdd2", 0)],
+               ("pcc", "g", "halves"), ("ptail", 0.3), ("vdd1", 0, "rail"), ("latchp", 5.0, "rail"),
+               ("logicp", 3.8, "rail"), ("vdd2", 0, "rail")],
      [1.05, 34.95]),
 
     # inputs, tails and bias
@@ -445,7 +446,7 @@ class Slice:
     # Routes
     # ------------------------------------------------------------------------
 
-    def connect(self, row, pin, y):
+    def connect(self, row, pin, y, tap=True):
         """Joins one pin of a row to the Metal2 line at y; returns the x that the line must reach."""
         drawing = self.drawing
         kind, net, x, y0, y1, _ = pin
@@ -465,6 +466,8 @@ class Slice:
                 raise ValueError(f"{net}: a stub from its gate bar in row {row} would cross the row")
             drawing.rect("Metal1.drawing", box(x - p.LINE / 2, y0, x + p.LINE / 2, y), net)
         near = [point for point in self.taps.get((net, round(y, 3)), []) if abs(point - x) < 0.45]
+        if not tap:
+            return x
         if not near:
             p.tap(drawing, net, x, y)
             self.taps.setdefault((net, round(y, 3)), []).append(x)
@@ -476,12 +479,15 @@ class Slice:
         drawing = self.drawing
         heights = {}
         halves = set()
+        rails = set()
         reach = {}
         for row, height, *options in lines:
             y = self.row_y(row, height)
             heights.setdefault(row, []).append(y)
             if "halves" in options:
                 halves.add((row, y))
+            if "rail" in options:
+                rails.add((row, y))
             reach[(row, y)] = next((list(option) for option in options if isinstance(option, tuple)), columns)
         spans = {}
         choices = {}
@@ -493,14 +499,16 @@ class Slice:
             kind, _, x, y0, y1, _ = pin
             row, y = min(lines_of, key=lambda line: 0 if y0 <= line[1] <= y1 else
                          min(abs(line[1] - y0), abs(line[1] - y1)))
-            if kind == "rail":
-                for column in columns:
-                    p.tap(drawing, net, column, y)
-                continue
-            spans.setdefault((row, y), []).append(self.connect(member, pin, y))
+            if (row, y) in rails and kind not in ("strip", "rail"):
+                raise ValueError(f"{net}: only strips reach the rail at {y:.2f}")
+            if kind != "rail":
+                spans.setdefault((row, y), []).append(self.connect(member, pin, y, (row, y) not in rails))
         drawn = []
         for row, ys in heights.items():
             for y in ys:
+                if (row, y) in rails:
+                    drawn += [(y, column) for column in reach[(row, y)]]
+                    continue
                 pins = spans.get((row, y), [])
                 xs = pins + reach[(row, y)]
                 if not pins and not reach[(row, y)]:
@@ -517,6 +525,7 @@ class Slice:
                         left, right = 0.0, WIDTH
                     drawing.rect("Metal2.drawing", box(left, y - p.PAD / 2, right, y + p.PAD / 2), net)
                     drawn += [(y, column) for column in reach[(row, y)] if left < column < right]
+        rail_ys = {y for _, y in rails}
         for column in columns:
             served = [y for y, x in drawn if x == column]
             ys = served + [y for x, y in self.landings.get(net, []) if abs(x - column) < 1e-6]
@@ -524,7 +533,7 @@ class Slice:
                 raise ValueError(f"{net}: its column at {column} reaches nothing")
             drawing.wire(net, 3, [(column, min(ys)), (column, max(ys))])
             for y in served:
-                drawing.via(net, column, y, 2, 3)
+                drawing.via(net, column, y, 1 if y in rail_ys else 2, 3)
 
     def cross(self, net, row, high, low, columns):
         """A mirrored pair whose pins lie on both sides, on two lines that change heights at the axis."""
