@@ -57,11 +57,11 @@ ROWS = {
     "ptail":   (36.4,          -1,    None),
     "vdd1":    (38.6,           0,    ("vdd", True)),
     "latchp":  (43.6,          -1,    None),
-    "latchn":  (48.6,           1,    None),
-    "vss2":    (53.4,           0,    ("vss", False)),
-    "logicn":  (56.4,          -1,    None),
-    "logicp":  (61.1,           1,    None),
-    "vdd2":    (64.9,           0,    ("vdd", True)),
+    "latchn":  (51.4,           1,    None),
+    "vss2":    (56.2,           0,    ("vss", False)),
+    "logicn":  (59.2,          -1,    None),
+    "logicp":  (62.5,           1,    None),
+    "vdd2":    (64.3,           0,    ("vdd", True)),
 }
 
 # Channels between two rows, whose lines reach the pins of both; heights
@@ -70,7 +70,7 @@ CHANNELS = {"latch": ["latchp", "latchn"], "logic": ["logicn", "logicp"]}
 
 # NWell beyond the devices' own: the pMOS pair's column joined to the band
 # of its tail and the latch's pMOS row
-WELLS = [(12.0, 23.4, 24.0, 31.2), (0.0, 31.0, WIDTH, 44.0), (0.0, 60.4, WIDTH, 65.6),
+WELLS = [(12.0, 23.4, 24.0, 31.2), (0.0, 31.0, WIDTH, 44.0), (0.0, 62.0, WIDTH, 65.0),
          (0.7, 11.19, 12.12, 13.3), (WIDTH - 12.12, 11.19, WIDTH - 0.7, 13.3), (0.9, 3.6, 12.2, 5.8)]
 
 # pSD joining the pMOS pair's implant to its tail's (pSD.b)
@@ -82,7 +82,7 @@ TIES = [
     ("vdd", 1.0, 5.8, "nside", 1.3),
     ("vss", 1.0, 4.6, "pside", 1.3),
 ]
-HEIGHT = 65.6
+HEIGHT = 65.0
 
 # ----------------------------------------------------------------------------
 # Placement
@@ -124,36 +124,37 @@ DEVICES = [
     ("XMR6",  None,    "ptail",  29.47,  "sd"),
     ("XMR2",  None,    "ptail",  31.75,  "ds"),
 
-    # latch pMOS, resets and both second stages' pMOS
+    # latch pMOS, its resets, the decision inverter and SR set, both second stages' pMOS
     ("XMP31", "XMP32", "latchp", 16.4,   "sd",  -1),
-    ("XMP33", "XMP34", "latchp", 14.9,   "sd",  -1),
-    ("XMP35", "XMP36", "latchp", 13.4,   "sd",  -1),
-    ("XMP25", "XMP26", "latchp", 11.9,   "sd",  -1),
-    ("XMP21", "XMP22", "latchp", 10.4,   "sd",  -1),
-    ("XMP23", "XMP24", "latchp",  8.8,   "sd",  -1),
+    ("XMP33", "XMP34", "latchp", 14.99,  "sd",  -1),
+    ("XMP51", "XMP52", "latchp", 13.58,  "sd",  -1),
+    ("XMP61", "XMP62", "latchp", 12.17,  "sd",  -1),
+    ("XMP65", "XMP66", "latchp", 10.33,  "sd",  -1),
+    ("XMP35", "XMP36", "latchp",  8.92,  "sd",  -1),
+    ("XMP25", "XMP26", "latchp",  7.51,  "sd",  -1),
+    ("XMP21", "XMP22", "latchp",  6.03,  "sd",  -1),
+    ("XMP23", "XMP24", "latchp",  4.62,  "ds"),
 
-    # latch nMOS, its input pairs, extra paths and both second stages' nMOS
+    # latch nMOS, the decision inverter and SR reset, the latch's input pairs,
+    # extra paths and both second stages' nMOS
     ("XMN31", "XMN32", "latchn", 16.4,   "sd",  -1),
-    ("XMN33", "XMN34", "latchn", 14.8,   "sd"),
-    ("XMN35", "XMN36", "latchn", 13.2,   "sd",  -1),
-    ("XMN38", "XMN40", "latchn", 11.7,   "sd",  -1),
-    ("XMN39", "XMN41", "latchn", 10.2,   "sd"),
-    ("XMN23", "XMN24", "latchn",  8.6,   "sd",  -1),
-    ("XMN25", "XMN26", "latchn",  7.1,   "sd"),
-    ("XMN21", "XMN22", "latchn",  5.6,   "sd",  -1),
+    ("XMN51", "XMN52", "latchn", 14.99,  "sd",  -1),
+    ("XMN61", "XMN62", "latchn", 13.58,  "sd",  -1),
+    ("XMN65", "XMN66", "latchn", 11.74,  "sd",  -1),
+    ("XMN33", "XMN34", "latchn", 10.26,  "sd"),
+    ("XMN35", "XMN36", "latchn",  8.78,  "sd",  -1),
+    ("XMN38", "XMN40", "latchn",  7.37,  "sd",  -1),
+    ("XMN39", "XMN41", "latchn",  5.96,  "sd"),
+    ("XMN23", "XMN24", "latchn",  4.48,  "sd",  -1),
+    ("XMN25", "XMN26", "latchn",  3.07,  "sd"),
+    ("XMN21", "XMN22", "latchn",  1.66,  "sd",  -1),
 
-    # decision, early reset logic and SR latch
+    # early reset: nor of the decision inverters and its complement
     ("XMN55", None,    "logicn", None,   "sd",  -1),
     ("XMN53", "XMN54", "logicn", 15.8,   "sd",  -1),
-    ("XMN51", "XMN52", "logicn", 14.3,   "sd",  -1),
-    ("XMN61", "XMN62", "logicn", 12.8,   "sd",  -1),
-    ("XMN65", "XMN66", "logicn", 11.0,   "sd",  -1),
     ("XMP57", None,    "logicp", None,   "sd",  -1),
     ("XMP54", "XMP56", "logicp", 15.2,   "sd",  -1),
     ("XMP53", "XMP55", "logicp", 13.35,  "ds"),
-    ("XMP51", "XMP52", "logicp", 11.85,  "ds",   1),
-    ("XMP61", "XMP62", "logicp", 10.5,   "ds",   1),
-    ("XMP65", "XMP66", "logicp",  8.9,   "ds",   1),
 ]
 
 # Common-centroid pairs: half, a, b, cascode of a, of b, row, row of the
@@ -170,7 +171,7 @@ RESISTORS = [("XRB", 0.39, 1.6, "ntail")]
 # plate's strap, x of the bottom plate's via
 CAPACITORS = [
     ("XCS1", "XCS2", 3.0,  13.0,  1,  8.0),
-    ("XCS3", "XCS4", 9.1,  30.5, -1,  9.6),
+    ("XCS3", "XCS4", 8.65, 30.5, -1,  9.6),
     ("XCR1", None,   30.25, 0.9, -1, 34.95),
     ("XCR2", None,   0.75,  0.9,  1,  0.45),
 ]
@@ -201,7 +202,7 @@ ROUTES = [
      [0.45, 35.55]),
     ("vdd",   [("ntail", 1.5, "halves"), ("ntail", -1.36, "halves"), ("nside", 1.3, "halves"),
                ("pcc", "g", "halves"), ("ptail", 0.3), ("vdd1", 0, "rail"), ("latchp", 5.0, "rail"),
-               ("logicp", 3.8, "rail"), ("vdd2", 0, "rail")],
+               ("logicp", 1.8, "rail"), ("vdd2", 0, "rail")],
      [1.05, 34.95]),
 
     # inputs, tails and bias
@@ -210,11 +211,11 @@ ROUTES = [
     ("tn",    [("ncc", 2.5), ("ntail", 5.0)], [16.24, 19.76]),
     ("tp",    [("pcc", 1.0), ("ptail", 4.0)], [16.24, 19.76]),
     ("vbn",   [("ntail", "g")], []),
-    ("vref",  [("ntail", -0.86), ("ptail", 1.5)], [11.7, 24.3]),
-    ("vbp",   [("ntail", 2.0), ("ptail", "g")], [11.1, 24.9]),
+    ("vref",  [("ntail", -0.86), ("ptail", 1.5)], [12.7, 23.3]),
+    ("vbp",   [("ntail", 2.0), ("ptail", "g")], [11.5, 24.5]),
     ("start", [("ntail", -1.36)], []),
     ("vrp",   [("ntail", 2.5), ("ntail", 1.0, (29.75,)), ("nside", 0.75, "halves", (6.25, 29.75)),
-               ("ptail", -0.86, (10.5, 25.5))], [6.25, 29.75, 10.5, 25.5, 28.45]),
+               ("ptail", -0.86, (10.9, 25.1))], [6.25, 29.75, 10.9, 25.1, 28.45]),
     ("vrt",   [("ntail", 1.0)], []),
     ("vrs",   [("ptail", 0.9)], []),
     ("vrn",   [("ntail", 3.0), ("ntail", -0.86, (31.0,)), ("pside", 0.75, "halves", (5.0, 31.0)),
@@ -223,25 +224,28 @@ ROUTES = [
     # preamplifier outputs and their level shifters
     ("fp",    [("nside", 0.5)], [9.8]),
     ("fps",   [("nside", 0.25), ("nside", -0.86), ("latch", -1.86)], [8.0]),
-    ("rp1",   [("pside", 0.8)], [7.3]),
-    ("rp1s",  [("pside", -0.86), ("latch", -4.36)], [9.6]),
+    ("rp1",   [("pside", 0.8)], [6.85]),
+    ("rp1s",  [("pside", -1.86), ("latch", -4.86)], [9.6]),
 
     # clocks and early reset
     ("clk",   [("nside", "g", "halves"), ("latch", -0.86)], [2.0, 34.0]),
     ("clkb",  [("pside", "g", "halves"), ("latch", -1.36)], [2.7, 33.3]),
-    ("ndone", [("nside", -1.36, "halves"), ("logic", -3.36)], [3.4, 32.6]),
-    ("done",  [("pside", -1.36, "halves"), ("logic", -3.86)], [4.1, 31.9]),
+    ("ndone", [("nside", -1.36, "halves"), ("logic", -2.36)], [3.4, 32.6]),
+    ("done",  [("pside", -0.86, "halves"), ("logic", -0.86)], [5.9, 30.1]),
 
     # second stages, latch and logic
     ("sp",    [("latchp", 2.0)], []),
-    ("rp",    [("latch", -3.36)], []),
+    ("rp",    [("latch", -6.36)], []),
     ("fp1",   [("latch", -2.36)], []),
     ("sp1",   [("latchn", 0.5)], []),
-    ("xn",    [("latch", -1.86), ("latchn", 2.5)], [13.9]),
+    ("xn",    [("latch", -3.36), ("latchn", 2.5)], [10.3]),
     ("ea",    [("latchn", 0.4)], []),
-    ("outn",  [("logic", -1.86)], [14.45]),
+    ("bn",    [], [14.5]),
     ("nor1",  [("logicp", 0.5)], []),
 ]
+
+# Nets whose columns run on Metal4, for their length
+LONG = ["fps", "rp1s", "ndone", "done"]
 
 # Port labels on Metal1 rails and Metal2 lines: net, row, height, x span
 LABELS = [
@@ -251,16 +255,17 @@ LABELS = [
     ("inn",  "ncc",   -1.9,   (16.0, 20.0)),
     ("clk",  "latch", -0.86, (0.0, WIDTH)),
     ("clkb", "latch", -1.36, (0.0, WIDTH)),
-    ("q",    "logic", -1.36, (10.0, 12.0)),
-    ("qb",   "logic", -1.36, (WIDTH - 12.0, WIDTH - 10.0)),
+    ("q",    "latch", -6.86, (11.7, 12.7)),
+    ("qb",   "latch", -6.86, (WIDTH - 12.7, WIDTH - 11.7)),
 ]
 
 # Mirrored pairs with pins on both sides: left-hand net, row, its height on
 # the left, on the right, Metal3 columns
 CROSSINGS = [
-    ("outn", "latch", -2.86, -3.36, [14.45]),
-    ("q",    "logic", -1.36, -0.86, []),
-    ("bn",   "logic", -2.86, -2.36, []),
+    ("outn", "latch", -2.86, -3.86, []),
+    ("bn",   "latch", -4.36, -5.36, [14.5]),
+    ("q",    "latch", -6.86, -5.86, []),
+    ("bn",   "logic", -1.36, -1.86, [14.5]),
 ]
 
 # ----------------------------------------------------------------------------
@@ -531,9 +536,13 @@ class Slice:
             ys = served + [y for x, y in self.landings.get(net, []) if abs(x - column) < 1e-6]
             if not ys:
                 raise ValueError(f"{net}: its column at {column} reaches nothing")
-            drawing.wire(net, 3, [(column, min(ys)), (column, max(ys))])
+            metal = 4 if PARTNERS.get(net, net) in LONG or net in LONG else 3
+            drawing.wire(net, metal, [(column, min(ys)), (column, max(ys))])
             for y in served:
-                drawing.via(net, column, y, 1 if y in rail_ys else 2, 3)
+                if y in rail_ys:
+                    drawing.via(net, column, y, 1, metal, pads=(p.PAD, 0.5))
+                else:
+                    drawing.via(net, column, y, 2, metal)
 
     def cross(self, net, row, high, low, columns):
         """A mirrored pair whose pins lie on both sides, on two lines that change heights at the axis."""
@@ -548,7 +557,7 @@ class Slice:
                 if pin[1] == name:
                     self.connect(member, pin, left_y if pin[2] < AXIS else right_y)
             for x, y in points[len(points) - len(mirrored):]:
-                self.drawing.via(name, x, y, 2, 3)
+                self.drawing.via(name, x, y, 2, 4 if name in LONG or PARTNERS[name] in LONG else 3)
                 self.landings.setdefault(name, []).append((x, y))
             xs = [x for x, _ in points]
             reach[name] = (min(xs + [AXIS]) - p.PAD / 2, max(xs + [AXIS]) + p.PAD / 2)
