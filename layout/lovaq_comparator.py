@@ -190,16 +190,19 @@ TIES = [
 # gate bars, and 'halves' for a line drawn apart on each side), Metal3
 # columns. A left-hand net's partner is routed as its mirror image.
 
+SPINES = (0.45, 35.55)
+
 CASCODE_GATE_N = (NMOS_CASCODE_GATE, [("ncc", 5.55), ("nside", 1.3, "halves")], [12.2, 23.8])
 
 ROUTES = [
     CASCODE_GATE_N,
 
     # supplies, with a spine on either side
-    ("vss",   [("vss0", 0, "rail"), ("ntail", "g", "halves"), ("ntail", 0.5, "halves"), ("ncc", "g", "halves"),
-               ("pcc", 2.55), ("pside", 1.3, "halves"), ("ptail", "g", "halves"), ("latchn", 4.8, "rail"),
-               ("vss2", 0, "rail"), ("logicn", 3.0, "rail")],
-     [0.45, 35.55]),
+    ("vss",   [("vss0", 0, "rail", SPINES), ("ntail", "g", "halves", SPINES), ("ntail", 0.5, "halves", SPINES),
+               ("ncc", "g", "halves", SPINES), ("pcc", 2.55, (13.43, 22.57)), ("pside", 1.3, "halves"),
+               ("ptail", "g", "halves", SPINES), ("latchn", 4.8, "rail", SPINES), ("vss2", 0, "rail", SPINES),
+               ("logicn", 3.0, "rail", SPINES)],
+     [0.45, 35.55, 13.43, 22.57]),
     ("vdd",   [("ntail", 1.5, "halves"), ("ntail", -1.36, "halves"), ("nside", 1.3, "halves"),
                ("pcc", "g", "halves"), ("ptail", 0.3), ("vdd1", 0, "rail"), ("latchp", 5.0, "rail"),
                ("logicp", 1.8, "rail"), ("vdd2", 0, "rail")],

@@ -126,7 +126,9 @@ class Drawing:
             self.rect(f"{CUTS[level]}.drawing", box(x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2))
         across, up = pads
         for level in range(low if bottom_pad else low + 1, high + 1):
-            self.rect(f"{METALS[level]}.drawing", box(x - across / 2, y - up / 2, x + across / 2, y + up / 2), net)
+            # a pad passed through alone is drawn long enough for its area rule (Mn.d)
+            tall = 0.5 if low < level < high and level > 1 else up
+            self.rect(f"{METALS[level]}.drawing", box(x - across / 2, y - tall / 2, x + across / 2, y + tall / 2), net)
 
     def label(self, metal, text, shape):
         """Pin and label on the pin purpose (Magic's port) and on the text purpose (kit LVS)."""
@@ -298,12 +300,15 @@ def cap(drawing, cell, x, y, plus, minus, side, bottom):
     drawing.rect("TopVia1.drawing", box(landing - 0.21, middle - 0.21, landing + 0.21, middle + 0.21))
     drawing.rect("Metal5.drawing", box(landing - 0.31, middle - 0.31, landing + 0.31, middle + 0.31), plus)
     drawing.via(plus, landing, middle, 3, 5)
-    drawing.rect("Metal4.drawing", box(landing - PAD / 2, middle - 0.3, landing + PAD / 2, middle + 0.3), plus)
+    for level in (3, 4):
+        drawing.rect(f"Metal{level}.drawing", box(landing - PAD / 2, middle - 0.3, landing + PAD / 2, middle + 0.3), plus)
     if not x - 0.3 <= bottom <= x + size + 0.3:
         raise ValueError(f"the bottom plate's via at x {bottom} lies outside the plate")
     corner = (bottom, y - 0.3)
     drawing.via(minus, corner[0], corner[1], 3, 5)
-    drawing.rect("Metal4.drawing", box(bottom - PAD / 2, corner[1] - 0.3, bottom + PAD / 2, corner[1] + 0.3), minus)
+    for level in (3, 4):
+        drawing.rect(f"Metal{level}.drawing", box(bottom - PAD / 2, corner[1] - 0.3, bottom + PAD / 2, corner[1] + 0.3),
+                     minus)
     return (landing, middle), corner
 
 
