@@ -60,9 +60,10 @@ ROWS = {
     "latchn":  (51.4,           1,    None),
     "vss2":    (56.2,           0,    ("vss", False)),
     "logicn":  (59.2,          -1,    None),
-    "logicp":  (62.5,           1,    None),
-    "vdd2":    (64.3,           0,    ("vdd", True)),
+    "logicp":  (63.0,           1,    None),
+    "vdd2":    (64.8,           0,    ("vdd", True)),
 }
+HEIGHT = 65.5
 
 # Channels between two rows, whose lines reach the pins of both; heights
 # count from the first row
@@ -70,19 +71,12 @@ CHANNELS = {"latch": ["latchp", "latchn"], "logic": ["logicn", "logicp"]}
 
 # NWell beyond the devices' own: the pMOS pair's column joined to the band
 # of its tail and the latch's pMOS row
-WELLS = [(12.0, 23.4, 24.0, 31.2), (0.0, 31.0, WIDTH, 44.0), (0.0, 62.0, WIDTH, 65.0),
+WELLS = [(12.0, 23.4, 24.0, 31.2), (0.0, 31.09, WIDTH, 44.0), (0.0, 62.5, WIDTH, 65.5),
          (0.7, 11.19, 12.12, 13.3), (WIDTH - 12.12, 11.19, WIDTH - 0.7, 13.3), (0.9, 3.6, 12.2, 5.8)]
 
 # pSD joining the pMOS pair's implant to its tail's (pSD.b)
 IMPLANTS = [(12.2, 30.7, 23.8, 31.3)]
 
-# Tie strips inside the rows: net, left end, right end, row, height; drawn
-# with their mirror images
-TIES = [
-    ("vdd", 1.0, 5.8, "nside", 1.3),
-    ("vss", 1.0, 4.6, "pside", 1.3),
-]
-HEIGHT = 65.0
 
 # ----------------------------------------------------------------------------
 # Placement
@@ -170,7 +164,7 @@ RESISTORS = [("XRB", 0.39, 1.6, "ntail")]
 # name, right-hand partner, lower left corner of the MIM, side of the top
 # plate's strap, x of the bottom plate's via
 CAPACITORS = [
-    ("XCS1", "XCS2", 3.0,  13.0,  1,  8.0),
+    ("XCS1", "XCS2", 3.0,  13.0,  1,  7.5),
     ("XCS3", "XCS4", 8.65, 30.5, -1,  9.6),
     ("XCR1", None,   30.25, 0.9, -1, 34.95),
     ("XCR2", None,   0.75,  0.9,  1,  0.45),
@@ -180,7 +174,7 @@ CAPACITORS = [
 TIES = [
     ("vdd", 1.2, 11.9, "ntail", 1.5, False),
     ("vdd", 1.0, 5.8,  "nside", 1.3, True),
-    ("vss", 1.0, 4.6,  "pside", 1.3, True),
+    ("vss", 1.0, 4.6,  "pside", 2.0, True),
 ]
 
 # ----------------------------------------------------------------------------
@@ -199,7 +193,7 @@ ROUTES = [
 
     # supplies, with a spine on either side
     ("vss",   [("vss0", 0, "rail", SPINES), ("ntail", "g", "halves", SPINES), ("ntail", 0.5, "halves", SPINES),
-               ("ncc", "g", "halves", SPINES), ("pcc", 2.55, (13.43, 22.57)), ("pside", 1.3, "halves"),
+               ("ncc", "g", "halves", SPINES), ("pcc", 2.55, (13.43, 22.57)), ("pside", 2.0, "halves"),
                ("ptail", "g", "halves", SPINES), ("latchn", 4.8, "rail", SPINES), ("vss2", 0, "rail", SPINES),
                ("logicn", 3.0, "rail", SPINES)],
      [0.45, 35.55, 13.43, 22.57]),
@@ -226,15 +220,15 @@ ROUTES = [
 
     # preamplifier outputs and their level shifters
     ("fp",    [("nside", 0.5)], [9.8]),
-    ("fps",   [("nside", 0.25), ("nside", -0.86), ("latch", -1.86)], [8.0]),
+    ("fps",   [("nside", 0.25), ("nside", -0.86), ("latch", -1.86)], [7.5]),
     ("rp1",   [("pside", 0.8)], [6.85]),
     ("rp1s",  [("pside", -1.86), ("latch", -4.86)], [9.6]),
 
     # clocks and early reset
     ("clk",   [("nside", "g", "halves"), ("latch", -0.86)], [2.0, 34.0]),
     ("clkb",  [("pside", "g", "halves"), ("latch", -1.36)], [2.7, 33.3]),
-    ("ndone", [("nside", -1.36, "halves"), ("logic", -2.36)], [3.4, 32.6]),
-    ("done",  [("pside", -0.86, "halves"), ("logic", -0.86)], [5.9, 30.1]),
+    ("ndone", [("nside", -1.36, "halves"), ("logic", -1.86)], [3.4, 32.6]),
+    ("done",  [("pside", -0.86, "halves"), ("logic", -2.86)], [5.9, 30.1]),
 
     # second stages, latch and logic
     ("sp",    [("latchp", 2.0)], []),
@@ -268,7 +262,7 @@ CROSSINGS = [
     ("outn", "latch", -2.86, -3.86, []),
     ("bn",   "latch", -4.36, -5.36, [14.5]),
     ("q",    "latch", -6.86, -5.86, []),
-    ("bn",   "logic", -1.36, -1.86, [14.5]),
+    ("bn",   "logic", -0.86, -1.36, [14.5]),
 ]
 
 # ----------------------------------------------------------------------------
