@@ -60,10 +60,10 @@ ROWS = {
     "latchn":  (51.4,           1,    None),
     "vss2":    (56.2,           0,    ("vss", False)),
     "logicn":  (59.2,          -1,    None),
-    "logicp":  (63.0,           1,    None),
-    "vdd2":    (64.8,           0,    ("vdd", True)),
+    "logicp":  (63.4,           1,    None),
+    "vdd2":    (65.2,           0,    ("vdd", True)),
 }
-HEIGHT = 65.5
+HEIGHT = 65.9
 
 # Channels between two rows, whose lines reach the pins of both; heights
 # count from the first row
@@ -71,7 +71,7 @@ CHANNELS = {"latch": ["latchp", "latchn"], "logic": ["logicn", "logicp"]}
 
 # NWell beyond the devices' own: the pMOS pair's column joined to the band
 # of its tail and the latch's pMOS row
-WELLS = [(12.0, 23.4, 24.0, 31.2), (0.0, 31.09, WIDTH, 44.0), (0.0, 62.5, WIDTH, 65.5),
+WELLS = [(12.0, 23.4, 24.0, 31.2), (0.0, 31.09, WIDTH, 44.0), (0.0, 62.9, WIDTH, 65.9),
          (0.7, 11.19, 12.12, 13.3), (WIDTH - 12.12, 11.19, WIDTH - 0.7, 13.3), (0.9, 3.6, 12.2, 5.8)]
 
 # pSD joining the pMOS pair's implant to its tail's (pSD.b)
@@ -227,8 +227,8 @@ ROUTES = [
     # clocks and early reset
     ("clk",   [("nside", "g", "halves"), ("latch", -0.86)], [2.0, 34.0]),
     ("clkb",  [("pside", "g", "halves"), ("latch", -1.36)], [2.7, 33.3]),
-    ("ndone", [("nside", -1.36, "halves"), ("logic", -1.86)], [3.4, 32.6]),
-    ("done",  [("pside", -0.86, "halves"), ("logic", -2.86)], [5.9, 30.1]),
+    ("ndone", [("nside", -1.36, "halves"), ("logic", -2.36)], [3.4, 32.6]),
+    ("done",  [("pside", -0.86, "halves"), ("logic", -3.36)], [5.9, 30.1]),
 
     # second stages, latch and logic
     ("sp",    [("latchp", 2.0)], []),
@@ -262,7 +262,7 @@ CROSSINGS = [
     ("outn", "latch", -2.86, -3.86, []),
     ("bn",   "latch", -4.36, -5.36, [14.5]),
     ("q",    "latch", -6.86, -5.86, []),
-    ("bn",   "logic", -0.86, -1.36, [14.5]),
+    ("bn",   "logic", -0.86, -1.86, [14.5]),
 ]
 
 # ----------------------------------------------------------------------------
