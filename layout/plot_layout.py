@@ -20,7 +20,8 @@ PIXELS_PER_UM = 16
 
 # Layers shown, bottom first
 SHOWN = ["NWell.drawing", "pSD.drawing", "Activ.drawing", "GatPoly.drawing", "Cont.drawing",
-         "Metal1.drawing", "Via1.drawing", "Metal2.drawing", "Via2.drawing", "Metal3.drawing"]
+         "Metal1.drawing", "Via1.drawing", "Metal2.drawing", "Via2.drawing", "Metal3.drawing", "Via3.drawing",
+         "Metal4.drawing"]
 
 
 def plot(gds, png):
