@@ -1,0 +1,52 @@
+# Decision time of the drawn slice at ss_cold and 0.3375 V
+
+## Failure
+
+The extracted slice misses the 1.5 ns decision-time row at one point, ss_cold
+and 0.3375 V, where the decision runs through the pMOS path. The schematic
+gives 1.14 ns there (`signoff sim signoff/slice.toml decision --corner
+ss_cold --at vcm=0.3375 --schematic`), the first complete drawing gave 1.73
+ns, and the present drawing gives 1.553 ns (q falling; 1.48 ns rising). The
+other 11 points lie between 0.70 and 1.35 ns.
+
+## Cause
+
+Removing the wiring capacitance of one net pair at a time from the
+extracted netlist of that point (one run each) shortened the decision by the
+following amounts, with every other net left as extracted.
+
+| Nets removed | Wiring (fF) | Decision, falling q (ns) | Change (ns) |
+|---|---|---|---|
+| none | | 1.553 | |
+| outn, outp | 9.7 | 1.254 | -0.30 |
+| rp1s, rn1s | 9.4 | 1.295 | -0.26 |
+| bn, bp | 8.6 | 1.414 | -0.14 |
+| rp1, rn1 | 7.0 | 1.507 | -0.05 |
+| xn, xp, rp, rn | 7.4 | 1.506 | -0.05 |
+| q, qb | 7.7 | 1.503 | -0.05 |
+| all wiring | | 0.924 | -0.63 |
+
+The latch outputs carry most of their wiring on the Metal1 drops across the
+latch channel, which holds 13 lines, and the crossing of outn and outp
+couples them by 2.4 fF. rp1s runs 21 um from the pMOS path's restore and
+clamp devices to the latch, past the pMOS tail row.
+
+## Fixes made
+
+The decision inverters and the SR latch were moved into the latch rows, the
+two lines of each crossing pair were separated by another net's line, the
+long columns of fps, rp1s, bn and the early-reset lines moved to Metal4,
+the p cascode gates' vss line was shortened so that it no longer ran beside
+rp1s, and the bias columns were kept apart from rp1s. Together these took
+the point from 1.73 to 1.553 ns.
+
+Moving the clock lines out of the latch channel (onto Metal2 below the
+latch's pMOS row, and onto Metal5 over the channel) shortened the channel
+by 1 um but split the rising and falling decisions to 1.34 and 1.94 ns,
+and was not kept.
+
+## Open
+
+The remaining 0.06 ns needs a shorter path from the pMOS path to the latch:
+the pMOS tail row placed elsewhere than between the pMOS preamplifier and
+the latch, and a latch channel of fewer lines.
