@@ -222,7 +222,7 @@ ROUTES = [
     ("fp",    [("nside", 0.5)], [9.8]),
     ("fps",   [("nside", 0.25), ("nside", -0.86), ("latch", -1.86)], [7.5]),
     ("rp1",   [("pside", 0.8)], [6.85]),
-    ("rp1s",  [("pside", -1.86), ("latch", -4.86)], [9.6]),
+    ("rp1s",  [("pside", -1.86), ("latch", -6.86)], [9.6]),
 
     # clocks and early reset
     ("clk",   [("nside", "g", "halves"), ("latch", -0.86)], [2.0, 34.0]),
@@ -232,10 +232,10 @@ ROUTES = [
 
     # second stages, latch and logic
     ("sp",    [("latchp", 2.0)], []),
-    ("rp",    [("latch", -6.36)], []),
+    ("rp",    [("latch", -5.86)], []),
     ("fp1",   [("latch", -2.36)], []),
     ("sp1",   [("latchn", 0.5)], []),
-    ("xn",    [("latch", -3.36), ("latchn", 2.5)], [10.3]),
+    ("xn",    [("latch", -4.36), ("latchn", 2.5)], [10.3]),
     ("ea",    [("latchn", 0.4)], []),
     ("bn",    [], [14.5]),
     ("nor1",  [("logicp", 0.5)], []),
@@ -252,16 +252,16 @@ LABELS = [
     ("inn",  "ncc",   -1.9,   (16.0, 20.0)),
     ("clk",  "latch", -0.86, (0.0, WIDTH)),
     ("clkb", "latch", -1.36, (0.0, WIDTH)),
-    ("q",    "latch", -6.86, (11.7, 12.7)),
-    ("qb",   "latch", -6.86, (WIDTH - 12.7, WIDTH - 11.7)),
+    ("q",    "latch", -6.36, (11.7, 12.7)),
+    ("qb",   "latch", -6.36, (WIDTH - 12.7, WIDTH - 11.7)),
 ]
 
 # Mirrored pairs with pins on both sides: left-hand net, row, its height on
 # the left, on the right, Metal3 columns
 CROSSINGS = [
-    ("outn", "latch", -2.86, -3.86, []),
-    ("bn",   "latch", -4.36, -5.36, [14.5]),
-    ("q",    "latch", -6.86, -5.86, []),
+    ("outn", "latch", -2.86, -3.36, []),
+    ("bn",   "latch", -3.86, -4.86, [14.5]),
+    ("q",    "latch", -6.36, -5.36, []),
     ("bn",   "logic", -0.86, -1.86, [14.5]),
 ]
 
