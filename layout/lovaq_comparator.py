@@ -466,7 +466,7 @@ class Slice:
         elif kind in ("bar", "pad") and abs(y - y0) > 1e-6:
             if kind == "bar" and away * (y - y0) > 0:
                 raise ValueError(f"{net}: a stub from its gate bar in row {row} would cross the row")
-            drawing.rect("Metal1.drawing", box(x - p.LINE / 2, y0, x + p.LINE / 2, y), net)
+            drawing.rect("Metal1.drawing", box(x - 0.08, y0, x + 0.08, y), net)
         near = [point for point in self.taps.get((net, round(y, 3)), []) if abs(point - x) < 0.45]
         if not tap:
             return x
