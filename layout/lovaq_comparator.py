@@ -525,7 +525,7 @@ class Slice:
                         left, right = (left + right) / 2 - 0.35, (left + right) / 2 + 0.35
                     if (net, row) in THROUGH:
                         left, right = 0.0, WIDTH
-                    half = p.TRACK / 2 if row in CHANNELS else p.PAD / 2
+                    half = p.TRACK / 2 if row in CHANNELS or row == "pside" else p.PAD / 2
                     drawing.rect("Metal2.drawing", box(left, y - half, right, y + half), net)
                     drawn += [(y, column) for column in reach[(row, y)] if left < column < right]
         rail_ys = {y for _, y in rails}
