@@ -165,7 +165,7 @@ RESISTORS = [("XRB", 0.39, 1.6, "ntail")]
 # plate's strap, x of the bottom plate's via
 CAPACITORS = [
     ("XCS1", "XCS2", 3.0,  13.0,  1,  7.5),
-    ("XCS3", "XCS4", 8.65, 30.5, -1,  9.6),
+    ("XCS3", "XCS4", 8.65, 30.5, -1,  8.95),
     ("XCR1", None,   30.25, 0.9, -1, 34.95),
     ("XCR2", None,   0.75,  0.9,  1,  0.45),
 ]
@@ -222,7 +222,7 @@ ROUTES = [
     ("fp",    [("nside", 0.5)], [9.8]),
     ("fps",   [("nside", 0.25), ("nside", -0.86), ("latch", -1.86)], [7.5]),
     ("rp1",   [("pside", 0.8)], [6.85]),
-    ("rp1s",  [("pside", -1.86), ("latch", -6.86)], [9.6]),
+    ("rp1s",  [("pside", -1.86), ("latch", -6.86)], [8.95]),
 
     # clocks and early reset
     ("clk",   [("nside", "g", "halves"), ("latch", -0.86)], [2.0, 34.0]),
