@@ -164,7 +164,7 @@ RESISTORS = [("XRB", 0.39, 1.6, "ntail")]
 # name, right-hand partner, lower left corner of the MIM, side of the top
 # plate's strap, x of the bottom plate's via
 CAPACITORS = [
-    ("XCS1", "XCS2", 3.0,  13.0,  1,  7.5),
+    ("XCS1", "XCS2", 3.0,  13.0,  1,  7.35),
     ("XCS3", "XCS4", 8.65, 30.5, -1,  8.95),
     ("XCR1", None,   30.25, 0.9, -1, 34.95),
     ("XCR2", None,   0.75,  0.9,  1,  0.45),
@@ -220,7 +220,7 @@ ROUTES = [
 
     # preamplifier outputs and their level shifters
     ("fp",    [("nside", 0.5)], [9.8]),
-    ("fps",   [("nside", 0.25), ("nside", -0.86), ("latch", -1.86)], [7.5]),
+    ("fps",   [("nside", 0.25), ("nside", -0.86), ("latch", -1.86)], [7.35]),
     ("rp1",   [("pside", 0.8)], [6.85]),
     ("rp1s",  [("pside", -1.86), ("latch", -6.86)], [8.95]),
 
@@ -535,7 +535,7 @@ class Slice:
             if not ys:
                 raise ValueError(f"{net}: its column at {column} reaches nothing")
             metal = 4 if PARTNERS.get(net, net) in LONG or net in LONG else 3
-            drawing.wire(net, metal, [(column, min(ys)), (column, max(ys))])
+            drawing.wire(net, metal, [(column, min(ys)), (column, max(ys))], 0.2 if metal == 4 else p.TRACK)
             for y in served:
                 if y in rail_ys:
                     drawing.via(net, column, y, 1, metal, pads=(p.PAD, 0.5))
