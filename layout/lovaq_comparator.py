@@ -4,6 +4,7 @@
 # $PYTHON_EXE layout/lovaq_comparator.py OUT.gds
 
 import contextlib
+import math
 import os
 import sys
 
@@ -23,6 +24,7 @@ PORTS   = ["inp", "inn", "clk", "clkb", "q", "qb", "vdd", "vss"]
 # Frame (um)
 # ----------------------------------------------------------------------------
 
+GRID    = 0.005
 WIDTH   = 36.0
 AXIS    = WIDTH / 2
 Y_IN    = 22.2         # between the two input lines
@@ -105,10 +107,10 @@ DEVICES = [
     ("XMP1",  "XMP2",  "nside",  11.0,   "sd"),
 
     # pre-discharge, early reset, restore and clamp of rp1
-    ("XMN15", "XMN16", "pside",   5.4,   "ds",   1),
-    ("XMN17", "XMN18", "pside",   6.9,   "sd"),
-    ("XMN13", "XMN14", "pside",   8.8,   "sd"),
-    ("XMN11", "XMN12", "pside",  10.3,   "sd"),
+    ("XMN13", "XMN14", "pside",   5.4,   "sd"),
+    ("XMN11", "XMN12", "pside",   6.9,   "sd"),
+    ("XMN15", "XMN16", "pside",   8.8,   "ds",   1),
+    ("XMN17", "XMN18", "pside",  10.3,   "sd"),
 
     # pMOS tail and the pMOS half of the bias
     ("XMP13", None,    "ptail",  None,   "dsdsd"),
@@ -215,7 +217,7 @@ ROUTES = [
                ("ptail", -0.86, (10.9, 25.1))], [6.25, 29.75, 10.9, 25.1, 28.45]),
     ("vrt",   [("ntail", 1.0)], []),
     ("vrs",   [("ptail", 0.9)], []),
-    ("vrn",   [("ntail", 3.0), ("ntail", -0.86, (31.0,)), ("pside", 0.75, "halves", (5.0, 31.0)),
+    ("vrn",   [("ntail", 3.0), ("ntail", -0.86, (31.0,)), ("pside", 0.3, "halves", (5.0, 31.0)),
                ("ptail", 2.0, (31.0,))], [5.0, 31.0, 7.55]),
 
     # preamplifier outputs and their level shifters
@@ -523,6 +525,7 @@ class Slice:
                     left, right = min(part) - p.PAD / 2, max(part) + p.PAD / 2
                     if right - left < 0.7:
                         left, right = (left + right) / 2 - 0.35, (left + right) / 2 + 0.35
+                    left, right = math.floor(left / GRID + 1e-6) * GRID, math.ceil(right / GRID - 1e-6) * GRID
                     if (net, row) in THROUGH:
                         left, right = 0.0, WIDTH
                     half = p.TRACK / 2 if row in CHANNELS or row == "pside" else p.PAD / 2
