@@ -50,7 +50,6 @@ PARTNERS.update({right: left for left, right in PARTNERS.items()})
 ROWS = {
     # name      y               away  rail
     "vss0":    (0.4,            0,    ("vss", False)),
-    "res":     (1.6,            0,    None),
     "ntail":   (4.0,            1,    None),
     "nside":   (11.5,           1,    None),
     "ncc":     (Y_IN - 1.6,    -1,    None),

@@ -211,13 +211,6 @@ class Mos:
         tap(self.drawing, net, x, y, up)
         return x
 
-    def extend(self, index, y):
-        """Strip index carried on Metal1 past the active area to height y."""
-        x = self.strips[index]
-        edge = self.top if y > self.top else self.y
-        self.drawing.rect("Metal1.drawing", box(x - 0.08, edge, x + 0.08, y), self.nets[index])
-        return x
-
     def strips_of(self, net):
         return [index for index, name in enumerate(self.nets) if name == net]
 
