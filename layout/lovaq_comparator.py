@@ -27,11 +27,11 @@ PORTS   = ["inp", "inn", "clk", "clkb", "q", "qb", "vdd", "vss"]
 GRID    = 0.005
 WIDTH   = 36.0
 AXIS    = WIDTH / 2
-Y_IN    = 22.2         # between the two input lines
+Y_IN    = 23.1         # between the two input lines
 THROUGH = [("inp", "ncc"), ("clk", "latch"), ("clkb", "latch")]
 
-# The nMOS cascodes' gate connection; the route of this net reaches the two
-# contacts at the ends of their poly bar.
+# The nMOS cascodes' gate connection; the route of this net reaches their
+# two gate bars.
 NMOS_CASCODE_GATE = "vdd"
 
 # Right-hand partner of every left-hand net
@@ -52,31 +52,34 @@ ROWS = {
     "vss0":    (0.4,            0,    ("vss", False)),
     "ntail":   (4.0,            1,    None),
     "nside":   (11.5,           1,    None),
+    "ncas":    (15.6,          -1,    None),
     "ncc":     (Y_IN - 1.6,    -1,    None),
     "pcc":     (Y_IN + 1.6,     1,    None),
-    "pside":   (28.6,           1,    None),
-    "ptail":   (36.4,          -1,    None),
-    "vdd1":    (38.6,           0,    ("vdd", True)),
-    "latchp":  (43.6,          -1,    None),
-    "latchn":  (51.4,           1,    None),
-    "vss2":    (56.2,           0,    ("vss", False)),
-    "logicn":  (59.2,          -1,    None),
-    "logicp":  (63.4,           1,    None),
-    "vdd2":    (65.2,           0,    ("vdd", True)),
+    "pcas":    (28.6,           1,    None),
+    "pside":   (28.9,           1,    None),
+    "ptail":   (40.2,          -1,    None),
+    "vdd1":    (42.2,           0,    ("vdd", True)),
+    "latchp":  (47.2,          -1,    None),
+    "latchn":  (55.0,           1,    None),
+    "vss2":    (59.8,           0,    ("vss", False)),
+    "logicn":  (62.8,          -1,    None),
+    "logicp":  (67.0,           1,    None),
+    "vdd2":    (68.8,           0,    ("vdd", True)),
 }
-HEIGHT = 65.9
+HEIGHT = 69.5
 
 # Channels between two rows, whose lines reach the pins of both; heights
 # count from the first row
-CHANNELS = {"latch": ["latchp", "latchn"], "logic": ["logicn", "logicp"]}
+CHANNELS = {"latch": ["latchp", "latchn"], "logic": ["logicn", "logicp"], "nout": ["nside", "ncas"],
+            "pout": ["pside", "pcas"]}
 
 # NWell beyond the devices' own: the pMOS pair's column joined to the band
 # of its tail and the latch's pMOS row
-WELLS = [(12.0, 23.4, 24.0, 31.2), (0.0, 31.09, WIDTH, 44.0), (0.0, 62.9, WIDTH, 65.9),
+WELLS = [(12.0, 24.3, 24.0, 31.5), (0.0, 31.4, WIDTH, 47.6), (0.0, 66.5, WIDTH, 69.5),
          (0.7, 11.19, 12.12, 13.3), (WIDTH - 12.12, 11.19, WIDTH - 0.7, 13.3), (0.9, 3.6, 12.2, 5.8)]
 
-# pSD joining the pMOS pair's implant to its tail's (pSD.b)
-IMPLANTS = [(12.2, 30.7, 23.8, 31.3)]
+# pSD joining the pMOS pair's implant to its cascodes' (pSD.b)
+IMPLANTS = [(12.2, 27.9, 23.8, 28.4)]
 
 
 # ----------------------------------------------------------------------------
@@ -99,6 +102,10 @@ DEVICES = [
     ("XMR4",  None,    "ntail",  31.0,   "sd",   1),
     ("XMR5",  None,    "ntail",  32.5,   "ds"),
 
+    # cascodes of the pairs
+    ("XMN4",  "XMN5",  "ncas",   15.57,  "sdsd"),
+    ("XMP14", "XMP15", "pcas",   16.59,  "sd"),
+
     # precharge, early reset, restore and clamp of fp
     ("XMP5",  "XMP6",  "nside",   6.1,   "sd"),
     ("XMP7",  "XMP8",  "nside",   7.6,   "sd"),
@@ -106,10 +113,10 @@ DEVICES = [
     ("XMP1",  "XMP2",  "nside",  11.0,   "sd"),
 
     # pre-discharge, early reset, restore and clamp of rp1
-    ("XMN13", "XMN14", "pside",   5.4,   "sd"),
-    ("XMN11", "XMN12", "pside",   6.9,   "sd"),
-    ("XMN15", "XMN16", "pside",   8.8,   "ds",   1),
-    ("XMN17", "XMN18", "pside",  10.3,   "sd"),
+    ("XMN13", "XMN14", "pside",   4.0,   "sd"),
+    ("XMN11", "XMN12", "pside",   5.5,   "sd"),
+    ("XMN15", "XMN16", "pside",   7.0,   "ds",   1),
+    ("XMN17", "XMN18", "pside",   8.4,   "sd"),
 
     # pMOS tail and the pMOS half of the bias
     ("XMP13", None,    "ptail",  None,   "dsdsd"),
@@ -120,29 +127,29 @@ DEVICES = [
     ("XMR2",  None,    "ptail",  31.75,  "ds"),
 
     # latch pMOS, its resets, the decision inverter and SR set, both second stages' pMOS
-    ("XMP31", "XMP32", "latchp", 16.4,   "sd",  -1),
-    ("XMP33", "XMP34", "latchp", 14.99,  "sd",  -1),
-    ("XMP51", "XMP52", "latchp", 13.58,  "sd",  -1),
-    ("XMP61", "XMP62", "latchp", 12.17,  "sd",  -1),
-    ("XMP65", "XMP66", "latchp", 10.33,  "sd",  -1),
-    ("XMP35", "XMP36", "latchp",  8.92,  "sd",  -1),
-    ("XMP25", "XMP26", "latchp",  7.51,  "sd",  -1),
-    ("XMP21", "XMP22", "latchp",  6.03,  "sd",  -1),
-    ("XMP23", "XMP24", "latchp",  4.62,  "ds"),
+    ("XMP31", "XMP32", "latchp", 15.8,   "sd",  -1),
+    ("XMP33", "XMP34", "latchp", 14.39,  "sd",  -1),
+    ("XMP51", "XMP52", "latchp", 12.98,  "sd",  -1),
+    ("XMP61", "XMP62", "latchp", 11.57,  "sd",  -1),
+    ("XMP65", "XMP66", "latchp",  9.73,  "sd",  -1),
+    ("XMP25", "XMP26", "latchp",  6.61,  "sd",  -1),
+    ("XMP21", "XMP22", "latchp",  5.13,  "sd",  -1),
+    ("XMP23", "XMP24", "latchp",  3.72,  "ds"),
 
-    # latch nMOS, the decision inverter and SR reset, the latch's input pairs,
-    # extra paths and both second stages' nMOS
-    ("XMN31", "XMN32", "latchn", 16.4,   "sd",  -1),
-    ("XMN51", "XMN52", "latchn", 14.99,  "sd",  -1),
-    ("XMN61", "XMN62", "latchn", 13.58,  "sd",  -1),
-    ("XMN65", "XMN66", "latchn", 11.74,  "sd",  -1),
-    ("XMN33", "XMN34", "latchn", 10.26,  "sd"),
-    ("XMN35", "XMN36", "latchn",  8.78,  "sd",  -1),
-    ("XMN38", "XMN40", "latchn",  7.37,  "sd",  -1),
-    ("XMN39", "XMN41", "latchn",  5.96,  "sd"),
-    ("XMN23", "XMN24", "latchn",  4.48,  "sd",  -1),
-    ("XMN25", "XMN26", "latchn",  3.07,  "sd"),
-    ("XMN21", "XMN22", "latchn",  1.66,  "sd",  -1),
+    # latch nMOS and the foot of its pMOS-path pair, the decision inverter and
+    # SR reset, the latch's input pairs, extra paths and both second stages' nMOS
+    ("XMN37", None,    "latchn", None,   "sds"),
+    ("XMN31", "XMN32", "latchn", 15.8,   "sd",  -1),
+    ("XMN51", "XMN52", "latchn", 14.39,  "sd",  -1),
+    ("XMN61", "XMN62", "latchn", 12.98,  "sd",  -1),
+    ("XMN65", "XMN66", "latchn", 11.14,  "sd",  -1),
+    ("XMN33", "XMN34", "latchn",  9.66,  "sd"),
+    ("XMN35", "XMN36", "latchn",  7.88,  "sd"),
+    ("XMN38", "XMN40", "latchn",  6.47,  "sd",  -1),
+    ("XMN39", "XMN41", "latchn",  5.06,  "sd"),
+    ("XMN23", "XMN24", "latchn",  3.58,  "sd",  -1),
+    ("XMN25", "XMN26", "latchn",  2.17,  "sd"),
+    ("XMN21", "XMN22", "latchn",  0.76,  "sd",  -1),
 
     # early reset: nor of the decision inverters and its complement
     ("XMN55", None,    "logicn", None,   "sd",  -1),
@@ -152,11 +159,10 @@ DEVICES = [
     ("XMP53", "XMP55", "logicp", 13.35,  "ds"),
 ]
 
-# Common-centroid pairs: half, a, b, cascode of a, of b, row, row of the
-# outputs' loads, dummy rail, cascode gate
+# Common-centroid pairs: half, a, b, row, dummy rail
 PAIRS = [
-    ("n", "XMN1", "XMN2", "XMN4", "XMN5", "ncc", "nside", "vss", NMOS_CASCODE_GATE),
-    ("p", "XMP11", "XMP12", "XMP14", "XMP15", "pcc", "pside", "vdd", "vss"),
+    ("n", "XMN1", "XMN2", "ncc", "vss"),
+    ("p", "XMP11", "XMP12", "pcc", "vdd"),
 ]
 
 # name, left end, height, row whose lines reach its heads
@@ -165,8 +171,8 @@ RESISTORS = [("XRB", 0.39, 1.6, "ntail")]
 # name, right-hand partner, lower left corner of the MIM, side of the top
 # plate's strap, x of the bottom plate's via
 CAPACITORS = [
-    ("XCS1", "XCS2", 3.0,  13.0,  1,  7.35),
-    ("XCS3", "XCS4", 8.65, 30.5, -1,  8.95),
+    ("XCS1", "XCS2", 3.36, 13.0,  1,  7.35),
+    ("XCS3", "XCS4", 8.65, 30.5, -1,  9.2),
     ("XCR1", None,   30.05, 0.9, -1, 34.95),
     ("XCR2", None,   0.75,  0.9,  1,  0.45),
 ]
@@ -187,14 +193,14 @@ TIES = [
 
 SPINES = (0.45, 35.55)
 
-CASCODE_GATE_N = (NMOS_CASCODE_GATE, [("ncc", 5.55), ("nside", 1.3, "halves")], [12.2, 23.8])
+CASCODE_GATE_N = (NMOS_CASCODE_GATE, [("ncas", "g"), ("nside", 1.3, "halves")], [12.2, 23.8])
 
 ROUTES = [
     CASCODE_GATE_N,
 
     # supplies, with a spine on either side
     ("vss",   [("vss0", 0, "rail", SPINES), ("ntail", "g", "halves", SPINES), ("ntail", 0.5, "halves", SPINES),
-               ("ncc", "g", "halves", SPINES), ("pcc", 2.55, (13.43, 22.57)), ("pside", 2.0, "halves"),
+               ("ncc", "g", "halves", SPINES), ("pcas", "g", (13.43, 22.57)), ("pside", 2.0, "halves"),
                ("ptail", "g", "halves", SPINES), ("latchn", 4.8, "rail", SPINES), ("vss2", 0, "rail", SPINES),
                ("logicn", 3.0, "rail", SPINES)],
      [0.45, 35.55, 13.43, 22.57]),
@@ -206,8 +212,8 @@ ROUTES = [
     # inputs, tails and bias
     ("inp",   [("ncc", -1.3), ("pcc", -1.9)], []),
     ("inn",   [("ncc", -1.9), ("pcc", -1.3)], []),
-    ("tn",    [("ncc", 2.5), ("ntail", 5.0)], [16.24, 19.76]),
-    ("tp",    [("pcc", 1.0), ("ptail", 4.0)], [16.24, 19.76]),
+    ("tn",    [("ncc", 2.5), ("ntail", 5.0)], [16.62, 19.38]),
+    ("tp",    [("pcc", 1.5), ("ptail", 4.0)], [16.24, 19.76]),
     ("vbn",   [("ntail", "g")], []),
     ("vref",  [("ntail", -0.86), ("ptail", 1.5)], [12.7, 23.3]),
     ("vbp",   [("ntail", 2.0), ("ptail", "g")], [11.5, 24.5]),
@@ -220,10 +226,14 @@ ROUTES = [
                ("ptail", 2.0, (31.0,))], [5.0, 31.0, 7.55]),
 
     # preamplifier outputs and their level shifters
-    ("fp",    [("nside", 0.5)], [9.8]),
+    ("dp",    [("ncc", 2.0), ("ncas", 1.0)], [15.72]),
+    ("dn",    [("ncc", 3.0), ("ncas", 1.0)], [20.28]),
+    ("ep",    [("pcc", 1.0), ("pcas", 3.0)], [16.74]),
+    ("en",    [("pcc", 2.0), ("pcas", 3.0)], [19.26]),
+    ("fp",    [("nout", 0.6)], [10.16]),
     ("fps",   [("nside", 0.25), ("nside", -0.86), ("latch", -1.86)], [7.35]),
-    ("rp1",   [("pside", 0.8)], [6.85]),
-    ("rp1s",  [("pside", -1.86), ("latch", -6.86)], [8.95]),
+    ("rp1",   [("pout", 0.9)], [6.85]),
+    ("rp1s",  [("pside", -1.86), ("latch", -6.86)], [9.2]),
 
     # clocks and early reset
     ("clk",   [("nside", "g", "halves"), ("latch", -0.86)], [2.0, 34.0]),
@@ -236,7 +246,8 @@ ROUTES = [
     ("rp",    [("latch", -5.86)], []),
     ("fp1",   [("latch", -2.36)], []),
     ("sp1",   [("latchn", 0.5)], []),
-    ("xn",    [("latch", -4.36), ("latchn", 2.5)], [10.3]),
+    ("xn",    [("latchn", 2.5)], []),
+    ("xf",    [("latchn", 3.5)], []),
     ("ea",    [("latchn", 0.4)], []),
     ("bn",    [], [14.5]),
     ("nor1",  [("logicp", 0.5)], []),
@@ -387,23 +398,22 @@ class Slice:
                 raise ValueError(f"{partner} is not the mirror image of {name}")
             self.device(partner, WIDTH - x - width, row, mirrored, -shift)
 
-    def pair(self, half, names, row, loads, rail, gate):
-        a, b, cascode_a, cascode_b = (self.entry(name) for name in names)
+    def pair(self, half, names, row, rail):
+        a, b = (self.entry(name) for name in names)
         y, away, _ = ROWS[row]
-        kind = a["type"]
         frame = self.drawing.flipped(y) if away < 0 else contextlib.nullcontext()
         with frame:
-            geometry = p.centroid_pair(self.drawing, kind, {"a": a, "b": b}, {"a": cascode_a, "b": cascode_b},
-                                       AXIS, y, rail, gate, 0.6, "outer" if half == "n" else "inner")
-            if kind == "pmos":
+            geometry = p.centroid_pair(self.drawing, a["type"], {"a": a, "b": b}, AXIS, y, rail,
+                                       "outer")
+            if a["type"] == "pmos":
                 p.p_region(self.drawing, geometry["extent"][0], y, geometry["extent"][1], geometry["top"])
         for kind_of, net, x, y0, y1, span in geometry["pins"]:
             if away < 0:
                 y0, y1 = 2 * y - y1, 2 * y - y0
-            self.pins[loads if kind_of == "end" else row].append((kind_of, net, x, y0, y1, span))
-        for key, name in zip(("a", "b", "ca", "cb"), names):
+            self.pins[row].append((kind_of, net, x, y0, y1, span))
+        for key, name in zip("ab", names):
             w, l, ng = geometry["drawn"][key]
-            self.placed.append((name, kind, w, l, ng))
+            self.placed.append((name, a["type"], w, l, ng))
 
     def resistor(self, name, x, y, row):
         nets_of = self.entry(name)
@@ -571,8 +581,8 @@ def build(out_path, netlist_path=NETLIST):
     for row, (_, _, rail) in ROWS.items():
         if rail:
             piece.rail(row, *rail)
-    for half, a, b, cascode_a, cascode_b, row, loads, rail, gate in PAIRS:
-        piece.pair(half, (a, b, cascode_a, cascode_b), row, loads, rail, gate)
+    for half, a, b, row, rail in PAIRS:
+        piece.pair(half, (a, b), row, rail)
     for name, partner, row, x, pattern, *shift in DEVICES:
         piece.place(name, partner, row, x, pattern, *shift)
     for net, x0, x1, row, height, mirrored in TIES:
@@ -602,7 +612,7 @@ def build(out_path, netlist_path=NETLIST):
         piece.cross(net, row, high, low, columns)
     for net, lines, columns in ROUTES:
         piece.route(net, lines, columns)
-        if net in PARTNERS and net in LEFT:
+        if net in LEFT and PARTNERS[net] not in [entry[0] for entry in ROUTES]:
             piece.route(PARTNERS[net], lines, [WIDTH - column for column in columns])
 
     drawing = piece.drawing

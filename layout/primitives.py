@@ -26,7 +26,6 @@ RAIL      = 0.8        # Metal1 rail over a tie strip
 WELL_OVER = 0.31       # (NW.c, NW.d)
 PSD_OVER  = 0.3        # beyond a pMOS gate end (pSD.i)
 DUMMY_GAP = 0.6        # dummy to array
-CASCODE_GAP = 0.8      # input row to cascode row, room for the cascode gate bar
 
 METALS = {1: "Metal1", 2: "Metal2", 3: "Metal3", 4: "Metal4", 5: "Metal5", 6: "TopMetal1"}
 CUTS = {1: "Via1", 2: "Via2", 3: "Via3", 4: "Via4", 5: "TopVia1"}
@@ -327,36 +326,30 @@ def centroid_order(fingers):
     return ["a"] * quarter + ["b"] * fingers + ["a"] * quarter
 
 
-def centroid_pair(drawing, kind, pair, cascodes, centre, y, rail, cascode_gate, reach, b_stub):
-    """Draws the pair A A B B B B A A between shorted dummies, with its cascodes directly above
-    the drain strips, and the two cascode outputs as matched Metal2 lines.
+def centroid_pair(drawing, kind, pair, centre, y, rail, b_stub):
+    """Draws the pair A A B B B B A A (or A B B A) between shorted dummies, with each
+    device's drain strips joined on a Metal2 line across the whole array.
 
-    pair and cascodes map 'a' and 'b' to netlist entries. Each drain strip
-    carries one cascode finger (source on the strip, drain outward) or two
-    (drains either side). The output lines change heights at the centre, a
-    on a Metal3 bridge and b on a Metal2 step, so that each runs half the
-    array at either height, and both leave at the upper height, a at
-    reach beyond the cascode contacts. The gate bars of b are reached at their
-    b_stub end ('inner' or 'outer'), those of a at their middle. Returns the
-    pins that the routes need.
+    pair maps 'a' and 'b' to netlist entries. Strips between fingers of the
+    two devices carry the common source. The gate bars of b are reached at
+    their b_stub end ('inner' or 'outer'), those of a at their middle.
+    Returns the pins that the routes need, the drain lines' heights and the
+    array's extent.
     """
     a, b = pair["a"], pair["b"]
     fingers = int(a["ng"])
     if fingers % 2 or b["ng"] != a["ng"] or (a["w"], a["l"], a["s"]) != (b["w"], b["l"], b["s"]):
         raise ValueError("a common-centroid pair needs matched devices with a common source and an even ng")
-    per_strip = int(cascodes["a"]["ng"]) * 2 // fingers
-    for side in "ab":
-        if cascodes[side]["s"] != pair[side]["d"] or (cascodes[side]["w"], cascodes[side]["l"], cascodes[side]["ng"]) \
-                != (cascodes["a"]["w"], cascodes["a"]["l"], cascodes["a"]["ng"]):
-            raise ValueError(f"the cascode of {side} is not a matched cascode on its device's drain")
-    if per_strip not in (1, 2) or per_strip * fingers != 2 * int(cascodes["a"]["ng"]):
-        raise ValueError("a cascode needs one or two fingers on every drain strip of its device")
     order = centroid_order(fingers)
     per = micron(a["w"]) / fingers
+    if per < 1.5:
+        raise ValueError("the pair's fingers are too narrow for its three lines")
     total = f"{per * 2 * fingers:.3f}u"
     width = active_width(drawing, kind, total, a["l"], 2 * fingers)
     x = centre - width / 2
-    strip_nets = [a["s"] if index % 2 == 0 else pair[order[index]]["d"] for index in range(2 * fingers + 1)]
+    parity = next(index for index in range(1, 2 * fingers) if order[index - 1] != order[index]) % 2
+    strip_nets = [a["s"] if index % 2 == parity else pair[order[min(index, 2 * fingers - 1)]]["d"]
+                  for index in range(2 * fingers + 1)]
     array = Mos(drawing, kind, total, a["l"], 2 * fingers, x, y, strip_nets, None)
     pins = [("strip", a["s"], array.strips[index], y, array.top, None) for index in array.strips_of(a["s"])]
 
@@ -383,65 +376,15 @@ def centroid_pair(drawing, kind, pair, cascodes, centre, y, rail, cascode_gate, 
         pins.append(("bar", pair[side]["g"], stub, bar, bar, span))
 
     # drain lines of equal length across the array, a below the source line and b above
-    if per < 1.5:
-        raise ValueError("the pair's fingers are too narrow for its three lines")
     lines = {"a": y + per / 2 - 0.5, "b": y + per / 2 + 0.5}
-    for index in range(1, 2 * fingers, 2):
-        array.tap(index, lines[order[index]])
-    extent = (array.strips[1] - PAD / 2, array.strips[-2] + PAD / 2)
+    drains = [index for index, net in enumerate(strip_nets) if net != a["s"]]
+    for index in drains:
+        array.tap(index, lines["a" if strip_nets[index] == a["d"] else "b"])
+    extent = (array.strips[drains[0]] - PAD / 2, array.strips[drains[-1]] + PAD / 2)
     for side, height in lines.items():
-        drawing.rect("Metal2.drawing", box(extent[0], height - PAD / 2, extent[1], height + PAD / 2), pair[side]["d"])
-
-    # cascodes over the drain strips
-    c_l = cascodes["a"]["l"]
-    c_per = micron(cascodes["a"]["w"]) / int(cascodes["a"]["ng"])
-    c_total = f"{per_strip * c_per:.3f}u"
-    c_width = active_width(drawing, kind, c_total, c_l, per_strip)
-    c_y = y + per + CASCODE_GAP
-    high, low = c_y + 0.7 * c_per, c_y + 0.3 * c_per
-    taps = {"a": [], "b": []}
-    rows = []
-    for index in range(1, 2 * fingers, 2):
-        side = order[index]
-        strip_x = array.strips[index]
-        device = cascodes[side]
-        if per_strip == 2:
-            left, nets = strip_x - c_width / 2, [device["d"], device["s"], device["d"]]
-        elif strip_x < centre:
-            left, nets = strip_x - c_width + 0.15, [device["d"], device["s"]]
-        else:
-            left, nets = strip_x - 0.15, [device["s"], device["d"]]
-        row = Mos(drawing, kind, c_total, c_l, per_strip, left, c_y, nets, cascode_gate)
-        drawing.rect("Metal1.drawing", box(strip_x - 0.08, array.top, strip_x + 0.08, c_y), device["s"])
-        on_left = strip_x < centre
-        height = high if (side == "a") == on_left else low
-        for strip in row.strips_of(device["d"]):
-            row.tap(strip, height)
-            taps[side].append((row.strips[strip], height))
-        rows.append(row)
-
-    # cascode gates on one poly bar below the row, contacted beyond both ends
-    bar_top, bar_bottom = c_y - 0.1, c_y - 0.4
-    for row in rows:
-        for left, right in row.polys:
-            drawing.rect("GatPoly.drawing", box(left, bar_top, right, c_y))
-    ends = (x - DUMMY_GAP - 0.3, x + width + DUMMY_GAP + 0.3)
-    drawing.rect("GatPoly.drawing", box(ends[0] - 0.25, bar_bottom, ends[1] + 0.25, bar_top))
-    middle = (bar_top + bar_bottom) / 2
-    for end in ends:
-        drawing.rect("Cont.drawing", box(end - CONT / 2, middle - CONT / 2, end + CONT / 2, middle + CONT / 2))
-        drawing.rect("Metal1.drawing", box(end - 0.18, middle - BAR / 2, end + 0.18, middle + BAR / 2), cascode_gate)
-        pins.append(("bar", cascode_gate, end, middle, middle, (end - 0.18, end + 0.18)))
-
-    # output lines, changing heights at the centre
-    a_out, b_out = cascodes["a"]["d"], cascodes["b"]["d"]
-    exits = (ends[0] - reach, ends[1] + reach)
-    crossing(drawing, a_out, b_out, centre, high, low, exits[0], max(tap[0] for tap in taps["a"]) + PAD / 2,
-             min(tap[0] for tap in taps["b"]) - PAD / 2, exits[1])
-    pins += [("end", a_out, exits[0], high, high, None), ("end", b_out, exits[1], high, high, None)]
-    extent = (x - DUMMY_GAP - dummy_width, x + width + DUMMY_GAP + dummy_width)
+        drawing.rect("Metal2.drawing", box(extent[0], height - TRACK / 2, extent[1], height + TRACK / 2),
+                     pair[side]["d"])
     counts = {side: order.count(side) for side in "ab"}
-    cells = {side: sum(1 for index in range(1, 2 * fingers, 2) if order[index] == side) for side in "ab"}
-    drawn = {side: (per * counts[side], a["l"], counts[side]) for side in "ab"}
-    drawn.update({"c" + side: (c_per * per_strip * cells[side], c_l, per_strip * cells[side]) for side in "ab"})
-    return {"pins": pins, "top": c_y + c_per, "extent": extent, "drawn": drawn, "order": order}
+    return {"pins": pins, "top": y + per, "lines": lines,
+            "extent": (x - DUMMY_GAP - dummy_width, x + width + DUMMY_GAP + dummy_width),
+            "drawn": {side: (per * counts[side], a["l"], counts[side]) for side in "ab"}, "order": order}

@@ -54,7 +54,7 @@ def test_nets_are_drawn_as_mirror_images(piece):
     """Exact mirror images, except where a pair's array or a crossing sets one net's shape against the other's."""
     drawing = piece.drawing
     mirror = db.ICplxTrans(1.0, 180.0, True, int(round(slice_layout.WIDTH / drawing.layout.dbu)), 0)
-    uneven = {"dp", "ep", "fp", "rp1"} | {row[0] for row in slice_layout.CROSSINGS}
+    uneven = {"dp", "ep"} | {row[0] for row in slice_layout.CROSSINGS}
     uneven |= {slice_layout.PARTNERS[net] for net in uneven}
     checked = set()
     for (layer, net), region in drawing.wiring.items():
@@ -63,37 +63,39 @@ def test_nets_are_drawn_as_mirror_images(piece):
         other = drawing.wiring.get((layer, slice_layout.PARTNERS.get(net, net)), db.Region())
         assert (region.merged().transformed(mirror) ^ other.merged()).is_empty(), (layer, net)
         checked.add(net)
-    assert {"fps", "rp1s", "rp", "fp1", "xn", "clk", "clkb"} <= checked
+    assert {"fp", "rp1", "fps", "rp1s", "rp", "fp1", "xn", "clk", "clkb"} <= checked
 
 
-def test_common_centroid_pair_with_cascodes_over_its_drains():
+@pytest.mark.parametrize("first, second, order", [("XMN1", "XMN2", "abba"), ("XMP11", "XMP12", "aabbbbaa")])
+def test_common_centroid_pair(first, second, order):
     netlist = slice_layout.read_netlist()
     drawing = primitives.Drawing("pair", 10.0)
-    pair = {"a": netlist["XMN1"], "b": netlist["XMN2"]}
-    cascodes = {"a": netlist["XMN4"], "b": netlist["XMN5"]}
-    geometry = primitives.centroid_pair(drawing, "nmos", pair, cascodes, 10.0, 2.0, "vss", "vdd", 0.6, "outer")
-    assert "".join(geometry["order"]) == "aabbbbaa"
+    kind = netlist[first]["type"]
+    pair = {"a": netlist[first], "b": netlist[second]}
+    geometry = primitives.centroid_pair(drawing, kind, pair, 10.0, 2.0, "vss", "outer")
+    assert "".join(geometry["order"]) == order
     for side in "ab":
         xs = [index for index, owner in enumerate(geometry["order"]) if owner == side]
-        assert sum(xs) / len(xs) == pytest.approx((len(geometry["order"]) - 1) / 2)
+        assert sum(xs) / len(xs) == pytest.approx((len(order) - 1) / 2)
+        w, l, ng = geometry["drawn"][side]
+        assert (w, l, str(ng)) == (primitives.micron(pair[side]["w"]), pair[side]["l"], pair[side]["ng"])
     pins = geometry["pins"]
-    assert {net for kind, net, *_ in pins if kind == "bar" and net not in ("inp", "inn")} == {"vss", "vdd"}
+    assert {net for kind_of, net, *_ in pins if kind_of == "bar"} == {"vss", pair["a"]["g"], pair["b"]["g"]}
+    assert {net for kind_of, net, *_ in pins if kind_of == "strip"} == {pair["a"]["s"]}
     assert not {"clk", "clkb"} & {net for _, net, *_ in pins}
-    assert {(kind, net) for kind, net, *_ in pins if kind == "end"} == {("end", "fp"), ("end", "fn")}
-    assert geometry["drawn"]["ca"] == (8.0, "0.13u", 2) and geometry["drawn"]["a"] == (20.0, "0.5u", 4)
     assert not drawing.shorts()
-    with pytest.raises(ValueError, match="cascode"):
-        primitives.centroid_pair(drawing, "nmos", pair, {"a": cascodes["a"], "b": netlist["XMN3"]},
-                                 10.0, 2.0, "vss", "vdd", 0.6, "outer")
+    with pytest.raises(ValueError, match="common-centroid"):
+        primitives.centroid_pair(drawing, kind, {"a": pair["a"], "b": netlist["XMN3"]}, 10.0, 2.0, "vss", "outer")
 
 
 def test_cascode_gates_of_the_nmos_pair_have_one_named_route(piece):
     gate = slice_layout.NMOS_CASCODE_GATE
     assert slice_layout.CASCODE_GATE_N[0] == gate == "vdd"
-    assert [row[-1] for row in slice_layout.PAIRS if row[0] == "n"] == [gate]
-    contacts = [pin for pin in piece.pins["ncc"] if pin[0] == "bar" and pin[1] == gate]
-    assert len(contacts) == 2
-    assert contacts[0][2] + contacts[1][2] == pytest.approx(slice_layout.WIDTH)
+    netlist = slice_layout.read_netlist()
+    assert netlist["XMN4"]["g"] == netlist["XMN5"]["g"] == gate
+    bars = [pin for pin in piece.pins["ncas"] if pin[0] == "bar" and pin[1] == gate]
+    assert len(bars) == 2
+    assert bars[0][2] + bars[1][2] == pytest.approx(slice_layout.WIDTH)
 
 
 def test_ports_are_labelled_on_metal(tmp_path):
