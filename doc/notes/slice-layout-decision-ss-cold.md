@@ -47,6 +47,10 @@ latch's pMOS row, and onto Metal5 over the channel) shortened the channel
 by 1 um but split the rising and falling decisions to 1.34 and 1.94 ns,
 and was not kept.
 
-The margin is 15 ps. A shorter path from the pMOS path to the latch (the
-pMOS tail row placed elsewhere than between the pMOS preamplifier and the
-latch) and a latch channel of fewer lines would add to it.
+That left a margin of 15 ps. The netlist that followed (larger pMOS pair and
+tail, narrower pMOS cascodes, a clocked foot under the pMOS path's latch
+pair) was drawn with the same channels, its cascodes as mirrored devices
+above each array, and gives 1.155 ns at this point. A shorter path from the
+pMOS path to the latch (the pMOS tail row placed elsewhere than between the
+pMOS preamplifier and the latch) and a latch channel of fewer lines would
+still shorten it.
