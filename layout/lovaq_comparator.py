@@ -253,6 +253,10 @@ ROUTES = [
     ("nor1",  [("logicp", 0.5)], []),
 ]
 
+# Column ends carried past a net's last line, so that the two drain lines of
+# a pair's devices are reached by columns of equal length: net, x, y
+COLUMN_ENDS = [("dn", 20.28, 19.5), ("en", 19.26, 25.7)]
+
 # Nets whose columns run on Metal4, for their length
 LONG = ["fps", "rp1s", "ndone", "done"]
 
@@ -608,6 +612,8 @@ def build(out_path, netlist_path=NETLIST):
 
     check_placement(netlist, piece.placed)
 
+    for net, x, y in COLUMN_ENDS:
+        piece.landings.setdefault(net, []).append((x, y))
     for net, row, high, low, columns in CROSSINGS:
         piece.cross(net, row, high, low, columns)
     for net, lines, columns in ROUTES:
