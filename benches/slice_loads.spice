@@ -6,13 +6,12 @@
 * Idle slices
 * ----------------------------------------------------------------------------
 * The 14 idle slices are replaced by their clock-pin capacitance. One
-* schematic slice with always-conducting inputs draws 28 fC from CLK and
-* 23 fC from CLKB on each edge at 1.2 V, typical and vcm = 0.6 V (ideal
-* clock sources, 80 ps edges), which is 23.1 fF and 19.0 fF; it varies by
-* under 2 % over the three thresholds. Times 14, plus 200 fF of clock line
-* on each phase.
-XCclk  clk  vss cparasitic c=523f
-XCclkb clkb vss cparasitic c=466f
+* extracted slice draws 65.0 fC from CLK and 50.5 fC from CLKB on each edge
+* at 1.2 V, typical and vcm = 0.6 V (ideal clock sources, 80 ps edges),
+* which is 54.2 fF and 42.1 fF. Times 14, plus 200 fF of clock line on each
+* phase.
+XCclk  clk  vss cparasitic c=958f
+XCclkb clkb vss cparasitic c=789f
 
 * ----------------------------------------------------------------------------
 * Encoder inputs
