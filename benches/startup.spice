@@ -68,6 +68,9 @@ Xtailp rdp  rgp rsp vdd sg13_lv_pmos w=28u l=1u ng=4
 * that stays off there ends off. It runs with start = 0, since the initial
 * conditions of a start at full vdd hold vbp at vdd, which the sweep's first
 * points cannot meet.
+* At -40 C every device is off at the sweep's first points, and 1e12 ohm
+* from each node to ground lets them converge. It draws 1 pA at 1 V.
+.options rshunt=1e12
 .csparam tstop={ramp*(1-start)+1.1u}
 .csparam vfull={vdd}
 

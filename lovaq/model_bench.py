@@ -19,7 +19,7 @@ SEED        = 1
 def run(settings):
     folder = settings.folder
     folder.mkdir(parents=True, exist_ok=True)
-    plan = thresholds.Plan.like(settings.plan)
+    plan = thresholds.Plan.like(settings.plan, bias_start=thresholds.BIAS_START)
 
     began = time.monotonic()
     result = thresholds.measure_slices(folder, settings.header, settings.netlist,

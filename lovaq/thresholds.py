@@ -36,6 +36,10 @@ WINDOW_FLAT    = 200e-12
 STEP_LEAD      = 1.0e-9
 STEP_TOLERANCE = 0.05
 POWER_UP       = 0.5e-9
+
+# Each slice's bias starts from zero with the supply, which takes about 60 ns
+# at ss_cold, so the slice decks hold the clock in reset for this long first.
+BIAS_START     = 200e-9
 TIME_STEP      = 10e-12
 MAX_STEP       = 50e-12
 TIMEOUT        = 5400
@@ -46,11 +50,18 @@ class ThresholdError(RuntimeError):
 
 @dataclass(frozen=True)
 class Plan(Clocking):
+    bias_start: float = 0.0
 
     @classmethod
-    def like(cls, plan):
+    def like(cls, plan, bias_start=0.0):
         """The same corner's clocking, for the bisection decks."""
-        return cls(vdd=plan.vdd, fsample=plan.fsample, vrefp=plan.vrefp, vrefn=plan.vrefn)
+        return cls(vdd=plan.vdd, fsample=plan.fsample, vrefp=plan.vrefp, vrefn=plan.vrefn,
+                   bias_start=bias_start)
+
+    @property
+    def first_edge(self):
+        """clk_in rises half a period after bias_start, with the slices in reset until then."""
+        return self.bias_start + 0.5 * self.period
 
     def window_start(self, decision):
         """Start of the window that follows bisection decision number decision (0-based)."""

@@ -76,7 +76,7 @@ def run(settings, seed):
     folder = settings.folder
     folder.mkdir(parents=True, exist_ok=True)
     mismatch_models(settings.header)
-    plan = thresholds.Plan.like(settings.plan)
+    plan = thresholds.Plan.like(settings.plan, bias_start=thresholds.BIAS_START)
 
     began = time.monotonic()
     result = bisect_rows(folder, settings, plan, standard_cells(), seed)
