@@ -50,7 +50,9 @@ CORNER_ORDER = ["tt", "ss_cold", "ss_hot", "ff_cold"]
 PALETTE      = [0x1f77b4, 0x2ca02c, 0xd62728, 0x9467bd, 0xff7f0e, 0x8c564b, 0x17becf]
 BLACK, GREY, LIGHT = 0x000000, 0x888888, 0xe4e4e4
 THRESHOLD_MARKERS  = ["square", "circle", "triangle", "diamond"]
+OTHER_MARKER       = "dot"
 
+YIELD_FAILED = "yield failed:"
 FIGURE_LINE  = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 POINT_FOLDER = re.compile(r"^(?P<corner>.+?)_vcm_(?P<vcm>[0-9.]+)(?:_vdiff_(?P<vdiff>[0-9.eE+-]+))?$")
 
@@ -193,20 +195,31 @@ def linearity(levels):
 
 
 def yield_sigmas(root):
-    """Pooled sigma of each threshold, in LSB, at every corner a yield run covers."""
+    """Pooled sigma of each threshold, in LSB, at every corner a yield run covers,
+    and the folders of the yield runs that failed.
+
+    A run whose log reports that the bench failed gives no sigma, and its
+    corner is drawn without bars. A log without sigmas and without that line
+    is garbled, and fails.
+    """
     parent = root / "spec" / "yield"
     if not parent.is_dir():
-        return {}
-    pooled = {}
-    for folder in sorted(path for path in parent.glob("*") if path.is_dir()):
+        return {}, []
+    folders = sorted(path for path in parent.glob("*") if path.is_dir())
+    if not folders:
+        raise PlotError(f"{parent}: no run folders of the yield bench")
+    pooled, failed = {}, []
+    for folder in folders:
         log = folder / "command.log"
         found = figures(log)
+        if "sigma_1_mv" not in found and YIELD_FAILED in log.read_text(errors="replace"):
+            failed.append(folder.name)
+            continue
         sigmas = [required(found, f"sigma_{k}_mv", log) for k in range(1, LEVELS + 1)]
         pooled.setdefault(folder.name.split("_sample_")[0], []).append(np.array(sigmas))
-    if not pooled:
-        raise PlotError(f"{parent}: no run folders of the yield bench")
-    return {corner: np.sqrt(np.mean(np.square(draws), axis=0)) * 1e-3 / LSB
-            for corner, draws in pooled.items()}
+    sigmas = {corner: np.sqrt(np.mean(np.square(draws), axis=0)) * 1e-3 / LSB
+              for corner, draws in pooled.items()}
+    return sigmas, failed
 
 
 # ----------------------------------------------------------------------------
@@ -307,7 +320,8 @@ class Canvas:
         elif kind == "diamond":
             outline = [(0, -half), (half, 0), (0, half), (-half, 0)]
         else:
-            outline = [(half * math.cos(step * math.pi / 8), half * math.sin(step * math.pi / 8))
+            radius = size / 4 if kind == OTHER_MARKER else half
+            outline = [(radius * math.cos(step * math.pi / 8), radius * math.sin(step * math.pi / 8))
                        for step in range(16)]
         points = [(x + dx, y + dy) for dx, dy in outline]
         if hollow:
@@ -484,7 +498,7 @@ def transfer_plot(path, run_name, ramp_runs, source):
     canvas.save(path)
 
 
-def linearity_plot(path, run_name, ramp_runs, sigmas):
+def linearity_plot(path, run_name, ramp_runs, sigmas, failed_yield=()):
     canvas = Canvas()
     with_model = all(ramp.model is not None for ramp in ramp_runs)
     canvas.title("DNL and INL from the ramp" if with_model else "DNL and INL from the ramp, model not run",
@@ -529,6 +543,8 @@ def linearity_plot(path, run_name, ramp_runs, sigmas):
     notes = ["DNL on ideal LSB,", "INL against", "0.3 V + k LSB"]
     if sigmas:
         notes += ["Bars: one sigma", "of the yield run"]
+    if failed_yield:
+        notes += ["No bars where", "the yield run failed"]
     for index, note in enumerate(notes):
         canvas.text(note, 456, 330 - 14 * len(entries) - 13 * index, size=8)
     canvas.save(path)
@@ -558,6 +574,21 @@ def kickback_plot(path, run_name, kick, source):
     canvas.save(path)
 
 
+def threshold_markers(points):
+    """A marker for each threshold. The thresholds run at the most corners get
+    shapes of their own, and those of a row at fewer corners (such as all 15
+    at one corner) share a dot, so the legend stays short."""
+    corners = {}
+    for point in points:
+        corners.setdefault(point.vcm, set()).add(point.corner)
+    most = max((len(names) for names in corners.values()), default=0)
+    named = sorted(vcm for vcm, names in corners.items() if len(names) == most)
+    shapes = {vcm: OTHER_MARKER for vcm in corners}
+    shapes.update({vcm: THRESHOLD_MARKERS[index % len(THRESHOLD_MARKERS)]
+                   for index, vcm in enumerate(named)})
+    return shapes
+
+
 def decision_plot(path, run_name, points, sweep, sweep_name):
     canvas = Canvas()
     captions = [run_name, f"Lines: {sweep_name}"] if sweep else [run_name]
@@ -571,8 +602,7 @@ def decision_plot(path, run_name, points, sweep, sweep_name):
     axes.hline(DECISION_LIMIT, BLACK)
 
     thresholds = sorted({point.vcm for point in points + sweep})
-    shapes = {vcm: THRESHOLD_MARKERS[index % len(THRESHOLD_MARKERS)]
-              for index, vcm in enumerate(thresholds)}
+    shapes = threshold_markers(points + sweep)
     colours = corner_colours(point.corner for point in points + sweep)
     for point in points:
         axes.markers([point.vdiff * 1e3], [point.time_ns], shapes[point.vcm], colours[point.corner],
@@ -588,7 +618,10 @@ def decision_plot(path, run_name, points, sweep, sweep_name):
                              shapes[vcm], colours[corner])
 
     entries = [(corner, colours[corner], None, False) for corner in colours]
-    entries += [(f"{vcm:g} V", BLACK, shapes[vcm], False) for vcm in thresholds]
+    entries += [(f"{vcm:g} V", BLACK, shapes[vcm], False) for vcm in thresholds
+                if shapes[vcm] != OTHER_MARKER]
+    if OTHER_MARKER in shapes.values():
+        entries += [("Other thresholds", BLACK, OTHER_MARKER, False)]
     legend(canvas, 456, 340, entries)
     notes = ["Filled: slower edge", "Hollow: faster edge", "at 100 millivolts"]
     if sweep:
@@ -633,14 +666,14 @@ def main(argv=None):
         # Every input is read before any file is written
         source = slice_source(options.run)
         ramp_runs = ramps(options.run, not options.without_model)
-        sigmas = yield_sigmas(options.run) if not options.without_model else {}
+        sigmas, failed_yield = yield_sigmas(options.run) if not options.without_model else ({}, [])
         kick = worst_kick(options.run)
         points = decisions(options.run, swept=False)
         sweep = decisions(options.overdrive, swept=True) if options.overdrive else []
 
         options.out.mkdir(parents=True, exist_ok=True)
         transfer_plot(options.out / TRANSFER_PNG, options.run_name, ramp_runs, source)
-        linearity_plot(options.out / LINEARITY_PNG, options.run_name, ramp_runs, sigmas)
+        linearity_plot(options.out / LINEARITY_PNG, options.run_name, ramp_runs, sigmas, failed_yield)
         kickback_plot(options.out / KICKBACK_PNG, options.run_name, kick, source)
         decision_plot(options.out / DECISION_PNG, options.run_name, points, sweep,
                       options.overdrive_name)
@@ -649,6 +682,8 @@ def main(argv=None):
         return 1
 
     print(f"kickback plot: {kick.corner} at {kick.vcm:g} V, {kick.peak_mv:.3f} mV")
+    if failed_yield:
+        print("linearity plot: no sigma bars from the failed yield runs " + ", ".join(failed_yield))
     for name in (TRANSFER_PNG, LINEARITY_PNG, KICKBACK_PNG, DECISION_PNG):
         print(f"wrote {options.out / name}")
     return 0

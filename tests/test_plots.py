@@ -130,6 +130,25 @@ def test_overdrive_sweep_is_read(run, tmp_path):
     assert make(run, tmp_path / "doc", "--overdrive", str(sweep), "--overdrive-name", "sweep") == 0
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_thresholds_of_one_corner_share_a_dot(order):
+    points = [plots.Decision(corner, vcm, 1e-3, 1.0)
+              for corner in ("tt", "ss_cold", "ff_cold") for vcm in (0.3375, 0.6, 0.8625)]
+    points += [plots.Decision("ss_cold", vcm, 1e-3, 1.2) for vcm in (0.375, 0.45, 0.525)]
+    shapes = plots.threshold_markers(points[::order])
+    assert [shapes[vcm] for vcm in (0.3375, 0.6, 0.8625)] == plots.THRESHOLD_MARKERS[:3]
+    assert {shapes[vcm] for vcm in (0.375, 0.45, 0.525)} == {plots.OTHER_MARKER}
+
+
+def test_decision_plot_with_every_threshold_at_one_corner(run, tmp_path):
+    for k, vcm in enumerate(codes.THRESHOLDS, start=1):
+        folder = run / "spec" / "decision" / f"ss_cold_vcm_{vcm:g}"
+        if not folder.exists():
+            decision_folder(folder, 1.0 + 0.01 * k, 0.7)
+    assert make(run, tmp_path / "doc") == 0
+    assert png_size(tmp_path / "doc" / plots.DECISION_PNG) == (plots.WIDTH, plots.HEIGHT)
+
+
 # ----------------------------------------------------------------------------
 # Known answers
 # ----------------------------------------------------------------------------
@@ -168,6 +187,29 @@ def test_without_model_draws_the_transistors_alone(run, tmp_path):
                                if not line.startswith("model_")))
     assert make(run, tmp_path / "doc") == 1
     assert make(run, tmp_path / "doc", "--without-model") == 0
+
+
+def yield_folder(folder, text):
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text(text)
+
+
+def test_failed_yield_run_draws_no_bars(run, tmp_path, capsys):
+    sigmas = "".join(f"sigma_{k}_mv = {1.0 + 0.1 * k}\n" for k in range(1, 16))
+    yield_folder(run / "spec" / "yield" / "ss_cold_sample_1", sigmas)
+    yield_folder(run / "spec" / "yield" / "ss_hot_sample_1",
+                 "yield failed: unit 1 slice 1: every decision says the input is below the threshold\n")
+    found, failed = plots.yield_sigmas(run)
+    assert list(found) == ["ss_cold"] and failed == ["ss_hot_sample_1"]
+    assert found["ss_cold"][0] == pytest.approx(1.1e-3 / LSB)
+    assert make(run, tmp_path / "doc") == 0
+    assert "no sigma bars from the failed yield runs ss_hot_sample_1" in capsys.readouterr().out
+
+
+def test_yield_log_without_sigmas_fails(run, tmp_path, capsys):
+    yield_folder(run / "spec" / "yield" / "ss_cold_sample_1", "yield: 20 rows of 15 slices\n")
+    assert make(run, tmp_path / "doc") == 1
+    assert "no sigma_1_mv line" in capsys.readouterr().err
 
 
 def test_missing_transition_fails(run, tmp_path, capsys):

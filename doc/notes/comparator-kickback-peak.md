@@ -127,11 +127,41 @@ peak is as listed below. The differential kick is 4.1 to 9.3 mV.
 | ss_hot | 82 mV | 81 mV | 166 mV |
 | ff_cold | 188 mV | 83 mV | 190 mV |
 
-## Status
+## Status of the first cut
 
-Not fixed. The kickback row stays on the open list with the figures of the
-slice without dummies, and these attempts. A stage that meets all three
-comparator rows at 1.08 V needs either a gain stage ahead of the clamps
-(a static preamplifier with its own bias and common-mode control) or the
-first cut's full-swing integration with a different way to keep the pair out
-of triode. Either changes the architecture again and needs its own review.
+The first cut's stage was not fixed. A stage that meets all three comparator
+rows at 1.08 V needed either a gain stage ahead of the clamps or the first
+cut's full-swing integration with another way to keep the pair out of
+triode, and either changed the architecture again.
+
+## Always-conducting stage
+
+The slice was then redesigned with input pairs that conduct at all times
+("Lovaq architecture", section 3). Each pair runs from a constant tail copied
+from a threshold-voltage reference inside the slice, so its common source
+never steps and its channels never form or vanish. Cascodes with their gates
+on the rails (nMOS on vdd, pMOS on vss) hold the input devices' drains still
+while FP, FN, RP1 and RN1 integrate, and clamps gated by the level-shifted
+nodes stop each integrating node before its cascode leaves saturation. What
+still reaches an input is the residual movement of its device's drain
+through Cgd and the edges of the precharge devices. The note on the
+always-conducting stage gives its design and the attempts that sized it.
+
+With the converter's benches on the extracted slice (CI run on a clean clone
+of commit 95b5ded, 2026-12-26) the kick on the worse input is as listed
+below. The differential kick is 0.55 to 2.18 mV.
+
+| Corner | 0.3375 V | 0.6 V | 0.8625 V |
+|---|---|---|---|
+| tt | 2.00 mV | 2.47 mV | 3.84 mV |
+| ss_cold | 1.81 mV | 1.90 mV | 4.06 mV |
+| ss_hot | 2.75 mV | 2.93 mV | 10.61 mV |
+| ff_cold | 1.75 mV | 2.32 mV | 2.29 mV |
+
+The kickback row is met at every corner and threshold, worst at ss_hot and
+0.8625 V, and the stretch row is met at tt with 3.84 mV. The row no longer
+stands on the open list. At fast transistors, 85 C and 1.08 V (`make crossings`,
+2026-12-26, commit 5adfd5a, extracted slice) the kick reaches 18.19 mV at
+0.8625 V, inside the limit with little margin. The planted fault of the
+kickback row, the nMOS cascodes' gates wired to CLK, raised the kick to 39.96
+to 137.6 mV in the same CI run, and the row caught it.
