@@ -440,6 +440,17 @@ the row's worst value in the table.
 None of these rows stands on the open list, and the run therefore ended
 SIGNOFF FAIL rather than SIGNOFF OPEN.
 
+The slice decks of the yield and model benches started deciding 8 ns after a
+0.5 ns supply ramp, while each slice's bias, which takes about 60 ns from zero
+at ss_cold, was still starting. At -40 C the start-up deck's DC sweep met
+nodes that no conducting device reached. Commit 6140ba3 holds the slice decks'
+clock in reset for 200 ns and gives the start-up deck a 1e12 ohm shunt on
+every node (note on the slice decks at ss_cold). On that commit `signoff sim`
+gave model_dnl 0.04 LSB and a start-up time of 72 ns at ss_cold on the
+extracted slice. Its CI run had not finished the yield, model and start-up
+benches when this was written, so the yield of this slice is not measured
+yet.
+
 5.4 Crossings
 -------------
 

@@ -14,7 +14,9 @@ no limit was eased. Finding F1 came from the first simulation of the whole
 converter and changed the analog top. Findings K1 to K6 came from the review
 of the first cut (section 3), and S1 to S4 from an independent review of the
 steered-current input stage that was proposed to meet the kickback limit
-(section 4).
+(section 4). K7 to K12 came from the review of the drawn first cut and the
+model (section 5), and A1 to A5 from an independent review of the
+always-conducting input stage that replaced it (section 6).
 
 2. Findings
 ===========
@@ -297,3 +299,161 @@ confirmed S1 and S2.
        of the first cut no longer applied.
      - The lumped clock load is measured for each slice that is built out.
      - power row; lumped loads in the comparator benches
+
+5. Review of the drawn slice and the model
+==========================================
+
+With the first cut drawn, every row but kickback was met on the extracted
+slice. The main job and the kickback bench were run again from a clean clone,
+the slice's netlist and its kickback waveform with the internal nodes saved
+were read, and feasibility sketches of the input stage were simulated on the
+project's benches. The findings are listed below with the state of the slice
+that replaced the first cut. The figures of the new slice come from the CI
+run on a clean clone of commit 6140ba3 unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 38 30 18
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - K7
+     - blocking
+     - Kickback at 0.8625 V and tt on the extracted first cut: 210 mV. The
+       clocked tail's common source fell from 0.66 to 0.18 V in evaluation,
+       the pair entered triode, and at reset the common source followed FP
+       back up through the conducting pair. No clocked-tail remedy went
+       below 56 mV with the offset held.
+     - Both input pairs conduct at all times from constant tails biased in
+       the slice, and drive FP, FN, RP1 and RN1 through cascodes with their
+       gates on the rails. The extracted slice kicks each input by 1.7 to
+       10.6 mV, worst at ss_hot and 0.8625 V.
+     - kickback and kickback_stretch rows at three thresholds and four
+       corners; the kickback fault (cascode gates on CLK), caught by the
+       kickback row
+   * - K8
+     - major
+     - Decision time at ss_cold on the extracted first cut: 1.52 to 1.80 ns
+       at the five thresholds from 0.4125 to 0.5625 V, outside the row's
+       three thresholds.
+     - The always-conducting pairs keep their tails in saturation over the
+       range. At all 15 thresholds the extracted slice decides in 1.084 to
+       1.199 ns at ss_cold (make crossings on commit 5adfd5a).
+     - the project's row decision_time_taps_ss_cold; decision_time
+   * - K9
+     - major
+     - The first drawing spread its stages over 30 by 87 um with long Metal3
+       columns, and its extracted wiring of 9 to 18 fF on the signal nets
+       added 0.23 to 0.3 ns at ss_cold. Its script was 1.7 thousand lines
+       in three files that imported each other, with a track assigner.
+     - The slice is drawn from a placement table and explicit routes in two
+       files that import in one direction, 36.0 by 69.5 um. Most signal nets
+       are under 5 fF, but eight pairs and lines (fp and fn, fps and fns,
+       rp1 and rn1, rp1s and rn1s, outn and outp, bn and bp, ndone, done)
+       and the common-mode nodes tn, tp and xf carry 5.4 to 17.7 fF, and the script is about 1030 lines against the 800 aimed
+       at. The decision row is met with them.
+     - decision_time on the extracted slice; the extraction figures in the
+       README; the open item slice_wiring_5ff
+   * - K10
+     - minor
+     - The converter's top transition was late (slice 15's threshold
+       15.8 mV above its tap at tt, the ramp's top transition 0.71 LSB late
+       at ff_cold), from the kick of 15 slices on the shared input.
+     - Expected to fall with the kick. The ramp's transition errors of both
+       slices are compared in the README.
+     - model_levels; adc_ramp transition errors in the README
+   * - K11
+     - minor
+     - The new stage's bias is self-biased and has a zero-current state, so
+       the converter could power up with every tail off.
+     - A start-up path in each slice. From the zero-current state at full
+       vdd the tails of the extracted slice settle within 5 % in 48 to
+       72 ns, and they follow a 1 us supply ramp at every corner. A DC sweep
+       of vdd from 0 V ends at the same currents. The slice decks of the
+       yield and model benches hold the clock in reset for 200 ns while the
+       bias starts (note on the slice decks at ss_cold).
+     - the project's row startup_settle (start-up bench at every corner,
+       from a 1 us ramp and from the zero-current state, with the DC sweep)
+   * - K12
+     - minor
+     - CI took 58 minutes on 8 cores against the specification's 30-minute
+       aim, with the ramp as its critical path.
+     - KLU in the command benches' decks, the ramp in four overlapping
+       segments of the whole converter, the model's thresholds in three
+       decks, the yield decks four at a time and the encoder flow at the
+       typical corner alone. Each bench's time is in the README.
+     - CI wall time and core minutes in the README; unit tests of the
+       segment stitching
+
+6. Independent review of the always-conducting stage
+====================================================
+
+One reviewer who had no part in the new stage read only the specification,
+the architecture and the locked limits, and worked cases through it. The
+stage that was built follows the reviewed architecture. Its five findings
+and what covers each are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 38 30 18
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - A1
+     - major
+     - Decision time after extraction could reach 1.43 to 1.50 ns at
+       ss_cold, before the pMOS path's second stage and the extra
+       regeneration paths add their load to RP1 and RN1.
+     - Schematic target 1.1 ns at all 15 thresholds at ss_cold with every
+       stage in place (1.089 ns reached), extracted target 1.35 ns. The
+       first drawing took 1.73 ns at ss_cold and 0.3375 V and was redrawn
+       with the latch outputs, rp1s and the decision inverters' lines short
+       (note on the decision time of the drawn slice). Extracted worst
+       1.199 ns at ss_cold and 0.525 V.
+     - decision_time; decision_time_taps_ss_cold
+   * - A2
+     - major
+     - The decision row is taken at 1 mV, so a 2 % imbalance between FP and
+       FN in the drawing would move the trip point past it and leave the row
+       without a figure.
+     - Every net drawn in mirrored pairs about the pair axis, clock and
+       early-reset lines included. The bias circuit is one instance, and its
+       columns across the signal area are mirrored pairs. The first drawing
+       decided one way only at five points because of its bias columns
+       (note on the drawn slice's bias asymmetry). The extracted slice's own
+       offset is -0.2 to 0.4 mV.
+     - the project's row offset_systematic (offset bench with mismatch off,
+       four corners, three thresholds)
+   * - A3
+     - major
+     - Offset margin: 3.67 mV on a sketch plus a few tenths from the layout
+       reaches 3.9 to 4.1 mV, and 20 samples scatter by about 16 %.
+     - nMOS pair at 10 um2 a device, pMOS pair 12 um wide, the pMOS path's
+       latch pair 4 by 0.5 um and the clamps 0.5 by 2 um from measured
+       sensitivities. Schematic 3.24 mV and extracted 3.40 mV at ss_hot and
+       0.8625 V, above the 3.0 and 3.2 mV targets and inside the limit.
+     - offset_sigma (20 samples); make offset-100, not yet run on this slice
+   * - A4
+     - major
+     - CPU: the bench times were twice the plan's, and the ramp at ss_cold
+       projected to 60 to 110 minutes on shared cores.
+     - KLU, the segmented ramp, the model's thresholds in three decks and
+       the flow at tt alone. The longest single ngspice run is now about
+       6 minutes alone.
+     - CI wall time and each bench's core minutes in the README
+   * - A5
+     - major
+     - Start-up: a start-up path that couples only through a capacitor
+       passes a fast ramp and fails a slow one, and every other bench starts
+       from an operating point at full vdd.
+     - The start-up path is a weak pull-up and an injecting device that the
+       bias turns off once vbn has risen, a DC path. The start-up bench
+       starts from a 1 us ramp and from the zero-current state, and checks
+       the currents of a slow DC sweep of vdd against them.
+     - the project's row startup_settle at every corner

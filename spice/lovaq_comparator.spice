@@ -43,7 +43,7 @@ XCR2  vrn   vss   cap_cmim w=5u l=5u
 * devices to stay saturated under the cascodes.
 XMN1  dp    inp   tn    vss sg13_lv_nmos  w=10u   l=1u    ng=2
 XMN2  dn    inn   tn    vss sg13_lv_nmos  w=10u   l=1u    ng=2
-* tail, 7.4 times XMB1 (about 25 uA at tt)
+* tail, 10.5 times XMB1 (about 34 uA at tt)
 XMN3  tn    vbn   vss   vss sg13_lv_nmos  w=21u   l=1u    ng=3
 * Cascodes, wide for a low gate-source voltage, which leaves the input
 * devices 50 to 80 mV more drain voltage at 0.8625 V and ss_hot
