@@ -316,6 +316,12 @@ ss_cold   1.91 / 1.78    2.28 / 2.13    2.51 / 2.44
 ss_hot    2.19 / 2.19    2.55 / 2.26    3.40 / 3.24
 ========  =============  =============  =============
 
+Each sample is one decision from the settled operating point, as after
+power-up. In continuous clocking the threshold also depends on the previous
+decision, lower after a 0 than after a 1, so a steady input close to a
+threshold can make that slice toggle from cycle to cycle, and at 0.3375 V the
+sigma is then larger than listed.
+
 The worst point, 3.40 mV at ss_hot and 0.8625 V, lies about one standard
 error below the limit, since a sigma from 20 samples has a standard error of
 about 16 %. On the schematic the sigma there is carried by one sample at

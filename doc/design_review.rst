@@ -387,6 +387,12 @@ run on a clean clone of commit 6140ba3 unless another run is named.
        typical corner alone. Each bench's time is in the README.
      - CI wall time and core minutes in the README; unit tests of the
        segment stitching
+   * - K13
+     - minor
+     - Offset samples are first decisions from the operating point; clocked
+       continuously, a threshold lies lower after a 0 than after a 1.
+     - The datasheet and README say so.
+     - no bench
 
 6. Independent review of the always-conducting stage
 ====================================================

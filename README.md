@@ -64,7 +64,7 @@ The rows of the specification are listed in the following table.
 
 The yield row, model_dnl and the start-up at ss_cold gave no value in the CI run on commit 95b5ded, because the slice decks of the yield and model benches started deciding before each slice's bias had settled, and the start-up deck's DC sweep did not converge at -40 C (note on the slice decks at ss_cold). The fix is in commit 6140ba3, on which `signoff sim` gave model_dnl 0.04 LSB and a start-up time of 72 ns at ss_cold on the extracted slice. The CI run on 6140ba3 had not finished its yield, model and start-up benches when this was written, so the yield of the present slice is not measured yet and model_dnl stands at one corner. The start-up row's figure at the other corners is that of the run on 95b5ded (48 to 72 ns from the zero-current state, 4 ns after the ramp).
 
-The kick on the worse input is 1.75 to 10.61 mV over the twelve points and the differential kick 0.55 to 2.18 mV, against 79 to 210 mV on each input for the first cut. The decision time is 0.65 to 1.18 ns over the twelve points, and the offset sigma 1.91 to 3.40 mV over the six. The schematic, with the estimated wire loads with which the slice was sized, gave a kick of 0.31 to 6.35 mV, a decision time of at most 1.089 ns over all 15 thresholds at ss_cold and ss_hot and an offset sigma of 1.78 to 3.24 mV (`signoff sim --schematic` runs of 2026-12-26 on commit 3ed7fdf). The extracted offset at ss_hot and 0.8625 V stands about one standard error of a 20-sample sigma below the limit, and the 100-sample run that would confirm it has not been made (section 4.2).
+The kick on the worse input is 1.75 to 10.61 mV over the twelve points and the differential kick 0.55 to 2.18 mV, against 79 to 210 mV on each input for the first cut. The decision time is 0.65 to 1.18 ns over the twelve points, and the offset sigma 1.91 to 3.40 mV over the six (each a decision from the settled operating point, see the datasheet). The schematic, with the estimated wire loads with which the slice was sized, gave a kick of 0.31 to 6.35 mV, a decision time of at most 1.089 ns over all 15 thresholds at ss_cold and ss_hot and an offset sigma of 1.78 to 3.24 mV (`signoff sim --schematic` runs of 2026-12-26 on commit 3ed7fdf). The extracted offset at ss_hot and 0.8625 V stands about one standard error of a 20-sample sigma below the limit, and the 100-sample run that would confirm it has not been made (section 4.2).
 
 The transition levels of the ramp, as the error against 0.3 V + k LSB at the ramp's resolution of 0.1 LSB, are listed in the following table, beside those of the first cut (`signoff sim` runs of 2026-12-26 on commit 50801fd).
 
@@ -109,7 +109,7 @@ In adc_ramp the 15 thresholds are bisected in the converter itself, one after an
 
 The yield bench bisects 300 slices in lockstep, 20 rows of 15 on sources of their own through 3.75 kohm, each row with its own ladder and clock driver, in four decks of five rows, all four at once. The decks start from a supply ramp without an operating point, since one mismatch draw at ss_cold gave none (note on the yield deck), and hold the clock in reset for 200 ns while each slice's bias starts, which takes about 60 ns at ss_cold. Each deck takes a fixed seed derived from the sample's, since decks alike with one seed would draw alike. The sigma and mean of each threshold's 20 levels go to the model, which draws 1000 instances with the sample's seed and counts those with every |DNL| at or below 0.5 LSB (on the ideal 37.5 mV LSB, from a sweep of 0.01 LSB a sample) and no missing code. The model bench (the project's row model_dnl) bisects one row of slices the same way with mismatch off and gives the model's worst DNL, which the ladder fault moves.
 
-The sigma of the 15 thresholds over 20 rows is 1.9 to 3.8 mV at ss_cold and 1.6 to 4.3 mV at ss_hot, in the two samples at each corner. The yield is 100 % in both samples at ss_cold and 99.9 % and 100 % at ss_hot, where one instance of 1000 has a DNL of 0.51 LSB. With the ladder fault, segment 8 at twice its length, the model's DNL with mismatch off rises from 0.02 to 0.08 LSB to 0.55 LSB at every corner (`signoff sim signoff/lovaq.toml model` on a patched copy of commit 50801fd).
+With the ladder fault, segment 8 at twice its length, the model's DNL with mismatch off rises from 0.02 to 0.08 LSB to 0.55 LSB at every corner (`signoff sim signoff/lovaq.toml model` on a patched copy of commit 50801fd).
 
 ## 3. Slice layout
 
