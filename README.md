@@ -64,7 +64,7 @@ The rows of the specification are listed in the following table.
 
 The yield row, model_dnl and the start-up at ss_cold gave no value in the CI run on commit 95b5ded, because the slice decks of the yield and model benches started deciding before each slice's bias had settled, and the start-up deck's DC sweep did not converge at -40 C (note on the slice decks at ss_cold). The fix is in commit 6140ba3, on which `signoff sim` gave model_dnl 0.04 LSB and a start-up time of 72 ns at ss_cold on the extracted slice. The CI run on 6140ba3 had not finished its yield, model and start-up benches when this was written, so the yield of the present slice is not measured yet and model_dnl stands at one corner. The start-up row's figure at the other corners is that of the run on 95b5ded (48 to 72 ns from the zero-current state, 4 ns after the ramp).
 
-The kick on the worse input is 1.75 to 10.61 mV over the twelve points and the differential kick 0.55 to 2.18 mV, against 79 to 210 mV on each input for the first cut. The decision time is 0.65 to 1.18 ns over the twelve points, and the offset sigma 1.91 to 3.40 mV over the six (each a decision from the settled operating point, see the datasheet). The schematic, with the estimated wire loads with which the slice was sized, gave a kick of 0.31 to 6.35 mV, a decision time of at most 1.089 ns over all 15 thresholds at ss_cold and ss_hot and an offset sigma of 1.78 to 3.24 mV (`signoff sim --schematic` runs of 2026-12-26 on commit 3ed7fdf). The extracted offset at ss_hot and 0.8625 V stands about one standard error of a 20-sample sigma below the limit, and the 100-sample run that would confirm it has not been made (section 4.2).
+The kick on the worse input is 1.75 to 10.61 mV over the twelve points and the differential kick 0.55 to 2.18 mV, against 79 to 210 mV on each input for the first cut. The decision time is 0.65 to 1.18 ns over the twelve points, and the offset sigma 1.91 to 3.40 mV over the six (each a decision from the settled operating point; datasheet, section 5.1). The schematic, with the estimated wire loads with which the slice was sized, gave a kick of 0.31 to 6.35 mV, a decision time of at most 1.089 ns over all 15 thresholds at ss_cold and ss_hot and an offset sigma of 1.78 to 3.24 mV (`signoff sim --schematic` runs of 2026-12-26 on commit 3ed7fdf). The extracted offset at ss_hot and 0.8625 V stands about one standard error of a 20-sample sigma below the limit, and the 100-sample run that would confirm it has not been made (section 4.2).
 
 The transition levels of the ramp, as the error against 0.3 V + k LSB at the ramp's resolution of 0.1 LSB, are listed in the following table, beside those of the first cut (`signoff sim` runs of 2026-12-26 on commit 50801fd).
 
